@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard adcgen/*.py adcgen/templates/*.j2)
 
-.PHONY: all install tables netlists layouts extracted mirrors drift check test signoff check-layout clean
+.PHONY: all install tables netlists layouts extracted mirrors drift mismatch frontend check test signoff check-layout clean
 
 all: install tables netlists layouts
 
@@ -47,6 +47,14 @@ mirrors: tables netlists extracted
 # gm/ID over temperature and the carry error a 27 C trim leaves, written to doc/drift.rst
 drift: tables
 	$(PYTHON) -m adcgen.drift
+
+# the paper's 1/64 mirror mismatch claim against the error model, untrimmed
+mismatch:
+	$(PYTHON) -m adcgen.mismatch
+
+# settling, supply, pedestal offset and loop stability of both input kinds of stages 1 and 2
+frontend: tables
+	$(PYTHON) -m adcgen.frontend
 
 # tests, then the project's sign-off
 check: test signoff

@@ -10,6 +10,8 @@ COMMANDS = {
     "check-layout": ("adcgen.layoutcheck", []),
     "mirrors": ("adcgen.mirrors", []),
     "drift": ("adcgen.drift", []),
+    "frontend": ("adcgen.frontend", []),
+    "mismatch": ("adcgen.mismatch", []),
 }
 
 
