@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard adcgen/*.py adcgen/templates/*.j2)
 
-.PHONY: all install tables netlists layouts extracted mirrors drift mismatch frontend check test signoff check-layout clean
+.PHONY: all install tables netlists stagecells layouts extracted mirrors drift mismatch frontend sizing check test signoff check-layout clean
 
-all: install tables netlists layouts
+all: install tables netlists stagecells layouts
 
 # the package, unless it is importable already
 install:
@@ -28,6 +28,13 @@ netlists: $(NETLISTS)
 
 build/spice/%.spice: $(SOURCES)
 	$(PYTHON) -m adcgen.netlist --out build/spice $*
+
+# bit cells and trim slices of every stage, sized from the tables
+stagecells: build/spice/stagecells.done
+
+build/spice/stagecells.done: build/tables/done $(SOURCES)
+	$(PYTHON) -m adcgen.stagecell --out build/spice
+	touch $@
 
 layouts: $(LAYOUTS)
 
@@ -47,6 +54,10 @@ mirrors: tables netlists extracted
 # gm/ID over temperature and the carry error a 27 C trim leaves, written to doc/drift.rst
 drift: tables
 	$(PYTHON) -m adcgen.drift
+
+# sizes and predictions of every stage, the stage bench on stage_n and the input study, written to doc/sizing.rst
+sizing: tables
+	$(PYTHON) -m adcgen.sizing --bench stage_n
 
 # the paper's 1/64 mirror mismatch claim against the error model, untrimmed
 mismatch:

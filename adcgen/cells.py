@@ -26,6 +26,7 @@ class Device:
     l: float
     row: int
     column: int
+    fingers: int = 1
 
     @property
     def model(self):

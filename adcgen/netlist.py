@@ -14,7 +14,7 @@ def subcircuit(cell):
     lines = [f"* {cell.name}, written by adcgen.netlist", f".subckt {cell.name} {' '.join(cell.ports)}"]
     for device in sorted(cell.devices, key=lambda item: (item.row, item.column)):
         lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
-                     f"{device.model} w={format_um(device.w)} l={format_um(device.l)} ng=1")
+                     f"{device.model} w={format_um(device.w)} l={format_um(device.l)} ng={device.fingers}")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 

@@ -235,12 +235,24 @@ In strong inversion gm/ID goes as T^-0.75 through the mobility, 0.81 from 27 to 
 table gives 0.81 for the NMOS at L = 4 um and gm/ID = 4 (tests/test_drift.py).
 
 
-Not studied yet
----------------
+Stage alternation and the bit cell
+----------------------------------
 
-The alternation of NMOS-input and PMOS-input stages is taken from the adc8 architecture and has
-not been studied here. The sizing study confirms or changes it, and its reason will stand in this
-section.
+The bit cells keep the alternation of the adc8 architecture. An NMOS-input stage sinks its residue
+from the next stage's PMOS diode, through the follower of its comparator when the bit is 1 and
+through copy B when it is 0, so no mirror sits in the signal path between stages. The sizing study
+found one more reason to keep it: the residue limit sits in that same path as a device of the next
+stage's polarity whose source is the next diode, so a one-finger replica of it hanging from OUT on
+a pedestal copy sets the limit without knowing the next stage's size.
+
+The comparator is a current comparator of the Traff kind. Its first inverter holds the comparison
+node through the follower, which passes the difference to the next stage, and the dump, which
+takes it to the rail. Two more inverters restore the bit and switch copy B's cascode gate.
+
+Every ratio of the local Iref mirror is a count of equal fingers (64 for a whole Iref). A first
+run with widths scaled instead showed the kit's narrow-width effect, a 2 % error between a 3.8 um
+and a 15 um device at equal density. The figures of the sizing study are on the sizing page of
+this folder (``make sizing``).
 
 
 Run times

@@ -4,15 +4,23 @@ Design review
 Before any design work, the plan of adc8 (the adc8 architecture) was read by
 reviewers who found twelve faults, D1 to D12, listed in the adc8 design
 review. The plan was changed for each of them. A second reading of the changed
-plan found four more cases, R1 to R4. Neither reading simulated a circuit.
+plan found four more cases, R1 to R4, and a third reading of the revised plan
+found five, T1 to T5. The readings worked by hand and simulated no part of
+adc8.
 
 This page keeps each finding together with the test or run that covers it and
-its status. This first release builds only the foundation of the project: the
+its status. This release holds the foundation of the project, which is the
 simulation runner, the gm/ID tables, the two x2 mirror cells mirror_n and
 mirror_p with DRC, LVS and extraction in sign-off, and the layout check for
-dummies and guard rings. Most tests and runs named below are therefore not
-built yet, and the status says what is missing. Each open item is a row of the
-pending list, given in the status where it helps.
+dummies and guard rings. It now also holds the sizing module and its report
+(``make sizing``), the bit cell netlists at schematic level with the stage
+bench (tests/test_stagebench.py), the study of the input of stages 1 and 2
+(``make frontend``) and the drift run of a trimmed stage 1 (``make
+drift-cell``). The compiled chain, adc_bias, the calibration and the
+linearity, step, supply and fft benches are not built yet, so many tests named
+below are still missing, and the status says which. Each open item is a row of
+the pending list, named in the status. ``work:design_review`` stays on that
+list in this release.
 
 
 Findings D1 to D12
@@ -52,8 +60,11 @@ Iref, which is 25.6 uA.
        so the middle code gives exactly one unit.
      - the trim codes printed by the linearity bench at tt, each within 2
        steps of 32, 16, 8 and 4
-     - Not built yet. The trim slices, the calibration and the linearity
-       bench are missing (``work:trim_slice``, ``work:calibration``).
+     - Partly. The trim slices are netlisted. The fixed part of the trimmed
+       Iref copy is a whole unit and the slice sinks half its range, so the
+       middle code gives one unit, and the stage bench holds every trim code
+       against the sizing prediction. The calibration and the linearity bench
+       are missing (``work:calibration``).
    * - D3
      - The even stages need an NMOS Iref sink, whose local diode must be fed
        by a pushed current, but the NMOS master array can only pull. R(2)
@@ -63,8 +74,9 @@ Iref, which is 25.6 uA.
        array.
      - the stage bench measuring R(k) of every stage of adc8 on the
        schematic, and LVS of adc_bias in sign-off
-     - Not built yet. adc_bias, the compiled chain and the stage bench are
-       missing (``work:bias``, ``work:prediction_check``).
+     - Partly. The stage bench measures R(k) of each bit cell on the
+       schematic at tt and ss_hot. adc_bias and the compiled chain are not
+       built yet (``work:bias``, ``work:prediction_check``).
    * - D4
      - At full scale the PMOS-input stages draw 3 r + Iref, 103 to 122 uA,
        against a 70 uA share. Above full scale the all-ones residue doubles
@@ -77,8 +89,9 @@ Iref, which is 25.6 uA.
        ramps go to 30 uA. R1 below changes the over-range part.
      - signoff spec row supply over an input ramp of 0 to 30 uA, and the
        transfer test that the code stays 255 from full scale to 30 uA
-     - Not built yet. The bit cell, the supply bench and the transfer bench
-       are missing (``adc:spec:supply``, ``work:transfer_bench``).
+     - Partly. The bit cells carry the residue limit of R1 in place of the
+       over-range comparator. The supply bench and the transfer bench are
+       missing (``adc:spec:supply``, ``work:transfer_bench``).
    * - D5
      - A bit that never moved counted as settled. After a step from full
        scale to 0, B[0] can keep a stale 1 for the whole hold while the
@@ -136,8 +149,9 @@ Iref, which is 25.6 uA.
        3.6 V, 125 C) add supply and temperature drift.
      - signoff spec row dnl at sf_cold and fs_hot, and the sizing report's
        Early voltage and cascode headroom at 3.0 V
-     - Not built yet. The sizing module, the bit cell and the linearity
-       bench are missing (``work:sizing``, ``adc:spec:dnl``).
+     - Partly. The sizing report (``make sizing``) prints the Early voltage
+       and the headroom at 3.0 V and ss. The linearity bench is missing, so
+       the dnl row is still pending (``adc:spec:dnl``).
    * - D10
      - A diode node decays hyperbolically. After a step to 0, r(1) must fall
        to 50 nA, which takes 618 ns per pF at ss_hot, so devices sized for
@@ -149,9 +163,11 @@ Iref, which is 25.6 uA.
        120 fF.
      - signoff spec row settling at ss_hot (steps to 0 and 127 to 128), and
        the extracted input node capacitance in the stage bench
-     - Partly. mirror_n and mirror_p are extracted in sign-off and their
-       diode node capacitance is reported. The stage tiles, the stage bench
-       and the step bench are not built yet (``adc:spec:settling``).
+     - Partly. T1 and T2 replaced the small stages 1 and 2 of this fix. Their
+       input is now an active input, studied by ``make frontend`` (see T1).
+       mirror_n and mirror_p are extracted in sign-off. The extracted node
+       capacitance of the stages comes with their layouts, and the step bench
+       is not built yet (``adc:spec:settling``).
    * - D11
      - The benches at five corners, the 40 samples and the fault runs come
        to 120 to 170 CPU-minutes. On a 2-core machine CI takes 120 to 145
@@ -173,103 +189,213 @@ Iref, which is 25.6 uA.
        2^(k-1) x 25 nA, and the calibration measures both codes of a carry.
      - the stage bench's offset measurement held against the sizing
        prediction
-     - Not built yet. The comparator, the sizing module and the stage bench
-       are missing (``work:sizing``, ``work:prediction_check``).
+     - Partly. The stage bench measures the comparator offset of each bit
+       cell on the schematic at tt and ss_hot and holds it against the sizing
+       prediction. The compiled chain and the calibration are missing
+       (``work:prediction_check``, ``work:calibration``).
 
 
 Second reading, R1 to R4
 ------------------------
 
-The second reading worked four cases through the changed plan by
-calculation. Of the four, only R2 could be tried on what is built so far, on
-the gm/ID tables. Each case leaves a pending row open until the test it asks
-for exists and passes.
+The second reading worked four cases through the changed plan by hand. The
+fixes below are those of the plan as it stands now. The third reading changed
+two of them, R2 and R3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 32 22 26 16
+   :widths: 4 30 8 26 20 12
 
    * - \#
-     - Case
-     - Direction
-     - What we will do
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
      - Status
    * - R1
-     - The over-range trip removes codes below 255. With a(1) and c(1) both
-       2 % low, the trim sets R(1) to F(2), so F(1) becomes 26.12 uA and
-       code 255 should start at r(1) = 26.02 uA. A perfect over-range
-       comparator trips at r(1) = 25.6 uA, inside code 250, and codes 251 to
-       254 never appear. Its nominal margin is one LSB, 0.4 %. The bench
-       measures 254/255 but nothing between about 129 and 254, and its fit
-       reads the early transition as narrower upper codes (98.7 nA on
-       average), so no_missing_codes still passes.
-     - Replace the trip by a limit of about 1.15 Iref on every stage's
-       residue, which still gives all ones with a bounded supply. Measure
-       transitions 250 to 255 at transistor level in every sample.
-     - We drop the stage-1 trip of D4 and limit the residue in every bit
-       cell. The linearity bench measures the top transitions 250/251 to
-       254/255 in each of the 40 samples, and the supply ramp and the
-       code-255 test to 30 uA stay.
-     - Not built yet, listed on the pending list under
-       ``adc:spec:no_missing_codes``. The over-range part belongs to the bit
-       cell, which is still to be built.
+     - A die with a(1) and c(1) both 2 % low has code 255 starting at
+       r(1) = 26.02 uA, but an over-range comparator fixed at 25.6 uA forces
+       255 inside code 250. Codes 251 to 254 never appear, and a fit through
+       the 254/255 transition hides them.
+     - serious
+     - The over-range comparator is gone. Every stage limits its residue to
+       about 1.15 Iref, which still gives all ones above full scale with a
+       bounded supply, and the transitions 250/251 to 254/255 are measured
+       at transistor level in every sample.
+     - the residue limit in tests/test_stagebench.py, and the linearity
+       bench's top transitions in every mismatch sample
+     - Partly. The bit cells carry the residue limit, and the stage bench
+       holds it at every corner. The linearity bench and the compiled chain
+       are not built yet (``work:review_overrange``,
+       ``adc:spec:no_missing_codes``).
    * - R2
-     - A trim found at 27 C does not hold over temperature on a die with
-       mismatch. Stages 1 and 2 may have 2 % sigma of ratio error, mostly
-       from threshold mismatch, so the error scales with gm/I times dVt.
-       From 27 to 125 C gm/I falls by about 20 % while the trim stays a
-       fixed fraction of Iref. A one-sigma die is then 0.4 % off, or 0.5 LSB
-       at the 127/128 carry against a drift budget of 0.1 LSB, and a
-       two-sigma die is 1 LSB off. The corners run without mismatch, and
-       the 40 samples run at 3.3 V and 27 C, so no run sees this.
-     - Trim with an offset voltage in the mirror, so the correction follows
-       gm/I. Run mismatch samples at -40 and 125 C with the 27 C trim held.
-     - We move the trim of stages 1 and 2 to an offset voltage in the stage
-       mirror, and add mismatch samples at -40 and 125 C that hold the 27 C
-       trim. Their CPU time counts against the CI budget of D11.
-     - The case holds on the gm/ID tables. ``make drift`` gives gm/ID at
-       125 C 15 to 21 % below its value at 27 C, and a one-sigma die up to
-       0.54 LSB off at the stage-1 carry. The trim slices and the samples
-       are not built yet, listed on the pending list under
-       ``adc:spec:dnl``.
+     - A trim found at 27 C is a fixed fraction of Iref, while threshold
+       mismatch moves with gm/ID, which falls by 15 to 21 % from 27 to
+       125 C. A one-sigma die of 2 % keeps 0.54 LSB at the stage-1 carry
+       against a 0.1 LSB share, and no row ran mismatch away from 27 C.
+     - serious
+     - Stages 1 and 2 are sized for matching so that the threshold part
+       stays small, the drift share is 0.15 LSB at 2 sigma, and the
+       no_missing_codes row runs 40 trimmed samples at every corner. The
+       offset-voltage trim first chosen for this case was dropped in the
+       third reading (T2).
+     - ``make drift-cell``, the sizing report's carry error at -40 and
+       125 C, and the no_missing_codes row at every corner
+     - Partly. ``make drift-cell`` trims 20 fixed-seed mismatch samples of
+       stage 1 driving a nominal stage 2 at 3.3 V and 27 C and measures them
+       at -40 and 125 C. ``make sizing`` prints the carry error a 27 C trim
+       leaves on a die at 2 sigma. No trimmed sample of the compiled chain
+       runs at the corners yet (``work:review_trim_drift``,
+       ``adc:spec:no_missing_codes``).
    * - R3
-     - Full scale is neither trimmed nor checked under mismatch. With the
-       stage-1 input diode 2 % weak, a(1) = c(1) = 2.04. The carry condition
-       still holds, so the calibration changes nothing, but F(1) is 25.1 uA,
-       the LSB is 98 nA, and 21 uA reads 214 instead of 210. DNL and INL in
-       units of the mean code width, and step levels at measured code
-       centres, do not show it.
-     - End the calibration by scaling IREF until the first and last
-       transitions are 25.4 uA apart, state the IREF range this needs, and
-       check the singleton codes on the mismatch samples.
-     - We add the IREF step to the end of the calibration and give the IREF
-       range in the ports table. The die above needs 26.1 uA. The linearity
-       bench checks the rule singleton codes in each sample. In this release
-       IREF comes from the bench's source, and the trimmable reference of
-       the next release must cover the range.
-     - Not built yet, listed on the pending list under ``adc:spec:inl`` and
-       ``work:calibration``.
+     - With the stage-1 input diode 2 % weak the carry condition still
+       holds, so the calibration changes nothing, but the full scale becomes
+       25.1 uA and 21 uA reads 214 instead of 210. Every row passes, since
+       DNL and INL are in units of the mean code width.
+     - serious
+     - The calibration starts by scaling IREF until the first and last
+       transitions lie 25.4 uA apart (see T4), and the singleton_codes row
+       checks the singleton codes in every sample.
+     - the linearity bench's IREF, span and singleton codes in every sample,
+       and the singleton_codes row
+     - Not built yet. The calibration and the linearity bench are missing
+       (``work:review_full_scale``, ``work:calibration``,
+       ``adc:spec:singleton_codes``).
    * - R4
-     - Settling is signed off without the capacitance of the circuit that
-       drives IIN. On a step to 0 only the 50 nA offset current sets the
-       final speed. The budget of 0.69 nUT C / I = 50 ns assumes the 80 fF
-       of the converter's own node. The rule engine's output drains and the
-       wire add to it, and 100 fF more adds 62 ns, so a converter at its
-       160 ns target settles in about 222 ns, past the 200 ns limit.
-     - State the largest source capacitance at IIN in the ports table,
-       agreed with the rule engine's designers, and add it to the step bench
-       and to the stage 1 settling budget.
-     - We agree the figure with the rule engine's designers, put it in the
-       ports table, place it at IIN in the step bench, and size stage 1 for
-       its own node plus the source.
-     - Not built yet, listed on the pending list under
-       ``adc:spec:settling``.
+     - On the step to 0 the IIN node also holds the drains of the rule
+       engine and the wire. With 100 fF more, a converter at its 160 ns
+       target settles in about 222 ns, past the 200 ns limit.
+     - serious
+     - The ports table gives 100 fF of source capacitance at IIN, the step
+       bench places it, and the stage-1 line of the settling budget counts
+       it.
+     - ``make frontend`` for stage 1, and the step bench at ss_hot
+     - Partly. ``make frontend`` places the 100 fF at IIN, and the active
+       input meets the stage-1 line with it (see T1). The step bench is not
+       built yet (``work:review_iin_load``, ``adc:spec:settling``).
+
+
+Third reading, T1 to T5
+-----------------------
+
+The third reading took the plan as revised for R1 to R4, which then trimmed
+stages 1 and 2 by an offset voltage over source resistors, together with the
+notes of what had been built. Two reviewers worked cases at the limits and
+against the budgets by hand. The first reviewer's report was cut off after its
+second finding, so anything else it found is not known. The settling fix of T1
+was then probed with ngspice on a bare NMOS mirror array at ss_hot with 100 fF
+at its input, timing the copy until it was within half an LSB of its final
+current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - On the step from full scale to 0 at ss_hot, stage k settles at
+       2^(k-1) x 50 nA. Stages 1 and 2 take 99 and 31 ns, and stages 3 to 8
+       with the built 250 fF arrays add 76 ns, so the sum is 207 ns before
+       any comparator. The probe found the half-LSB criterion harder still.
+       The built 4/4 um array took 306 ns alone and 143 ns with an 800 nA
+       pedestal, and a matching-sized 9.3/9.3 um array took 335 ns even with
+       3.2 uA.
+     - serious
+     - Every stage carries a standing pedestal, removed again at the
+       comparison node and at the residue. Stages 1 and 2, which must also
+       match, get either a large pedestal or an active input that drives the
+       mirror gates from its own bias, chosen by cell simulation at ss_hot.
+       The settling budget has a line per stage, the time to half an LSB of
+       that stage.
+     - ``make frontend`` (tests/test_frontend.py), the settling per stage in
+       the stage bench, and the step bench at ss_hot
+     - Partly. ``make frontend`` simulates both input candidates of stage 1
+       at ss_hot with 100 fF at IIN. The active input settles in 73.9 ns
+       after a full-scale step to 50 nA, inside the 90 ns stage-1 line, with
+       a phase margin of at least 53 degrees at every corner from 50 nA to
+       30 uA. The large pedestal takes 251.6 ns, so the active input is
+       chosen. Its copy B pedestal offset is 5.3 LSB sigma in 20 seeds
+       against 0.2 LSB allowed, which is an open miss (the large pedestal's
+       is 0.38 LSB). The stage bench holds each bit cell's settling against
+       the sizing prediction. The step bench is not built yet
+       (``adc:spec:settling``).
+   * - T2
+     - One trim per stage makes the carry continuous but not the two halves
+       equal. With stage 2's copy A 4 % high, the trim leaves codes 0 to 127
+       at 100 nA and codes 128 to 255 at 96.2 nA, so INL is 2.5 LSB. The
+       offset-voltage trim of the revised plan corrects a gain error at one
+       current only, so it also widens codes 1 to 3 by 0.4 LSB at -40 C.
+     - serious
+     - The offset-voltage trim is dropped. Stages 1 and 2 keep the current
+       trim of R(k), and their copies A and B are sized for matching, with
+       copy B within 0.3 % sigma of copy A on stage 1. INL has its own
+       budget line.
+     - the sizing report's INL line, the stage bench's a(k) and c(k), and
+       the inl row
+     - Partly. ``make sizing`` prints the INL that c(k)/a(k) leaves, and the
+       stage bench holds a(k) and c(k) of each bit cell against the sizing
+       prediction. The calibration and the linearity bench are missing
+       (``adc:spec:inl``).
+   * - T3
+     - One mismatch sample makes about 18 search steps and 23 later
+       searches, each bisection needing about 14 points for 2 nA. On a
+       netlist of about 400 devices that is 800 to 1,100 operating points
+       at 50 to 150 ms each, so 200 samples take 130 to 550 CPU-minutes
+       against 40, and CI on 2 cores runs for hours.
+     - serious
+     - Transitions come from short warm-started DC sweeps around where the
+       error model puts them, interpolating the continuous comparison
+       currents, with bisection only as the fallback. One sample is timed on
+       a netlist of adc8's size as soon as the chain exists.
+     - the timing of one sample on the compiled chain, and the CI time of
+       each landing
+     - Not measured yet. The timing belongs to the compiler work, since it
+       needs the compiled chain (``work:compiler``).
+   * - T4
+     - Scaling IREF after the trims moves every current of the chain after
+       the trim was found. On a die with copy A 4 % low, IREF drops to
+       24.6 uA and the trimmed carry moves by 0.2 LSB. The 2 % full-scale
+       error the plan allowed for is only one sigma.
+     - moderate
+     - The calibration scales IREF first, at the middle trim codes, then
+       searches the trims at that IREF and checks the span again. The IREF
+       range comes from the mismatch samples.
+     - the linearity bench's IREF and span in every sample
+     - Not built yet. The calibration and the linearity bench are missing
+       (``work:calibration``, ``work:review_full_scale``).
+   * - T5
+     - The full scale follows a(1), whose threshold part moves with gm/ID,
+       while IREF is found at 27 C. A die with a 4 % error at 27 C loses
+       0.8 % of full scale at 125 C, so 21 uA reads 212. Every die beyond
+       2.1 sigma fails the singleton check at the hot corners, and no row
+       counted it.
+     - serious
+     - The threshold part of a(1) is held under 0.7 % sigma, and a locked
+       singleton_codes row (38 of 40 samples at every corner) holds the full
+       scale and LSB of the specification.
+     - the sizing report's threshold part of a(1), and the singleton_codes
+       row
+     - Partly. ``make sizing`` splits the predicted ratio errors of each
+       stage, a(1) included, into threshold and current-factor parts. The
+       calibration and the linearity bench are missing
+       (``adc:spec:singleton_codes``).
 
 
 Not reached by the reviewers
 ----------------------------
 
-The review names four things it did not reach. We keep them as open items for
-the designers: the start-up of the bias from all nodes at zero, the
-comparator's dead band right after a carry, the fft bench, and the layout
-factor of the area budget, where only the gate area is known to fit.
+The first review names four things it did not reach. We keep them as open
+items for the designers, namely the start-up of the bias from all nodes at
+zero, the comparator's dead band right after a carry, the fft bench, and the
+layout factor of the area budget, where only the gate area is known to fit.
+
+The third reading did not show the residue limit above full scale, the
+headroom of the cascoded branches, start-up or the area failing. The headroom
+depends on the comparator and steering circuits. It also found that the supply
+budget has no line for the bias currents of the residue limits, trims and
+cascodes, which the sizing report must add.

@@ -1,0 +1,622 @@
+"""Sizing of the bit cells, their trim slices and bias copies from the gm/ID tables."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from . import frontend, gmid, kit, spice
+
+IREF = 25.6e-6
+FULL_SCALE = 25.6e-6
+STAGE_RANGE = (4, 8)
+TRIMMED = 4
+TRIM_STEP = 0.002
+FINGERS = 64                # fingers of a whole Iref copy, so that every copy ratio is a finger count
+SLICE_FINGERS = 17          # with SLICE_P_DIODE, a trim step 3.75 % above 0.2 % x 2^(k-1)
+SLICE_P_DIODE = 4
+TABLE_CORNERS = kit.CORNERS
+TABLE_TEMPERATURES = kit.TEMPERATURES
+
+# Sign-off corners: process, supply, temperature
+CORNERS = {
+    "tt": ("tt", 3.3, 27),
+    "ss_hot": ("ss", 3.0, 125),
+    "ff_cold": ("ff", 3.6, -40),
+    "sf_cold": ("sf", 3.0, -40),
+    "fs_hot": ("fs", 3.6, 125),
+}
+
+# Lengths the search tries, in um
+LENGTHS_UM = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+WIDTH_MAX_UM = 80.0
+
+# Design values
+GM_ID_MIRROR = 4.0          # Iref units at Iref
+GM_ID_MATCHED = 4.0         # input units of stages 1 and 2 at the carry
+GM_ID_LATER = 6.0           # input units of the later stages at the carry, for headroom and speed
+GM_ID_CASCODE = 8.0         # cascodes at the largest residue, for a low gate voltage
+GM_ID_LIMITER = 5.0         # limiter at its limit: low enough that 25 mV of replica error is 12 %
+LIMIT = 1.15                # residue limit, in Iref
+PEDESTAL = IREF / 32        # pedestal of the later stages
+FEED = 0.25                 # share of Iref that reaches the local diode of stages 3 and later
+BIAS_CURRENT = IREF / 16    # each cascode bias branch and the least limiter replica current
+VDS_MARGIN = 0.1            # above V* for every mirror unit
+INVERTER_CURRENT = 4e-6     # class-A current of the first comparator inverter at tt, 3.3 V
+DRAIN_VOLTAGE = 1.0         # drain voltage at which the tables are read for a mirror unit
+
+# Design targets, one sigma in % (reasons in the sizing report)
+TARGETS = {
+    # stage: copy B against copy A, threshold part of a(k), reference R(k), its threshold part
+    1: {"ca": 0.30, "a_vt": 0.70, "r": 0.60, "r_vt": 0.20},
+    2: {"ca": 0.30, "a_vt": 0.70, "r": 0.60, "r_vt": 0.34},
+    3: {"ca": 0.50, "a_vt": 1.40, "r": 1.00, "r_vt": 0.68},
+    4: {"ca": 0.80, "a_vt": 2.80, "r": 1.60, "r_vt": 1.36},
+    5: {"ca": 0.84, "a_vt": 2.80, "r": 0.84, "r_vt": 2.80},
+    6: {"ca": 1.68, "a_vt": 5.60, "r": 1.68, "r_vt": 5.60},
+}
+# stages 7 and 8 reuse the cells of stages 5 and 6
+TARGETS[7], TARGETS[8] = TARGETS[5], TARGETS[6]
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass
+class StagePlan:
+    index: int
+    polarity: str
+    cell: str
+    iref: float
+    pedestal: float
+    input_kind: str
+    unit: tuple
+    cascode: tuple
+    reference: tuple
+    reference_cascode: tuple
+    feed: float = FEED
+    reference_finger: tuple = (0.3, 1.0)
+    reference_cascode_finger: tuple = (0.3, 1.0)
+    diode_fingers: int = FINGERS
+    copy_fingers: int = FINGERS
+    pedestal_fingers: int = 2
+    replica_fingers: int = 2
+    bias_fingers: int = 4
+    limit_sink_fingers: int = 1
+    trim_bits: int = 0
+    trim_step: float = 0.0
+    slice_cell: str = ""
+    slice_fingers: int = SLICE_FINGERS
+    slice_p_finger: tuple = (1.0, 2.0)
+    slice_p_diode: int = SLICE_P_DIODE
+    slice_p_copy: int = 1
+    slice_q_finger: tuple = (0.3, 2.0)
+    trim_switch: tuple = (0.5, 0.5)
+    input_sizes: dict = field(default_factory=dict)
+    bias_current: float = BIAS_CURRENT
+    bias_unit: tuple = (0.5, 10.0)
+    bias_q_unit: tuple = (0.5, 10.0)
+    inverter_n: tuple = (0.5, 2.0)
+    inverter_p: tuple = (1.0, 2.0)
+    logic_n: tuple = (0.3, 4.0)
+    logic_p: tuple = (0.3, 4.0)
+    follower: tuple = (4.0, 0.5)
+    dump: tuple = (4.0, 0.5)
+    switch_n: tuple = (0.5, 0.5)
+    switch_p: tuple = (0.5, 0.5)
+    pedestal_finger: tuple = (1.0, 2.0)
+    limit_finger: tuple = (0.5, 1.0)
+    limit_fingers: int = 37
+    limit_current: float = LIMIT * IREF
+    targets: dict = field(default_factory=dict)
+    notes: dict = field(default_factory=dict)
+
+    @property
+    def trimmed(self):
+        return self.trim_bits > 0
+
+
+# Tables
+
+class Tables:
+    """The gm/ID tables that the sizing reads, loaded once each."""
+
+    def __init__(self, folder="build/tables"):
+        self.folder = Path(folder)
+        self._cache = {}
+
+    def get(self, device, corner="tt", temp=27):
+        key = (device, corner, temp)
+        if key not in self._cache:
+            try:
+                self._cache[key] = gmid.Table(device, corner, temp, self.folder)
+            except gmid.TableError as error:
+                raise SizingError(f"corner {corner} at {temp} C: {error}") from None
+        return self._cache[key]
+
+    def check(self, corners=TABLE_CORNERS, temperatures=TABLE_TEMPERATURES):
+        for device in kit.DEVICES:
+            for corner in corners:
+                for temp in temperatures:
+                    self.get(device, corner, temp)
+
+
+# Matching
+
+def unit_sigma(polarity, gm_id, w, l):
+    """Threshold and current-factor parts of one device's current error, relative, one sigma."""
+    terms = kit.PELGROM[polarity]
+    area = math.sqrt(w * l)
+    return gm_id * terms["delvto_mv_um"] * 1e-3 / area, terms["factuo_pct_um"] * 1e-2 / area
+
+
+def mirror_sigmas(polarity, gm_id, unit):
+    """Sigma of a(k) against the diode and of copy B against copy A, as (threshold, factor) pairs."""
+    vt, beta = unit_sigma(polarity, gm_id, *unit)
+    a = (vt * math.sqrt(1.5), beta * math.sqrt(1.5))
+    ca = (vt, beta)
+    return {"a": a, "ca": ca}
+
+
+def total(pair):
+    return math.hypot(*pair)
+
+
+def smallest(table, current, accept, gm_id=GM_ID_MIRROR, lengths=LENGTHS_UM, least=kit.WIDTH_MIN_UM):
+    """The first length of the grid whose device at gm_id meets accept(w, l), as (w, l) in um."""
+    for length in lengths:
+        width = round(current / table.look_at("id_w", length, DRAIN_VOLTAGE, gm_id=gm_id), 2)
+        if least <= width <= WIDTH_MAX_UM and accept(width, length):
+            return (width, length)
+    return None
+
+
+def vstar(table, current, size, vds=DRAIN_VOLTAGE, vsb=0.0):
+    w, l = size
+    vgs = table.look_at("vgs", l, vds, vsb, id_w=current / w)
+    return table.look("vstar", l, vgs, vds, vsb), vgs
+
+
+def bias_diode(table, voltage, current, length=10.0):
+    """A long diode whose gate-source voltage is the given one at the given current."""
+    density = table.look("id_w", length, voltage, voltage)
+    width = current / density
+    if width < kit.WIDTH_MIN_UM:
+        current = kit.WIDTH_MIN_UM * density
+        width = kit.WIDTH_MIN_UM
+    return (round(width, 2), length), current
+
+
+def cascode_gate(table, unit, cascode, current):
+    """Gate voltage (from the rail) that holds a unit at V* plus the margin while carrying current."""
+    star, _ = vstar(table, current, unit)
+    drain = star + VDS_MARGIN
+    # the tables stop at 1 V of source-bulk voltage, which reads the cascode's threshold a little low
+    _, cascode_vgs = vstar(table, current, cascode, vds=0.5, vsb=min(drain, 1.0))
+    return drain + cascode_vgs, drain
+
+
+def inverter(tables, trip, vdd=3.3, current=INVERTER_CURRENT, length=4.0):
+    n, p = tables.get("nmos"), tables.get("pmos")
+    width_n = current / n.look("id_w", length, trip, trip)
+    width_p = current / p.look("id_w", length, vdd - trip, vdd - trip)
+    return (round(max(width_n, kit.WIDTH_MIN_UM), 2), length), (round(max(width_p, kit.WIDTH_MIN_UM), 2), length)
+
+
+def check_request(stages, full_scale):
+    if isinstance(stages, bool) or not isinstance(stages, int):
+        raise SizingError(f"stages = {stages!r}: give a whole number from {STAGE_RANGE[0]} to {STAGE_RANGE[1]}")
+    if not STAGE_RANGE[0] <= stages <= STAGE_RANGE[1]:
+        raise SizingError(f"stages = {stages}: a chain has {STAGE_RANGE[0]} to {STAGE_RANGE[1]} stages")
+    if not isinstance(full_scale, (int, float)) or not math.isfinite(full_scale) or full_scale <= 0:
+        raise SizingError(f"full scale = {full_scale!r} A: it must be a positive current")
+    if not 1e-6 <= full_scale <= 100e-6:
+        raise SizingError(f"full scale = {full_scale:g} A: the tables and budgets hold from 1 to 100 uA")
+
+
+def stage_targets(index, targets):
+    if index not in targets:
+        raise SizingError(f"stage {index} has no design targets")
+    return targets[index]
+
+
+def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, input_kind="active",
+               corners=TABLE_CORNERS):
+    """Sizes every stage of a chain of the given length."""
+    check_request(stages, full_scale)
+    tables = tables if isinstance(tables, Tables) else Tables(tables or "build/tables")
+    tables.check(corners)
+    iref = full_scale
+    scale = iref / IREF
+    plans = []
+
+    for index in range(1, stages + 1):
+        polarity = "nmos" if index % 2 else "pmos"
+        other = "pmos" if polarity == "nmos" else "nmos"
+        own, opposite = tables.get(polarity), tables.get(other)
+        goal = stage_targets(index, targets)
+        # The diode's standing current: the active input's own on stages 1 and 2, plus the pedestal
+        # that the previous stage's limiter replica pulls through this stage's input.
+        replica = PEDESTAL * scale
+        pedestal = replica if index > 1 else 0.0
+        if index <= 2 and input_kind == "active":
+            pedestal += frontend.pedestal_ua("active") * 1e-6 * scale
+        elif index == 1:
+            pedestal = replica
+
+        # input units, sized for matching at the carry
+        gm_id = GM_ID_MATCHED if index <= 2 else GM_ID_LATER
+
+        def unit_ok(w, l, goal=goal, polarity=polarity, gm_id=gm_id):
+            sigmas = mirror_sigmas(polarity, gm_id, (w, l))
+            return total(sigmas["ca"]) <= goal["ca"] / 100 and sigmas["a"][0] <= goal["a_vt"] / 100
+
+        unit = smallest(own, iref / 2 + pedestal, unit_ok, gm_id=gm_id)
+        if unit is None:
+            raise SizingError(f"stage {index}: no {polarity} unit up to {WIDTH_MAX_UM:g} um meets copy B "
+                              f"within {goal['ca']:g} % and a threshold part of a({index}) under "
+                              f"{goal['a_vt']:g} %")
+        largest = 1.05 * iref + pedestal
+        cascode = (round(largest / own.look_at("id_w", 1.0, 0.5, gm_id=GM_ID_CASCODE), 2), 1.0)
+
+        # local Iref mirror
+        # the copy's error holds the diode's, which is smaller by the feed; stages 1 and 2 take all of Iref
+        feed = 1.0 if index <= 2 else FEED
+        spread = math.sqrt(1 + 1 / feed)
+
+        def reference_ok(w, l, goal=goal, other=other, spread=spread):
+            vt, beta = unit_sigma(other, GM_ID_MIRROR, w, l)
+            return spread * math.hypot(vt, beta) <= goal["r"] / 100 and spread * vt <= goal["r_vt"] / 100
+
+        reference = smallest(opposite, iref, reference_ok, least=FINGERS * kit.WIDTH_MIN_UM)
+        if reference is None:
+            raise SizingError(f"stage {index}: no {other} Iref unit up to {WIDTH_MAX_UM:g} um meets R({index}) "
+                              f"within {goal['r']:g} %")
+        reference_cascode = (round(iref / opposite.look_at("id_w", 1.0, 0.5, gm_id=GM_ID_CASCODE), 2), 1.0)
+
+        # cascode gates for the largest residue and for Iref
+        cas, _ = cascode_gate(own, unit, cascode, largest)
+        qcas, _ = cascode_gate(opposite, reference, reference_cascode, iref)
+        finger_current = iref / FINGERS
+        _, least_p = bias_diode(own, cas, BIAS_CURRENT * scale)
+        _, least_q = bias_diode(opposite, qcas, BIAS_CURRENT * scale)
+        bias_fingers = math.ceil(max(least_p, least_q) / finger_current - 1e-9)
+        bias_current = bias_fingers * finger_current
+        bias_unit, _ = bias_diode(own, cas, bias_current)
+        bias_q_unit, _ = bias_diode(opposite, qcas, bias_current)
+
+        # comparator: trip points sit low on an nmos stage and high on a pmos stage
+        trip = 1.35 if polarity == "nmos" else 3.3 - 1.35
+        inverter_n, inverter_p = inverter(tables, trip)
+        follower = (4.0, 0.5) if polarity == "nmos" else (12.0, 0.5)
+        dump = (12.0, 0.5) if polarity == "nmos" else (4.0, 0.5)
+
+        # residue limiter: fingers of one replica carrying P each
+        limit_fingers = round(LIMIT * iref / replica)
+        limit_finger = smallest(opposite, replica, lambda w, l: True, gm_id=GM_ID_LIMITER,
+                                lengths=(1.0, 2.0, 3.0, 4.0, 6.0))
+        pedestal_finger = smallest(own, replica, lambda w, l: True, gm_id=8.0, lengths=(2.0, 4.0, 6.0, 10.0))
+        if limit_finger is None or pedestal_finger is None:
+            raise SizingError(f"stage {index}: no limiter finger carries the pedestal of {pedestal:g} A")
+
+        plan = StagePlan(
+            index=index, polarity=polarity, cell="", iref=iref, pedestal=pedestal,
+            input_kind=input_kind if index <= 2 else "passive",
+            feed=feed, diode_fingers=round(FINGERS * feed), copy_fingers=FINGERS,
+            pedestal_fingers=round(pedestal / finger_current), bias_fingers=bias_fingers,
+            reference_finger=(round(reference[0] / FINGERS, 3), reference[1]),
+            reference_cascode_finger=(max(kit.WIDTH_MIN_UM, round(reference_cascode[0] / FINGERS, 3)), 1.0),
+            unit=unit, cascode=cascode, reference=reference, reference_cascode=reference_cascode,
+            bias_current=bias_current, bias_unit=bias_unit, bias_q_unit=bias_q_unit,
+            inverter_n=inverter_n, inverter_p=inverter_p, follower=follower, dump=dump,
+            limit_finger=limit_finger, limit_fingers=limit_fingers, limit_current=limit_fingers * replica,
+            replica_fingers=round(replica / finger_current),
+            pedestal_finger=pedestal_finger, targets=dict(goal),
+            notes={"cas_v": cas, "qcas_v": qcas, "trip_v": trip},
+        )
+        if plan.input_kind == "active":
+            plan.input_sizes = {"unit_w": unit[0], "unit_l": unit[1], "cascode_w": cascode[0],
+                                "cascode_l": cascode[1], "iref_w": reference[0] * IREF / iref,
+                                "iref_l": reference[1]}
+        if index <= TRIMMED:
+            plan.trim_bits = 7 - index
+            half = 2 ** (plan.trim_bits - 1)
+            plan.trim_step = SLICE_FINGERS / (FINGERS * SLICE_P_DIODE * half)
+            feed_current = SLICE_FINGERS * finger_current / SLICE_P_DIODE
+            plan.slice_p_finger = (round(feed_current / own.look_at("id_w", 2.0, DRAIN_VOLTAGE, gm_id=8.0), 2), 2.0)
+            step = plan.trim_step * iref
+            width = step / opposite.look_at("id_w", 2.0, DRAIN_VOLTAGE, gm_id=12.0)
+            plan.slice_q_finger = (round(max(kit.WIDTH_MIN_UM, width), 2), 2.0)
+        plans.append(plan)
+
+    # names
+    for plan in plans:
+        if plan.trimmed:
+            plan.cell = f"stage{plan.index}"
+            plan.slice_cell = f"trim{plan.index}"
+        else:
+            plan.cell = "stage_n" if plan.polarity == "nmos" else "stage_p"
+    return plans
+
+
+# Predictions
+
+SETTLE_BUDGET_NS = {1: 90.0, 2: 35.0}
+LATER_SETTLE_BUDGET_NS = 30.0
+COMPARATOR_BUDGET_NS = 15.0
+STUDY_SETTLE_NS = 73.9      # active input of stage 1 at ss_hot, from make frontend
+
+
+def offset_budget_na(index, iref=IREF):
+    return 2 ** (index - 1) * 25.0 * iref / IREF
+
+
+def output_error(table, unit, cascode, current, swing):
+    """Relative copy error from a drain voltage difference through a cascoded unit."""
+    gds_unit = table.look("gds", unit[1], table.look_at("vgs", unit[1], DRAIN_VOLTAGE, id_w=current / unit[0]),
+                          DRAIN_VOLTAGE) * unit[0] / gmid.WIDTH_UM
+    vgs = table.look_at("vgs", cascode[1], 0.5, id_w=current / cascode[0])
+    gain = table.look("gm_gds", cascode[1], vgs, 0.5)
+    return swing * gds_unit / current / gain
+
+
+def early_voltage(table, size, current):
+    vgs = table.look_at("vgs", size[1], DRAIN_VOLTAGE, id_w=current / size[0])
+    return table.look("va", size[1], vgs, DRAIN_VOLTAGE)
+
+
+def gate_capacitance(table, size, current):
+    vgs = table.look_at("vgs", size[1], DRAIN_VOLTAGE, id_w=current / size[0])
+    return table.look("cgg_w", size[1], vgs, DRAIN_VOLTAGE) * size[0]
+
+
+def gm_at(table, size, current):
+    vgs = table.look_at("vgs", size[1], DRAIN_VOLTAGE, id_w=current / size[0])
+    return table.look("gm_w", size[1], vgs, DRAIN_VOLTAGE) * size[0]
+
+
+def trip_point(tables, plan, vdd, corner, temp):
+    """Input voltage at which the first inverter's two devices carry equal current."""
+    n, p = tables.get("nmos", corner, temp), tables.get("pmos", corner, temp)
+    (wn, ln), (wp, lp) = plan.inverter_n, plan.inverter_p
+
+    def difference(v):
+        return n.look("id_w", ln, v, v) * wn - p.look("id_w", lp, vdd - v, vdd - v) * wp
+
+    low, high = 0.4, vdd - 0.4
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if difference(middle) < 0 else (low, middle)
+    return (low + high) / 2
+
+
+def predict(plan, plans, tables):
+    """The sizing report's figures of one stage."""
+    iref = plan.iref
+    own, opposite = tables.get(plan.polarity), tables.get("pmos" if plan.polarity == "nmos" else "nmos")
+    gm_id = GM_ID_MATCHED if plan.index <= 2 else GM_ID_LATER
+    carry = iref / 2 + plan.pedestal
+    largest = 1.05 * iref + plan.pedestal
+    sigmas = mirror_sigmas(plan.polarity, gm_id, plan.unit)
+    feed = plan.diode_fingers / plan.copy_fingers
+    reference_vt, reference_beta = unit_sigma(plan.polarity == "nmos" and "pmos" or "nmos", GM_ID_MIRROR,
+                                              *plan.reference)
+    spread = math.sqrt(1 + 1 / feed)
+    figures = {
+        "a_sys_pct": 100 * output_error(own, plan.unit, plan.cascode, carry, 0.5),
+        "c_sys_pct": 100 * output_error(own, plan.unit, plan.cascode, carry, 1.0),
+        "r_sys_pct": 100 * output_error(opposite, plan.reference, plan.reference_cascode, iref, 0.5),
+        "a_vt_pct": 100 * sigmas["a"][0], "a_beta_pct": 100 * sigmas["a"][1],
+        "ca_vt_pct": 100 * sigmas["ca"][0], "ca_beta_pct": 100 * sigmas["ca"][1],
+        "r_vt_pct": 100 * spread * reference_vt, "r_beta_pct": 100 * spread * reference_beta,
+        "early_v": early_voltage(own, plan.unit, carry),
+        "offset_na": 0.0,
+        "offset_budget_na": offset_budget_na(plan.index, iref),
+    }
+    figures["threshold_na"] = 1e9 * iref / 2 * (1 + (figures["r_sys_pct"] - figures["a_sys_pct"]) / 100)
+
+    # settling at ss_hot to half an LSB of the stage, (C / gm)(1 + ln(I / tolerance))
+    slow = tables.get(plan.polarity, "ss", 125)
+    tolerance = 2 ** (plan.index - 1) * 50e-9 * iref / IREF
+    final = plan.pedestal if plan.index > 1 else plan.pedestal + 50e-9
+    capacitance = 5 * gate_capacitance(slow, plan.unit, final) + (100e-15 if plan.index == 1 else 0.0)
+    tau = capacitance / gm_at(slow, plan.unit, final)
+    if plan.input_kind == "active" and plan.index == 1:
+        figures["settle_ns"] = STUDY_SETTLE_NS
+    else:
+        figures["settle_ns"] = 1e9 * tau * (1 + max(0.0, math.log(final / tolerance)))
+    figures["input_cap_ff"] = 1e15 * capacitance
+
+    # supply: every standing branch from VDD, taken at full scale
+    finger = iref / FINGERS
+    standing = (plan.diode_fingers + plan.copy_fingers + 4 * plan.pedestal_fingers + 2 * plan.bias_fingers
+                + plan.replica_fingers) * finger + INVERTER_CURRENT
+    if plan.polarity == "pmos":
+        standing = 3 * (iref + plan.pedestal) + plan.bias_fingers * finger + INVERTER_CURRENT
+    if plan.input_kind == "active":
+        standing += 6 * frontend.pedestal_ua("active") * 1e-6
+    if plan.trimmed:
+        standing += (plan.slice_fingers * finger
+                     + 2 * plan.slice_fingers * finger / plan.slice_p_diode)
+    figures["supply_ua"] = 1e6 * standing
+
+    # headroom of the comparison node at 3.0 V and ss
+    vdd = 3.0
+    slow_q = tables.get("pmos" if plan.polarity == "nmos" else "nmos", "ss", 125)
+    star_unit, _ = vstar(slow, largest, plan.unit)
+    star_cascode, _ = vstar(slow, largest, plan.cascode, vds=0.5)
+    star_reference, _ = vstar(slow_q, iref, plan.reference)
+    star_reference_cascode, _ = vstar(slow_q, iref, plan.reference_cascode, vds=0.5)
+    lowest = star_unit + VDS_MARGIN + star_cascode
+    highest = vdd - (star_reference + VDS_MARGIN + star_reference_cascode)
+    trip = trip_point(tables, plan, vdd, "ss", 125)
+    if plan.polarity == "pmos":
+        trip = vdd - trip
+    figures["headroom_v"] = min(trip - lowest, highest - trip)
+    figures["trip_v"] = trip if plan.polarity == "nmos" else vdd - trip
+
+    # what a 27 C trim leaves at -40 and 125 C on a die at 2 sigma, and the INL of c(k)/a(k)
+    weight = 2 ** (STAGES - plan.index)
+    threshold_part = math.hypot(sigmas["ca"][0], spread * reference_vt)
+    if plan.index < len(plans):
+        following = plans[plan.index]
+        following_gm_id = GM_ID_MATCHED if following.index <= 2 else GM_ID_LATER
+        threshold_part = math.hypot(threshold_part,
+                                    mirror_sigmas(following.polarity, following_gm_id, following.unit)["a"][0])
+    for temp in (-40, 125):
+        drift = abs(gm_id_ratio(tables, plan, temp) - 1)
+        figures[f"drift_{temp}_lsb"] = 2 * threshold_part * drift * weight if plan.trimmed else float("nan")
+    figures["inl_lsb"] = 2 * total(sigmas["ca"]) * weight / 2 if plan.trimmed else float("nan")
+    figures["gate_area_um2"] = sum(device.w * device.l for device in stage_devices(plan))
+    return figures
+
+
+STAGES = 8
+
+
+def gm_id_ratio(tables, plan, temp):
+    """gm/ID at another temperature over its 27 C value, at the unit's density at the carry."""
+    cold = tables.get(plan.polarity, "tt", 27)
+    other = tables.get(plan.polarity, "tt", temp)
+    density = (plan.iref / 2 + plan.pedestal) / plan.unit[0]
+    vgs = cold.look_at("vgs", plan.unit[1], DRAIN_VOLTAGE, id_w=density)
+    base = cold.look("gm_id", plan.unit[1], vgs, DRAIN_VOLTAGE)
+    return other.look_at("gm_id", plan.unit[1], DRAIN_VOLTAGE, id_w=density) / base
+
+
+def stage_devices(plan):
+    from . import stagecell
+
+    cells = [stagecell.stage(plan)] + ([stagecell.trim_slice(plan)] if plan.trimmed else [])
+    return [device for cell in cells for device in cell.devices]
+
+
+# Report
+
+ROWS = (
+    ("unit W/L (um)", lambda plan, figures: f"{plan.unit[0]:g}/{plan.unit[1]:g}"),
+    ("cascode W/L (um)", lambda plan, figures: f"{plan.cascode[0]:g}/{plan.cascode[1]:g}"),
+    ("Iref copy W/L (um), fingers", lambda plan, figures:
+        f"{plan.reference[0]:g}/{plan.reference[1]:g}, {plan.copy_fingers} (diode {plan.diode_fingers})"),
+    ("input", lambda plan, figures: plan.input_kind),
+    ("pedestal through the diode (uA)", lambda plan, figures: f"{plan.pedestal * 1e6:.2f}"),
+    ("a(k) systematic (%)", lambda plan, figures: f"{figures['a_sys_pct']:+.3f}"),
+    ("c(k) systematic (%)", lambda plan, figures: f"{figures['c_sys_pct']:+.3f}"),
+    ("R(k) systematic (%)", lambda plan, figures: f"{figures['r_sys_pct']:+.3f}"),
+    ("a(k) sigma, threshold / factor (%)", lambda plan, figures:
+        f"{figures['a_vt_pct']:.3f} / {figures['a_beta_pct']:.3f}"),
+    ("copy B against A sigma, threshold / factor (%)", lambda plan, figures:
+        f"{figures['ca_vt_pct']:.3f} / {figures['ca_beta_pct']:.3f}"),
+    ("R(k) sigma, threshold / factor (%)", lambda plan, figures:
+        f"{figures['r_vt_pct']:.3f} / {figures['r_beta_pct']:.3f}"),
+    ("threshold (nA)", lambda plan, figures: f"{figures['threshold_na']:.0f}"),
+    ("comparator offset, predicted / budget (nA)", lambda plan, figures:
+        f"{figures['offset_na']:.0f} / {figures['offset_budget_na']:.0f}"),
+    ("settling at ss_hot (ns)", lambda plan, figures: f"{figures['settle_ns']:.1f}"),
+    ("input node (fF)", lambda plan, figures: f"{figures['input_cap_ff']:.0f}"),
+    ("supply (uA)", lambda plan, figures: f"{figures['supply_ua']:.1f}"),
+    ("gate area (um2)", lambda plan, figures: f"{figures['gate_area_um2']:.0f}"),
+    ("Early voltage of the unit (V)", lambda plan, figures: f"{figures['early_v']:.0f}"),
+    ("comparison node at 3.0 V, ss: trip / headroom (V)", lambda plan, figures:
+        f"{figures['trip_v']:.2f} / {figures['headroom_v']:.2f}"),
+    ("carry drift of a 27 C trim at -40 / 125 C, 2 sigma (LSB)", lambda plan, figures:
+        "untrimmed" if not plan.trimmed else
+        f"{figures['drift_-40_lsb']:.2f} / {figures['drift_125_lsb']:.2f}"),
+    ("INL from c(k)/a(k), 2 sigma (LSB)", lambda plan, figures:
+        "untrimmed" if not plan.trimmed else f"{figures['inl_lsb']:.2f}"),
+)
+
+
+def list_table(header, rows, indent="   "):
+    lines = [".. list-table::", f"{indent}:header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"{indent}* - {row[0]}")
+        lines += [f"{indent}  - {cell}" for cell in row[1:]]
+    return lines
+
+
+def report(plans, predictions, bench, sections, command="make sizing"):
+    distinct = {}
+    for plan in plans:
+        distinct.setdefault(plan.cell, plan)
+    cells = list(distinct.values())
+    lines = [
+        f".. Generated by adcgen.sizing; do not edit. Remake it with: {command}",
+        "",
+        "Sizing of the bit cells",
+        "=======================",
+        "",
+        "adcgen.sizing sizes every stage of the chain from the gm/ID tables at tt and 27 C. The input",
+        "units meet the matching targets at the carry, the Iref copies are whole fingers of one device",
+        "so that every ratio is a finger count, and the cascode gates hold each unit at V* plus 0.1 V",
+        "at the largest residue. Stages 7 and 8 use the cells of stages 5 and 6.",
+        "",
+        "Predictions",
+        "-----------",
+        "",
+    ]
+    header = ["figure"] + [f"{plan.cell} (stage {plan.index})" for plan in cells]
+    rows = [[name] + [render(plan, predictions[plan.index]) for plan in cells] for name, render in ROWS]
+    lines += list_table(header, rows)
+    settle = sum(predictions[plan.index]["settle_ns"] for plan in plans)
+    lines += ["", f"The settling lines of all {len(plans)} stages add up to {settle:.0f} ns against the 170 ns "
+              "design target, before the comparators.", ""]
+    lines += ["Stage bench", "-----------", ""]
+    if bench:
+        lines += [f"The stage bench (adcgen.stagebench, run by {command} on the cells named below) measures each",
+                  "figure on the schematic with bench sources, and the next stage of the other polarity as",
+                  "load.", ""]
+        names = ("a_err_pct", "c_err_pct", "r_err_pct", "ca_err_pct", "threshold_na", "offset_na",
+                 "copy_b_offset_lsb", "settle_ns", "latency_ns", "idd_ua")
+        header = ["cell", "corner"] + list(names) + ["limit at 1.3 Iref"]
+        rows = []
+        for (cell, corner), figures in bench.items():
+            if isinstance(figures, str):
+                rows.append([cell, corner] + ["not measured"] * len(names) + [figures])
+                continue
+            rows.append([cell, corner] + [f"{figures[name]:.3g}" for name in names] + [f"{figures['limit'][-1]:.3f}"])
+        lines += list_table(header, rows)
+        lines.append("")
+    for section in sections:
+        lines += [section, ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def main(argv=None):
+    from . import mismatch, stagebench
+
+    parser = argparse.ArgumentParser(prog="adcgen sizing")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--report", default="doc/sizing.rst")
+    parser.add_argument("--rundir", default="build/sizing")
+    parser.add_argument("--stages", type=int, default=8)
+    parser.add_argument("--full-scale", type=float, default=FULL_SCALE)
+    parser.add_argument("--bench", action="append", help="cells the stage bench measures")
+    args = parser.parse_args(argv)
+    try:
+        tables = Tables(args.tables)
+        plans = plan_chain(args.stages, args.full_scale, tables)
+        predictions = {plan.index: predict(plan, plans, tables) for plan in plans}
+    except (SizingError, gmid.TableError) as error:
+        print(f"adcgen sizing: {error}", file=sys.stderr)
+        return 2
+
+    bench = {}
+    for cell in args.bench or ():
+        try:
+            bench.update(stagebench.run(plans, Path(args.rundir) / "stage", cells=(cell,), jobs=2))
+        except (stagebench.BenchError, spice.SpiceError) as error:
+            for corner in ("tt", "ss_hot"):
+                bench[(cell, corner)] = str(error).splitlines()[0][:120]
+    rows = frontend.study(Path(args.rundir) / "frontend", jobs=2)
+    sections = [frontend.report_section(rows, command="make frontend"), mismatch.report_section()]
+    text = report(plans, predictions, bench, sections)
+    Path(args.report).write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,201 @@
+"""Device lists of the bit cells and trim slices, from the sizing plan of each stage."""
+
+from .cells import Cell, Device
+
+MIN_WIDTH = 0.3
+OTHER = {"nmos": "pmos", "pmos": "nmos"}
+RAIL = {"nmos": "VSS", "pmos": "VDD"}
+
+
+def trim_ports(plan):
+    return tuple(f"TRIM{bit}" for bit in range(plan.trim_bits))
+
+
+def stage_ports(plan):
+    ports = ["IN", "OUT", "IREF", "B"]
+    if plan.trimmed:
+        ports.append("TA")
+    return tuple(ports + ["VDD", "VSS"])
+
+
+def slice_ports(plan):
+    return ("IREF", "TA") + trim_ports(plan) + ("VDD", "VSS")
+
+
+def scaled(size, ratio):
+    """A bias device at the density of size carrying ratio times its current; narrow ones grow long."""
+    w, l = size
+    width = w * ratio
+    if width < MIN_WIDTH:
+        return (MIN_WIDTH, round(l * MIN_WIDTH / width, 2))
+    return (round(width, 3), l)
+
+
+class Builder:
+    """Collects the devices of one cell; p is the stage's input polarity and q the other one."""
+
+    def __init__(self, polarity):
+        self.p = polarity
+        self.q = OTHER[polarity]
+        self.devices = []
+
+    def add(self, name, kind, drain, gate, source, size, fingers=1):
+        polarity = {"p": self.p, "q": self.q}.get(kind, kind)
+        w, l = size
+        self.devices.append(Device(name, polarity, drain, gate, source, RAIL[polarity],
+                                   round(w * fingers, 3), l, 0, len(self.devices), fingers))
+
+    def diode(self, name, kind, node, source, size, fingers=1):
+        self.add(name, kind, node, node, source, size, fingers)
+
+
+def passive_input(b, plan):
+    """Low-voltage cascode diode: IN is both the cascode's drain and the gate node."""
+    b.add("XMD", "p", "nd", "IN", RAIL[b.p], plan.unit)
+    b.add("XCD", "p", "IN", "CAS", "nd", plan.cascode)
+    if plan.index == 1:
+        b.add("XPI", "q", "IN", "IREF", RAIL[b.q], plan.reference_finger, plan.pedestal_fingers)
+    return "IN"
+
+
+# the active input's bias nets are the stage's Iref gate and cascode gate
+SHARED = {"IN": "IN", "G": "G", "CAS": "CAS", "PG": "IREF", "NG": "IREF", "PCAS": "QCAS", "NCAS": "QCAS",
+          "VDD": "VDD", "VSS": "VSS"}
+
+
+def active_input(b, plan):
+    """The input amplifier of stages 1 and 2, its inner nets renamed apart from the stage's."""
+    from . import frontend
+
+    def net(name):
+        return SHARED.get(name, f"i{name.lower()}")
+
+    for device in frontend.devices("active", plan.polarity, plan.input_sizes):
+        b.devices.append(Device(device.name, device.polarity, net(device.drain), net(device.gate),
+                                net(device.source), device.bulk, device.w, device.l, 0, len(b.devices)))
+    return "G"
+
+
+def stage(plan):
+    """One bit cell: x2 input mirror, Iref copy, pedestal copies, comparator, steering and limiter."""
+    b = Builder(plan.polarity)
+    rail_p, rail_q = RAIL[b.p], RAIL[b.q]
+    finger, cascode_finger = plan.reference_finger, plan.reference_cascode_finger
+
+    # input and x2 mirror
+    if plan.input_kind == "passive":
+        gate = passive_input(b, plan)
+    else:
+        gate = active_input(b, plan)
+    for copy, drain, cascode_gate in (("A", "A", "CAS"), ("B", "X", "CASB")):
+        for index in (1, 2):
+            inner = f"n{copy.lower()}{index}"
+            b.add(f"XM{copy}{index}", "p", inner, gate, rail_p, plan.unit)
+            b.add(f"XC{copy}{index}", "p", drain, cascode_gate, inner, plan.cascode)
+
+    # local Iref mirror and its copy at the comparison node, all of one finger
+    b.add("XMR0", "q", "nr0", "IREF", rail_q, finger, plan.diode_fingers)
+    b.add("XCR0", "q", "IREF", "QCAS", "nr0", cascode_finger, plan.diode_fingers)
+    b.add("XMR1", "q", "nr1", "IREF", rail_q, finger, plan.copy_fingers)
+    b.add("XCR1", "q", "A", "QCAS", "nr1", cascode_finger, plan.copy_fingers)
+
+    # pedestal copies: 2P at the comparison node, P into each unit of copy B below its cascode
+    b.add("XPA", "q", "A", "IREF", rail_q, finger, 2 * plan.pedestal_fingers)
+    b.add("XPB1", "q", "nb1", "IREF", rail_q, finger, plan.pedestal_fingers)
+    b.add("XPB2", "q", "nb2", "IREF", rail_q, finger, plan.pedestal_fingers)
+
+    # cascode gates: an Iref copy into a long p diode, and its p copy into a long q diode
+    b.add("XBQ", "q", "CAS", "IREF", rail_q, finger, plan.bias_fingers)
+    b.diode("XBP", "p", "CAS", rail_p, plan.bias_unit)
+    b.add("XBM", "p", "QCAS", "CAS", rail_p, plan.bias_unit)
+    b.diode("XBD", "q", "QCAS", rail_q, plan.bias_q_unit)
+
+    # comparator: the first inverter holds the comparison node through the follower and the dump
+    b.add("XIN1", "nmos", "T", "A", "VSS", plan.inverter_n)
+    b.add("XIP1", "pmos", "T", "A", "VDD", plan.inverter_p)
+    b.add("XF", "p", "X", "T", "A", plan.follower)
+    b.add("XU", "q", rail_p, "T", "A", plan.dump)
+    first, second = ("BN", "B") if b.p == "nmos" else ("B", "BN")
+    b.add("XIN2", "nmos", first, "T", "VSS", plan.logic_n)
+    b.add("XIP2", "pmos", first, "T", "VDD", plan.logic_p)
+    b.add("XIN3", "nmos", second, first, "VSS", plan.logic_n)
+    b.add("XIP3", "pmos", second, first, "VDD", plan.logic_p)
+
+    # copy B on while the bit is 0
+    b.add("XSN", "nmos", "CASB", "BN", "CAS", plan.switch_n)
+    b.add("XSP", "pmos", "CASB", "B", "CAS", plan.switch_p)
+    if b.p == "nmos":
+        b.add("XSO", "nmos", "CASB", "B", "VSS", plan.switch_n)
+    else:
+        b.add("XSO", "pmos", "CASB", "BN", "VDD", plan.switch_p)
+
+    # Residue limit. A one-finger replica of the limiter hangs from OUT on a pedestal copy, so the
+    # limiter passes at most its finger count times P. That copy is also the next stage's input
+    # pedestal, which therefore comes from this tile.
+    b.add("XPQ", "q", "np", "IREF", rail_q, finger, plan.replica_fingers)
+    b.diode("XPD", "p", "np", rail_p, plan.pedestal_finger)
+    b.add("XLS", "p", "LG", "np", rail_p, plan.pedestal_finger)
+    b.diode("XLR", "q", "LG", "OUT", plan.limit_finger)
+    b.add("XL", "q", "X", "LG", "OUT", plan.limit_finger, plan.limit_fingers)
+
+    # a trimmed stage brings its comparison node out for the slice
+    devices = b.devices
+    if plan.trimmed:
+        devices = [rename(device, "A", "TA") for device in devices]
+    return Cell(plan.cell, stage_ports(plan), tuple(devices), plan.polarity, rail_p)
+
+
+def rename(device, old, new):
+    terminals = {name: (new if getattr(device, name) == old else getattr(device, name))
+                 for name in ("drain", "gate", "source")}
+    return Device(device.name, device.polarity, terminals["drain"], terminals["gate"], terminals["source"],
+                  device.bulk, device.w, device.l, device.row, device.column, device.fingers)
+
+
+def trim_slice(plan):
+    """Trim fingers on the comparison node, with a fixed sink of half the range.
+
+    The fingers source code x step. The sink takes 32 steps of stage 1 (16 of stage 2, and so on)
+    from the same copy that feeds the fingers' diode, so the middle code leaves R(k) at one unit.
+    """
+    b = Builder(plan.polarity)
+    rail_p, rail_q = RAIL[b.p], RAIL[b.q]
+    half = 2 ** (plan.trim_bits - 1)
+
+    # scaled Iref copy into a p diode, whose copies feed the q diode of the fingers and the sink
+    b.add("XTQ", "q", "nt1", "IREF", rail_q, plan.reference_finger, plan.slice_fingers)
+    b.diode("XTP", "p", "nt1", rail_p, plan.slice_p_finger, plan.slice_p_diode)
+    b.add("XTM", "p", "nt2", "nt1", rail_p, plan.slice_p_finger, plan.slice_p_copy)
+    b.diode("XTD", "q", "nt2", rail_q, plan.slice_q_finger, half)
+    b.add("XTS", "p", "TA", "nt1", rail_p, plan.slice_p_finger, plan.slice_p_copy)
+
+    # binary-weighted fingers, each behind an nmos switch driven by its trim bit
+    for bit in range(plan.trim_bits):
+        node = f"nf{bit}"
+        b.add(f"XTF{bit}", "q", node, "nt2", rail_q, plan.slice_q_finger, 2 ** bit)
+        if b.q == "pmos":
+            b.add(f"XTW{bit}", "nmos", node, f"TRIM{bit}", "TA", plan.trim_switch, 2 ** bit)
+        else:
+            b.add(f"XTW{bit}", "nmos", "TA", f"TRIM{bit}", node, plan.trim_switch, 2 ** bit)
+    return Cell(plan.slice_cell, slice_ports(plan), tuple(b.devices), plan.polarity, rail_p)
+
+
+def main(argv=None):
+    import argparse
+
+    from . import netlist, sizing
+
+    parser = argparse.ArgumentParser(prog="adcgen stagecells")
+    parser.add_argument("--out", default="build/spice")
+    parser.add_argument("--tables", default="build/tables")
+    args = parser.parse_args(argv)
+    written = set()
+    for plan in sizing.plan_chain(tables=args.tables):
+        for cell in [stage(plan)] + ([trim_slice(plan)] if plan.trimmed else []):
+            if cell.name not in written:
+                written.add(cell.name)
+                print(netlist.write(cell, args.out))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,157 @@
+"""Stage bench on stage_n against the sizing predictions, and the bench's own checks."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from adcgen import sizing, stagebench
+
+CASES = Path(__file__).parent / "cases"
+CORNERS = ("tt", "ss_hot")
+
+# tolerances of each prediction, absolute and relative, the looser of the two
+TOLERANCES = {
+    "a_err_pct": (0.1, 0.2),
+    "c_err_pct": (0.1, 0.2),
+    "r_err_pct": (0.1, 0.2),
+    "threshold_na": (10.0, 0.0),
+    "offset_na": (10.0, 0.0),
+    "settle_ns": (0.0, 0.25),
+    "idd_ua": (0.0, 0.2),
+}
+PREDICTED = {"a_err_pct": "a_sys_pct", "c_err_pct": "c_sys_pct", "r_err_pct": "r_sys_pct",
+             "threshold_na": "threshold_na", "offset_na": "offset_na", "settle_ns": "settle_ns",
+             "idd_ua": "supply_ua"}
+
+
+def known_misses():
+    lines = (CASES / "stagebench_misses.txt").read_text().splitlines()
+    return {tuple(line.split()) for line in lines if line.strip() and not line.startswith("#")}
+
+
+def misses(predicted, measured, corner):
+    found = set()
+    for figure, (absolute, relative) in TOLERANCES.items():
+        want, got = predicted[PREDICTED[figure]], measured[figure]
+        if abs(got - want) > max(absolute, relative * abs(want)):
+            found.add((corner, figure))
+    return found
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    tables = sizing.Tables()
+    plans = sizing.plan_chain(tables=tables)
+    plan = next(plan for plan in plans if plan.cell == "stage_n")
+    figures = stagebench.run(plans, tmp_path_factory.mktemp("stage"), corners=CORNERS, cells=("stage_n",))
+    return plan, sizing.predict(plan, plans, tables), figures
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_predictions_hold_or_are_listed(bench, corner):
+    plan, predicted, figures = bench
+    found = misses(predicted, figures[("stage_n", corner)], corner)
+    assert found <= known_misses(), sorted(found - known_misses())
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_residue_limit(bench, corner):
+    _, _, figures = bench
+    limits = figures[("stage_n", corner)]["limit"]
+    low, high = stagebench.LIMIT_RANGE
+    assert low <= limits[-1] <= high
+    assert max(limits) <= high
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_offset_within_budget(bench, corner):
+    plan, predicted, figures = bench
+    assert abs(figures[("stage_n", corner)]["offset_na"]) <= predicted["offset_budget_na"]
+
+
+def test_threshold_against_hand_calculation(bench):
+    # half of Iref, since the error model puts the carry at R / a with both ideal
+    _, _, figures = bench
+    assert figures[("stage_n", "tt")]["threshold_na"] == pytest.approx(12800, abs=40)
+
+
+# The bench's own checks
+
+def plan_of(bits=3, step=0.0166):
+    return sizing.StagePlan(index=4, polarity="pmos", cell="stage4", iref=25.6e-6, pedestal=8e-7,
+                            input_kind="passive", unit=(1, 1), cascode=(1, 1), reference=(1, 1),
+                            reference_cascode=(1, 1), trim_bits=bits, trim_step=step)
+
+
+def test_trim_figures_nominal():
+    levels = 1 + 0.0166 * (np.arange(8) - 4)
+    result = stagebench.trim_figures(plan_of(), levels)
+    assert result["monotonic"]
+    assert result["middle_steps"] == pytest.approx(0.0, abs=1e-9)
+    assert result["span_pct"] == pytest.approx(13.28)
+
+
+def test_trim_figures_catch_a_reversed_step():
+    levels = 1 + 0.0166 * (np.arange(8) - 4)
+    levels[5], levels[6] = levels[6], levels[5]
+    assert not stagebench.trim_figures(plan_of(), levels)["monotonic"]
+    levels = 1 + 0.0166 * (np.arange(8) - 4)
+    levels[6], levels[5] = levels[5], levels[6]
+    assert not stagebench.trim_figures(plan_of(), levels)["monotonic"]
+
+
+def test_trim_span_just_short():
+    # a span of 12.79 % is below the 12.8 % the slice must reach
+    step = 0.1279 / 8
+    levels = 1 + step * (np.arange(8) - 4)
+    assert stagebench.trim_figures(plan_of(), levels)["span_pct"] < 12.8
+
+
+def test_settling_picks_the_last_excursion():
+    time = np.linspace(0, 400e-9, 4001)
+    residue = np.where(time < 100e-9, 1e-6, 0.0)
+    residue[2000] = 1e-6
+    bit = np.zeros_like(time)
+    settle, _ = stagebench.settling(time, residue, bit, plan_of(), 3.3)
+    assert settle == pytest.approx(200e-9 + 0.1e-9 - stagebench.STEP_AT, abs=0.2e-9)
+
+
+def test_unsettled_step_fails():
+    time = np.linspace(0, 400e-9, 4001)
+    residue = 1e-5 * time / time[-1]
+    with pytest.raises(stagebench.BenchError, match="not settled"):
+        stagebench.settling(time, residue, np.zeros_like(time), plan_of(), 3.3)
+
+
+def test_stale_bit_fails():
+    time = np.linspace(0, 400e-9, 4001)
+    with pytest.raises(stagebench.BenchError, match="still reads 1"):
+        stagebench.settling(time, np.zeros_like(time), np.full_like(time, 3.3), plan_of(), 3.3)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(stagebench.BenchError, match="threshold"):
+        stagebench.evaluate(plan_of(), {"res_high1": 1.0, "res_high2": 2.0, "res_low1": 0.0,
+                                        "res_low2": 1.0}, "tt")
+
+
+def test_garbled_sweep_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("0 1 0 x\n")
+    with pytest.raises(stagebench.BenchError):
+        stagebench.read_columns(path, 3)
+    with pytest.raises(stagebench.BenchError, match="missing"):
+        stagebench.read_columns(tmp_path / "none.txt", 3)
+
+
+def test_misses_in_both_orders():
+    predicted = {name: 0.0 for name in PREDICTED.values()}
+    predicted.update(threshold_na=12800.0, settle_ns=100.0, supply_ua=40.0)
+    measured = {"a_err_pct": 0.05, "c_err_pct": -0.11, "r_err_pct": 0.0, "threshold_na": 12811.0,
+                "offset_na": -9.0, "settle_ns": 126.0, "idd_ua": 40.0}
+    assert misses(predicted, measured, "tt") == {("tt", "c_err_pct"), ("tt", "threshold_na"),
+                                                 ("tt", "settle_ns")}
+    measured.update(c_err_pct=0.11, threshold_na=12789.0, settle_ns=74.0)
+    assert misses(predicted, measured, "tt") == {("tt", "c_err_pct"), ("tt", "threshold_na"),
+                                                 ("tt", "settle_ns")}

@@ -21,7 +21,8 @@ adc8 is the 8-bit current-mode algorithmic ADC of our fuzzy controller chip. It 
 | simulation runner and gm/ID tables | built |
 | x2 mirror arrays mirror_n and mirror_p | built, DRC, LVS and extraction clean in sign-off |
 | layout check for dummies and guard rings | built |
-| bit cell, trim slices, adc_bias, chains of 4 to 8 stages | not built yet |
+| sizing module, bit cells and trim slices | netlisted at schematic level, stage bench on stage_n, misses listed in `signoff/pending` |
+| adc_bias, chains of 4 to 8 stages, layouts of the bit cells | not built yet |
 | benches, calibration, views and datasheet | not built yet |
 
 Everything that is not built or not met yet stands in `signoff/pending`, one row per item. The doc folder holds the design notes, the characterisation reports and the findings of the design review with their status.
