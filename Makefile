@@ -55,9 +55,9 @@ mirrors: tables netlists extracted
 drift: tables
 	$(PYTHON) -m adcgen.drift
 
-# sizes and predictions of every stage, the stage bench on stage_n and the input study, written to doc/sizing.rst
+# sizes and predictions of every stage, the stage bench on every cell and the input study, written to doc/sizing.rst
 sizing: tables
-	$(PYTHON) -m adcgen.sizing --bench stage_n
+	$(PYTHON) -m adcgen.sizing --bench all --jobs $(JOBS)
 
 # the paper's 1/64 mirror mismatch claim against the error model, untrimmed
 mismatch:

@@ -413,6 +413,7 @@ def predict(plan, plans, tables):
         "r_vt_pct": 100 * spread * reference_vt, "r_beta_pct": 100 * spread * reference_beta,
         "early_v": early_voltage(own, plan.unit, carry),
         "offset_na": 0.0,
+        "toggle_na": 0.0,
         "offset_budget_na": offset_budget_na(plan.index, iref),
     }
     figures["threshold_na"] = 1e9 * iref / 2 * (1 + (figures["r_sys_pct"] - figures["a_sys_pct"]) / 100)
@@ -537,6 +538,52 @@ def list_table(header, rows, indent="   "):
     return lines
 
 
+BENCH_ROWS = (
+    ("a(k) error (%)", "a_err_pct", "{:+.3f}"),
+    ("c(k) error (%)", "c_err_pct", "{:+.3f}"),
+    ("R(k) error (%)", "r_err_pct", "{:+.3f}"),
+    ("copy B against A (%)", "ca_err_pct", "{:+.3f}"),
+    ("threshold (nA)", "threshold_na", "{:.0f}"),
+    ("comparator offset (nA)", "offset_na", "{:+.0f}"),
+    ("copy B offset (LSB of the stage's output)", "copy_b_offset_lsb", "{:+.3f}"),
+    ("band where the bit toggles (nA)", "toggle_na", "{:.0f}"),
+    ("settling to half an LSB (ns)", "settle_ns", "{:.1f}"),
+    ("bit latency (ns)", "latency_ns", "{:.1f}"),
+    ("supply, largest (uA)", "idd_ua", "{:.1f}"),
+)
+
+
+def bench_section(bench, plans, command):
+    """The stage bench's figures, one column per cell and corner."""
+    from . import stagebench
+
+    by_cell = {plan.cell: plan for plan in plans}
+    keys = list(bench)
+    lines = [f"``{command}`` runs the stage bench (adcgen.stagebench) on every bit cell at tt and ss_hot. One",
+             "transient from all nodes at zero walks a schedule of input points, two threshold ramps, every",
+             "trim code and a step from full scale to zero, with the next stage of the other polarity as",
+             "load. A column that the bench could not read gives the reason in its last row.", ""]
+    header = ["figure"] + [f"{cell} {corner}" for cell, corner in keys]
+    rows = []
+    for label, name, form in BENCH_ROWS:
+        rows.append([label] + [form.format(bench[key][name]) if isinstance(bench[key], dict) else "-"
+                               for key in keys])
+    rows.append(["residue at 1.3 Iref (Iref)"] + [f"{bench[key]['limit'][-1]:.3f}" if isinstance(bench[key], dict)
+                                                   else "-" for key in keys])
+    trims = []
+    for key in keys:
+        figures = bench[key]
+        if isinstance(figures, dict) and "trim" in figures:
+            trim = stagebench.trim_figures(by_cell[key[0]], figures["trim"])
+            trims.append(f"{'yes' if trim['monotonic'] else 'no'}, {trim['middle_steps']:+.1f}, "
+                         f"{trim['span_pct']:.1f}")
+        else:
+            trims.append("-")
+    rows.append(["trim: monotonic, middle code (steps), span (%)"] + trims)
+    rows.append(["bench"] + ["read" if isinstance(bench[key], dict) else bench[key] for key in keys])
+    return list_table(header, rows) + [""]
+
+
 def report(plans, predictions, bench, sections, command="make sizing"):
     distinct = {}
     for plan in plans:
@@ -565,20 +612,7 @@ def report(plans, predictions, bench, sections, command="make sizing"):
               "design target, before the comparators.", ""]
     lines += ["Stage bench", "-----------", ""]
     if bench:
-        lines += [f"The stage bench (adcgen.stagebench, run by {command} on the cells named below) measures each",
-                  "figure on the schematic with bench sources, and the next stage of the other polarity as",
-                  "load.", ""]
-        names = ("a_err_pct", "c_err_pct", "r_err_pct", "ca_err_pct", "threshold_na", "offset_na",
-                 "copy_b_offset_lsb", "settle_ns", "latency_ns", "idd_ua")
-        header = ["cell", "corner"] + list(names) + ["limit at 1.3 Iref"]
-        rows = []
-        for (cell, corner), figures in bench.items():
-            if isinstance(figures, str):
-                rows.append([cell, corner] + ["not measured"] * len(names) + [figures])
-                continue
-            rows.append([cell, corner] + [f"{figures[name]:.3g}" for name in names] + [f"{figures['limit'][-1]:.3f}"])
-        lines += list_table(header, rows)
-        lines.append("")
+        lines += bench_section(bench, plans, command)
     for section in sections:
         lines += [section, ""]
     return "\n".join(lines).rstrip() + "\n"
@@ -593,7 +627,8 @@ def main(argv=None):
     parser.add_argument("--rundir", default="build/sizing")
     parser.add_argument("--stages", type=int, default=8)
     parser.add_argument("--full-scale", type=float, default=FULL_SCALE)
-    parser.add_argument("--bench", action="append", help="cells the stage bench measures")
+    parser.add_argument("--bench", action="append", help="cells the stage bench measures, or all")
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
         tables = Tables(args.tables)
@@ -604,13 +639,10 @@ def main(argv=None):
         return 2
 
     bench = {}
-    for cell in args.bench or ():
-        try:
-            bench.update(stagebench.run(plans, Path(args.rundir) / "stage", cells=(cell,), jobs=2))
-        except (stagebench.BenchError, spice.SpiceError) as error:
-            for corner in ("tt", "ss_hot"):
-                bench[(cell, corner)] = str(error).splitlines()[0][:120]
-    rows = frontend.study(Path(args.rundir) / "frontend", jobs=2)
+    if args.bench:
+        cells = None if args.bench == ["all"] else tuple(args.bench)
+        bench = stagebench.run(plans, Path(args.rundir) / "stage", cells=cells, jobs=args.jobs, strict=False)
+    rows = frontend.study(Path(args.rundir) / "frontend", jobs=min(args.jobs, 3))
     sections = [frontend.report_section(rows, command="make frontend"), mismatch.report_section()]
     text = report(plans, predictions, bench, sections)
     Path(args.report).write_text(text)

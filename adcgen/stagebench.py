@@ -11,22 +11,20 @@ from . import netlist, sizing, spice, stagecell
 SOURCE_CAP = "100f"
 POINTS = {"zero": 0.0, "low1": 0.1, "low2": 0.4, "high1": 0.6, "high2": 0.9,
           "limit1": 1.0, "limit2": 1.15, "limit3": 1.3}
-SWEEP_STEPS = 260           # over 0 to 1.3 Iref, so every point of POINTS lies on the grid
-SPAN = 1.3
-FINE_SPAN = 0.02
-FINE_STEPS = 100
+POWER_UP = 1e-6
+SETTLE = 2e-6
+HOLD = 2e-6
+RAMP = 10e-6
+RAMP_SPAN = 0.02
 TRIM_INPUT = 0.75
-TRIM_HOLD = 100e-9
-TRIM_EDGE = 1e-9
+TRIM_HOLD = 0.5e-6
+EDGE = 1e-9
+STEP_HOLD = 1e-6
+STEP_WINDOW = 400e-9
+TIME_STEP = 2e-9
 LIMIT_RANGE = (1.05, 1.3)
-STEP_AT = 20e-9
-STEP_EDGE = 1e-9
-TRAN_STOP = 400e-9
-TRAN_STEP = 0.2e-9
 DUMP = {"nmos": (2.44, 1.0), "pmos": (4.21, 0.5)}
-WAVEFORM = "step.txt"
-SWEEP_FILE = "sweep.txt"
-TRIM_FILE = "trim.txt"
+WAVEFORM = "bench.txt"
 
 
 class BenchError(Exception):
@@ -67,103 +65,148 @@ def write_netlist(plans, path):
     return path
 
 
-def staircase(plan, vdd):
-    """PWL sources of the trim bits that walk every code, one hold each."""
-    sources = []
-    codes = 2 ** plan.trim_bits
-    for bit in range(plan.trim_bits):
-        points = []
-        for code in range(codes):
-            level = vdd if (code >> bit) & 1 else 0
-            start = code * TRIM_HOLD + (TRIM_EDGE if code else 0)
-            points.append(f"{start:g} {level:g} {(code + 1) * TRIM_HOLD:g} {level:g}")
-        sources.append(" ".join(points))
-    return sources
+class Schedule:
+    """Piecewise-linear stimuli of one bench transient, with the times to sample them."""
+
+    def __init__(self, plan, vdd):
+        self.plan = plan
+        self.vdd = vdd
+        self.time = 0.0
+        self.input = [(0.0, 0.0)]
+        self.bits = [[(0.0, 0.0)] for _ in range(plan.trim_bits)]
+        self.samples = {}
+        self.ramps = []
+        self.step_at = None
+
+    def hold_input(self, value, duration, name=None):
+        self.input += [(self.time + EDGE, value), (self.time + duration, value)]
+        self.time += duration
+        if name:
+            self.samples[name] = self.time - EDGE
+
+    def set_bits(self, code):
+        for bit, points in enumerate(self.bits):
+            level = self.vdd if (code >> bit) & 1 else 0.0
+            points += [(self.time + EDGE, level)]
+
+    def end_bits(self):
+        for points in self.bits:
+            points.append((self.time, points[-1][1]))
+
+    @staticmethod
+    def pwl(points):
+        return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def deck(plan, load, netlist_path, corner, transient=True):
-    process, vdd, temp = sizing.CORNERS[corner]
+def schedule(plan, vdd):
     iref = plan.iref
     pedestal = bench_pedestal(plan)
-    centre = iref / 2 + pedestal
     middle = 2 ** (plan.trim_bits - 1) if plan.trimmed else 0
-    full = iref + pedestal
-    low = pedestal + (50e-9 if plan.index == 1 else 0.0)
-    step_pwl = f"0 {full:.6g} {STEP_AT:g} {full:.6g} {STEP_AT + STEP_EDGE:g} {low:.6g}"
+    plan_schedule = Schedule(plan, vdd)
+    plan_schedule.set_bits(middle)
 
-    def levels(code):
-        return [vdd if (code >> bit) & 1 else 0 for bit in range(plan.trim_bits)]
+    # power up at the first point, then every point
+    plan_schedule.input = [(0.0, 0.0), (POWER_UP, pedestal)]
+    plan_schedule.time = POWER_UP
+    plan_schedule.hold_input(pedestal, SETTLE)
+    for name, fraction in POINTS.items():
+        plan_schedule.hold_input(fraction * iref + pedestal, HOLD, name)
+
+    # threshold, up and down through Iref / 2 so the comparator's lag cancels
+    centre = iref / 2 + pedestal
+    low, high = centre * (1 - RAMP_SPAN), centre * (1 + RAMP_SPAN)
+    plan_schedule.hold_input(low, HOLD)
+    start = plan_schedule.time
+    plan_schedule.input.append((start + RAMP, high))
+    plan_schedule.input.append((start + RAMP + HOLD, high))
+    plan_schedule.input.append((start + 2 * RAMP + HOLD, low))
+    plan_schedule.ramps = [(start, start + RAMP, low, high),
+                           (start + RAMP + HOLD, start + 2 * RAMP + HOLD, high, low)]
+    plan_schedule.time = start + 2 * RAMP + HOLD
+
+    # every trim code above the carry
+    if plan.trimmed:
+        trim_input = TRIM_INPUT * iref + pedestal
+        plan_schedule.hold_input(trim_input, HOLD)
+        for code in range(2 ** plan.trim_bits):
+            plan_schedule.set_bits(code)
+            plan_schedule.hold_input(trim_input, TRIM_HOLD, f"trim_{code}")
+        plan_schedule.set_bits(middle)
+
+    # full scale, then the step to zero
+    plan_schedule.hold_input(iref + pedestal, STEP_HOLD)
+    plan_schedule.step_at = plan_schedule.time
+    low_end = pedestal + (50e-9 if plan.index == 1 else 0.0)
+    plan_schedule.hold_input(low_end, STEP_WINDOW)
+    plan_schedule.end_bits()
+    return plan_schedule
+
+
+def deck(plan, load, netlist_path, corner):
+    process, vdd, temp = sizing.CORNERS[corner]
+    timing = schedule(plan, vdd)
+    ramp = [(0.0, 0.0), (POWER_UP, 1.0), (timing.time, 1.0)]
+
+    def scaled(value):
+        return Schedule.pwl([(time, level * value) for time, level in ramp])
 
     return spice.render(
         "stage.sp.j2", cell=plan.cell, corner=corner, header=spice.header(process, temp),
-        netlist=Path(netlist_path).resolve(), polarity=plan.polarity, vdd=vdd, temp=temp,
-        full=f"{full:.6g}", low=f"{low:.6g}", step_pwl=step_pwl,
-        step_at=f"{STEP_AT:g}", step_end=f"{STEP_AT + STEP_EDGE:g}",
+        netlist=Path(netlist_path).resolve(), polarity=plan.polarity, temp=temp,
+        supply=scaled(vdd), input=Schedule.pwl(timing.input),
+        feed=scaled(plan.feed * plan.iref), load_feed=scaled(load.feed * load.iref),
         source_cap=SOURCE_CAP if plan.index == 1 else "",
-        feed=f"{plan.feed * iref:.6g}", load_feed=f"{load.feed * load.iref:.6g}",
-        trimmed=plan.trimmed, slice=plan.slice_cell, trim_bits=plan.trim_bits, middle=levels(middle),
-        trim_sources=staircase(plan, vdd) if plan.trimmed else [],
-        trim_tstep=f"{TRIM_HOLD / 50:g}", trim_stop=f"{2 ** plan.trim_bits * TRIM_HOLD:g}", trim_file=TRIM_FILE,
-        trim_input=f"{TRIM_INPUT * iref + pedestal:.6g}",
+        trimmed=plan.trimmed, slice=plan.slice_cell, trim_bits=plan.trim_bits,
+        trim_sources=[Schedule.pwl(points) for points in timing.bits],
         load=load.cell, dump=DUMP[load.polarity],
-        span=f"{SPAN * iref:.6g}", sweep_step=f"{SPAN * iref / SWEEP_STEPS:.6g}", sweep_file=SWEEP_FILE,
-        fine=(f"{centre * (1 - FINE_SPAN):.6g}", f"{centre * (1 + FINE_SPAN):.6g}",
-              f"{2 * FINE_SPAN * centre / FINE_STEPS:.6g}"),
-        transient=transient, tran_step=f"{TRAN_STEP:g}", tran_stop=f"{TRAN_STOP:g}", waveform=WAVEFORM,
-    )
+        step=f"{TIME_STEP:g}", stop=f"{timing.time:.6g}", waveform=WAVEFORM,
+    ), timing
 
 
-def figure_names(plan, transient=True):
-    return ["threshold", "idd_max", "done"]
+def figure_names():
+    return ["done"]
 
 
-def read_columns(path, columns):
-    """Columns of a wrdata file: the sweep variable, then one value column per vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled ({error})") from None
-    if data.shape[1] != 2 * columns or len(data) < 3:
-        raise BenchError(f"{path} holds {data.shape[1]} columns and {len(data)} rows, expected {2 * columns}")
-    return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)]
-
-
-def sweep_points(plan, path):
-    """Residue at each input of POINTS, read off the continued sweep, as res_NAME figures."""
-    inputs, residue, _, _ = read_columns(path, 3)
-    if len(inputs) != SWEEP_STEPS + 1:
-        raise BenchError(f"{path}: the sweep stopped after {len(inputs)} of {SWEEP_STEPS + 1} points")
-    pedestal = bench_pedestal(plan)
+def sampled(timing, time, residue, bit, supply):
+    """Residue, bit and supply at each sample time, and the threshold from both ramps."""
     values = {}
-    for name, fraction in POINTS.items():
-        index = int(np.argmin(np.abs(inputs - pedestal - fraction * plan.iref)))
-        values[f"res_{name}"] = float(residue[index])
-    return values
-
-
-def trim_points(plan, path):
-    time, residue = read_columns(path, 1)
-    values = {}
-    for code in range(2 ** plan.trim_bits):
-        sample = (code + 1) * TRIM_HOLD - TRIM_HOLD / 20
-        values[f"trim_{code}"] = float(np.interp(sample, time, residue))
+    for name, at in timing.samples.items():
+        if name.startswith("trim_"):
+            values[name] = float(np.interp(at, time, residue))
+            continue
+        for key, trace in (("res", residue), ("bit", bit), ("idd", supply)):
+            values[f"{key}_{name}"] = float(np.interp(at, time, trace))
+    # Near its threshold the comparator may toggle for a while (a limit cycle). The threshold is
+    # the mean of the first crossing on each ramp, and the band where it toggles is a figure.
+    vdd = timing.vdd
+    firsts, bands = [], []
+    for start, stop, low, high in timing.ramps:
+        window = (time >= start) & (time <= stop)
+        high_bit = bit[window] > vdd / 2
+        edges = np.nonzero(high_bit[:-1] != high_bit[1:])[0]
+        if len(edges) == 0:
+            raise BenchError("the bit did not cross VDD/2 on a threshold ramp")
+        inputs = low + (high - low) * (time[window][edges + 1] - start) / (stop - start)
+        firsts.append(inputs[0])
+        bands.append(abs(inputs[-1] - inputs[0]))
+    values["threshold"] = sum(firsts) / 2
+    values["toggle_band"] = max(bands)
+    values["idd_max"] = max(values[f"idd_{name}"] for name in POINTS)
     return values
 
 
 def read_waveform(path):
+    """Time, residue, bit and supply from the bench's wrdata file."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"waveform {path} is missing")
     try:
-        data = np.loadtxt(path)
+        data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BenchError(f"waveform {path} is garbled ({error})") from None
-    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 10:
-        raise BenchError(f"waveform {path} has no usable columns")
-    return data[:, 0], data[:, 1], data[:, 3]
+    if data.shape[1] != 6 or len(data) < 10:
+        raise BenchError(f"waveform {path} has {data.shape[1]} columns and {len(data)} rows, expected 6")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
 def last_outside(time, values, final, tolerance):
@@ -181,23 +224,23 @@ def last_outside(time, values, final, tolerance):
     return time[index + 1]
 
 
-def settling(time, residue, bit, plan, vdd):
+def settling(time, residue, bit, plan, vdd, step_at):
     """Input settling to half an LSB of the stage, read on copy B (twice the input), and the bit's latency."""
-    after = time >= STEP_AT
+    after = time >= step_at
     if after.sum() < 10:
         raise BenchError("the transient holds no samples after the step")
     time, residue, bit = time[after], residue[after], bit[after]
     tolerance = 2 ** (plan.index - 1) * 50e-9 * plan.iref / sizing.IREF
-    settle = last_outside(time, residue, residue[-1], 2 * tolerance) - STEP_AT
+    settle = last_outside(time, residue, residue[-1], 2 * tolerance) - step_at
     high = bit > vdd / 2
     if high[-1]:
         raise BenchError("the bit still reads 1 at the end of the step to zero")
     crossings = np.nonzero(high[:-1] != high[1:])[0]
-    latency = (time[crossings[-1] + 1] - STEP_AT) if len(crossings) else 0.0
+    latency = (time[crossings[-1] + 1] - step_at) if len(crossings) else 0.0
     return settle, latency
 
 
-def evaluate(plan, values, corner, waveform=None):
+def evaluate(plan, values, corner, step=None):
     """Figures of one stage at one corner, in the units of the sizing report."""
     for name in ("res_high1", "res_high2", "res_low1", "res_low2", "threshold"):
         if name not in values or not math.isfinite(values[name]):
@@ -226,15 +269,18 @@ def evaluate(plan, values, corner, waveform=None):
         "offset_na": comparator * 1e9,
         "copy_b_offset_lsb": offset_b / out_lsb,
         "idd_ua": values["idd_max"] * 1e6,
+        "toggle_na": values.get("toggle_band", 0.0) * 1e9,
         "limit": [residue(f"limit{index}") / iref for index in (1, 2, 3)],
     }
     if plan.trimmed:
         codes = range(2 ** plan.trim_bits)
         trim_input = TRIM_INPUT * iref
         figures["trim"] = [(a * trim_input - (values[f"trim_{code}"] - replica)) / iref for code in codes]
-    if waveform is not None:
+    if step is not None:
         _, vdd, _ = sizing.CORNERS[corner]
-        figures["settle_ns"], figures["latency_ns"] = (value * 1e9 for value in settling(*waveform, plan, vdd))
+        time, residue, bit, step_at = step
+        figures["settle_ns"], figures["latency_ns"] = (value * 1e9 for value in
+                                                       settling(time, residue, bit, plan, vdd, step_at))
     return figures
 
 
@@ -250,26 +296,32 @@ def trim_figures(plan, levels):
     }
 
 
-def run(plans, rundir, corners=("tt", "ss_hot"), cells=None, transient=True, jobs=2):
+def run(plans, rundir, corners=("tt", "ss_hot"), cells=None, jobs=2, strict=True):
+    """Figures per (cell, corner). With strict off, a cell the bench cannot read gets the reason."""
     rundir = Path(rundir)
     chosen = [plan for plan in distinct_plans(plans) if cells is None or plan.cell in cells]
+    if not chosen:
+        raise BenchError(f"no stage cell named {', '.join(cells or ())}")
     path = write_netlist(plans, rundir / "cells.spice")
-    jobs_list, keys = [], []
+    work, keys = [], []
     for plan in chosen:
         load = load_for(plan, plans)
         for corner in corners:
-            keys.append((plan, corner))
-            jobs_list.append({"deck": deck(plan, load, path, corner, transient),
-                              "rundir": rundir / f"{plan.cell}_{corner}",
-                              "figures": figure_names(plan, transient), "name": "stage"})
-    results = spice.run_many(jobs_list, workers=jobs)
+            text, timing = deck(plan, load, path, corner)
+            keys.append((plan, corner, timing))
+            work.append({"deck": text, "rundir": rundir / f"{plan.cell}_{corner}",
+                         "figures": figure_names(), "name": "stage"})
+    spice.run_many(work, workers=jobs)
     figures = {}
-    for (plan, corner), job, values in zip(keys, jobs_list, results):
-        values = dict(values, **sweep_points(plan, job["rundir"] / SWEEP_FILE))
-        if plan.trimmed:
-            values.update(trim_points(plan, job["rundir"] / TRIM_FILE))
-        waveform = read_waveform(job["rundir"] / WAVEFORM) if transient else None
-        figures[(plan.cell, corner)] = evaluate(plan, values, corner, waveform)
+    for (plan, corner, timing), job in zip(keys, work):
+        try:
+            time, residue, bit, supply = read_waveform(job["rundir"] / WAVEFORM)
+            values = sampled(timing, time, residue, bit, supply)
+            figures[(plan.cell, corner)] = evaluate(plan, values, corner, (time, residue, bit, timing.step_at))
+        except BenchError as error:
+            if strict:
+                raise BenchError(f"{plan.cell} at {corner}: {error}") from None
+            figures[(plan.cell, corner)] = str(error)
     return figures
 
 

@@ -254,6 +254,19 @@ run with widths scaled instead showed the kit's narrow-width effect, a 2 % error
 and a 15 um device at equal density. The figures of the sizing study are on the sizing page of
 this folder (``make sizing``).
 
+The stage bench runs one transient per cell and corner rather than DC sweeps. With the
+comparison node inside its dead band there is no DC path at that node, and ngspice's DC sweeps
+on the PMOS-input cells fell back to pseudo-transient operating points that did not satisfy
+Kirchhoff's current law (a diode carrying 26 uA for an input of 8.7 uA). The transient starts
+from all nodes at zero with the supply ramped in 1 us, so every run also powers the cell up.
+
+What the bench shows is not a finished cell. The comparator toggles with a period of about
+90 ns whenever the comparison current is within at least 2 % of Iref / 2 (the width of the
+bench's ramp), so the bit-1 and bit-0 residues alternate at the next stage. The points of the
+schedule away from the threshold settle and give steady residues, and the residue limit holds
+between 1.11 and 1.22 Iref. Stage 1's active input leaves a(1) several percent off, and the
+trim slices are not monotonic. Each of these is an open row of the pending list.
+
 
 Run times
 ---------

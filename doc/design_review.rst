@@ -13,10 +13,10 @@ its status. This release holds the foundation of the project, which is the
 simulation runner, the gm/ID tables, the two x2 mirror cells mirror_n and
 mirror_p with DRC, LVS and extraction in sign-off, and the layout check for
 dummies and guard rings. It now also holds the sizing module and its report
-(``make sizing``), the bit cell netlists at schematic level with the stage
-bench (tests/test_stagebench.py), the study of the input of stages 1 and 2
-(``make frontend``) and the drift run of a trimmed stage 1 (``make
-drift-cell``). The compiled chain, adc_bias, the calibration and the
+(``make sizing``, which also runs the stage bench on every bit cell), the bit
+cell netlists at schematic level with a stage bench test on stage_n
+(tests/test_stagebench.py), and the study of the input of stages 1 and 2
+(``make frontend``). The drift run of a trimmed stage 1 is not built. The compiled chain, adc_bias, the calibration and the
 linearity, step, supply and fft benches are not built yet, so many tests named
 below are still missing, and the status says which. Each open item is a row of
 the pending list, named in the status. ``work:design_review`` stays on that
@@ -62,9 +62,10 @@ Iref, which is 25.6 uA.
        steps of 32, 16, 8 and 4
      - Partly. The trim slices are netlisted. The fixed part of the trimmed
        Iref copy is a whole unit and the slice sinks half its range, so the
-       middle code gives one unit, and the stage bench holds every trim code
-       against the sizing prediction. The calibration and the linearity bench
-       are missing (``work:calibration``).
+       middle code gives one unit. ``make sizing`` measures every trim code
+       of stages 1 to 4, and none of the four slices came out monotonic in
+       that run (``work:trim_slice``). The calibration and the linearity
+       bench are missing (``work:calibration``).
    * - D3
      - The even stages need an NMOS Iref sink, whose local diode must be fed
        by a pushed current, but the NMOS master array can only pull. R(2)
@@ -74,8 +75,9 @@ Iref, which is 25.6 uA.
        array.
      - the stage bench measuring R(k) of every stage of adc8 on the
        schematic, and LVS of adc_bias in sign-off
-     - Partly. The stage bench measures R(k) of each bit cell on the
-       schematic at tt and ss_hot. adc_bias and the compiled chain are not
+     - Partly. ``make sizing`` runs the stage bench on each bit cell on the
+       schematic at tt and ss_hot and prints R(k), and the stage bench test
+       holds R(k) of stage_n. adc_bias and the compiled chain are not
        built yet (``work:bias``, ``work:prediction_check``).
    * - D4
      - At full scale the PMOS-input stages draw 3 r + Iref, 103 to 122 uA,
@@ -189,9 +191,11 @@ Iref, which is 25.6 uA.
        2^(k-1) x 25 nA, and the calibration measures both codes of a carry.
      - the stage bench's offset measurement held against the sizing
        prediction
-     - Partly. The stage bench measures the comparator offset of each bit
-       cell on the schematic at tt and ss_hot and holds it against the sizing
-       prediction. The compiled chain and the calibration are missing
+     - Partly. ``make sizing`` measures the comparator offset of each bit
+       cell on the schematic at tt and ss_hot, and the stage bench test holds
+       stage_n's against the sizing prediction, where it is a listed miss.
+       Near its threshold the comparator toggles over a band of several
+       hundred nA, which is an open finding of its own. The compiled chain and the calibration are missing
        (``work:prediction_check``, ``work:calibration``).
 
 
@@ -224,8 +228,9 @@ two of them, R2 and R3.
        at transistor level in every sample.
      - the residue limit in tests/test_stagebench.py, and the linearity
        bench's top transitions in every mismatch sample
-     - Partly. The bit cells carry the residue limit, and the stage bench
-       holds it at every corner. The linearity bench and the compiled chain
+     - Partly. The bit cells carry the residue limit. The stage bench test
+       holds it on stage_n at tt and ss_hot, and ``make sizing`` measures it
+       on every cell at both corners; the other three corners are not run. The linearity bench and the compiled chain
        are not built yet (``work:review_overrange``,
        ``adc:spec:no_missing_codes``).
    * - R2
@@ -239,12 +244,11 @@ two of them, R2 and R3.
        no_missing_codes row runs 40 trimmed samples at every corner. The
        offset-voltage trim first chosen for this case was dropped in the
        third reading (T2).
-     - ``make drift-cell``, the sizing report's carry error at -40 and
+     - a cell-level drift run, the sizing report's carry error at -40 and
        125 C, and the no_missing_codes row at every corner
-     - Partly. ``make drift-cell`` trims 20 fixed-seed mismatch samples of
-       stage 1 driving a nominal stage 2 at 3.3 V and 27 C and measures them
-       at -40 and 125 C. ``make sizing`` prints the carry error a 27 C trim
-       leaves on a die at 2 sigma. No trimmed sample of the compiled chain
+     - Partly. ``make sizing`` prints the carry error a 27 C trim leaves on a
+       die at 2 sigma. The cell-level drift run of stage 1 is not built,
+       because stage 1 does not meet its own nominal figures yet. No trimmed sample of the compiled chain
        runs at the corners yet (``work:review_trim_drift``,
        ``adc:spec:no_missing_codes``).
    * - R3
@@ -321,8 +325,9 @@ current.
        30 uA. The large pedestal takes 251.6 ns, so the active input is
        chosen. Its copy B pedestal offset is 5.3 LSB sigma in 20 seeds
        against 0.2 LSB allowed, which is an open miss (the large pedestal's
-       is 0.38 LSB). The stage bench holds each bit cell's settling against
-       the sizing prediction. The step bench is not built yet
+       is 0.38 LSB). ``make sizing`` measures each bit cell's settling, and
+       the stage bench test holds stage_n's against the sizing prediction,
+       where it is a listed miss. The step bench is not built yet
        (``adc:spec:settling``).
    * - T2
      - One trim per stage makes the carry continuous but not the two halves
@@ -337,9 +342,9 @@ current.
        budget line.
      - the sizing report's INL line, the stage bench's a(k) and c(k), and
        the inl row
-     - Partly. ``make sizing`` prints the INL that c(k)/a(k) leaves, and the
-       stage bench holds a(k) and c(k) of each bit cell against the sizing
-       prediction. The calibration and the linearity bench are missing
+     - Partly. ``make sizing`` prints the INL that c(k)/a(k) leaves and
+       measures a(k) and c(k) of each bit cell, and the stage bench test holds
+       stage_n's against the sizing prediction. The calibration and the linearity bench are missing
        (``adc:spec:inl``).
    * - T3
      - One mismatch sample makes about 18 search steps and 23 later

@@ -9,6 +9,7 @@ from adcgen import sizing, stagebench
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = ("tt", "ss_hot")
+STEP_AT = 20e-9
 
 # tolerances of each prediction, absolute and relative, the looser of the two
 TOLERANCES = {
@@ -17,11 +18,13 @@ TOLERANCES = {
     "r_err_pct": (0.1, 0.2),
     "threshold_na": (10.0, 0.0),
     "offset_na": (10.0, 0.0),
+    "toggle_na": (10.0, 0.0),
     "settle_ns": (0.0, 0.25),
     "idd_ua": (0.0, 0.2),
 }
 PREDICTED = {"a_err_pct": "a_sys_pct", "c_err_pct": "c_sys_pct", "r_err_pct": "r_sys_pct",
-             "threshold_na": "threshold_na", "offset_na": "offset_na", "settle_ns": "settle_ns",
+             "threshold_na": "threshold_na", "offset_na": "offset_na", "toggle_na": "toggle_na",
+             "settle_ns": "settle_ns",
              "idd_ua": "supply_ua"}
 
 
@@ -113,21 +116,21 @@ def test_settling_picks_the_last_excursion():
     residue = np.where(time < 100e-9, 1e-6, 0.0)
     residue[2000] = 1e-6
     bit = np.zeros_like(time)
-    settle, _ = stagebench.settling(time, residue, bit, plan_of(), 3.3)
-    assert settle == pytest.approx(200e-9 + 0.1e-9 - stagebench.STEP_AT, abs=0.2e-9)
+    settle, _ = stagebench.settling(time, residue, bit, plan_of(), 3.3, STEP_AT)
+    assert settle == pytest.approx(200e-9 + 0.1e-9 - STEP_AT, abs=0.2e-9)
 
 
 def test_unsettled_step_fails():
     time = np.linspace(0, 400e-9, 4001)
     residue = 1e-5 * time / time[-1]
     with pytest.raises(stagebench.BenchError, match="not settled"):
-        stagebench.settling(time, residue, np.zeros_like(time), plan_of(), 3.3)
+        stagebench.settling(time, residue, np.zeros_like(time), plan_of(), 3.3, STEP_AT)
 
 
 def test_stale_bit_fails():
     time = np.linspace(0, 400e-9, 4001)
     with pytest.raises(stagebench.BenchError, match="still reads 1"):
-        stagebench.settling(time, np.zeros_like(time), np.full_like(time, 3.3), plan_of(), 3.3)
+        stagebench.settling(time, np.zeros_like(time), np.full_like(time, 3.3), plan_of(), 3.3, STEP_AT)
 
 
 def test_missing_figure_fails():
@@ -136,20 +139,57 @@ def test_missing_figure_fails():
                                         "res_low2": 1.0}, "tt")
 
 
-def test_garbled_sweep_fails(tmp_path):
-    path = tmp_path / "sweep.txt"
-    path.write_text("0 1 0 x\n")
-    with pytest.raises(stagebench.BenchError):
-        stagebench.read_columns(path, 3)
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "bench.txt"
+    path.write_text("0 1 0 x 0 1\n" * 20)
+    with pytest.raises(stagebench.BenchError, match="garbled"):
+        stagebench.read_waveform(path)
+    path.write_text("0 1 0 1\n" * 20)
+    with pytest.raises(stagebench.BenchError, match="columns"):
+        stagebench.read_waveform(path)
     with pytest.raises(stagebench.BenchError, match="missing"):
-        stagebench.read_columns(tmp_path / "none.txt", 3)
+        stagebench.read_waveform(tmp_path / "none.txt")
+
+
+def ramp_case(crossings):
+    """A bench waveform whose bit crosses VDD/2 at the given fractions of one up ramp."""
+    timing = stagebench.Schedule(plan_of(), 3.3)
+    timing.ramps = [(0.0, 1.0, 10e-6, 11e-6), (1.0, 2.0, 11e-6, 10e-6)]
+    timing.samples = {name: 0.0 for name in stagebench.POINTS}
+    time = np.linspace(0.0, 2.0, 20001)
+    bit = np.zeros_like(time)
+    for index, at in enumerate(crossings):
+        bit[time >= at] = 3.3 if index % 2 == 0 else 0.0
+    bit[time >= 1.0] = 3.3
+    bit[time >= 1.5] = 0.0
+    return timing, time, bit
+
+
+def test_threshold_from_both_ramps():
+    timing, time, bit = ramp_case([0.5])
+    values = stagebench.sampled(timing, time, np.zeros_like(time), bit, np.zeros_like(time))
+    assert values["threshold"] == pytest.approx(10.5e-6, abs=2e-10)
+    assert values["toggle_band"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_toggle_band_is_measured():
+    timing, time, bit = ramp_case([0.4, 0.45, 0.6])
+    values = stagebench.sampled(timing, time, np.zeros_like(time), bit, np.zeros_like(time))
+    assert values["toggle_band"] == pytest.approx(0.2e-6, abs=2e-10)
+
+
+def test_a_ramp_without_crossing_fails():
+    timing, time, bit = ramp_case([])
+    bit[:] = 0.0
+    with pytest.raises(stagebench.BenchError, match="did not cross"):
+        stagebench.sampled(timing, time, np.zeros_like(time), bit, np.zeros_like(time))
 
 
 def test_misses_in_both_orders():
     predicted = {name: 0.0 for name in PREDICTED.values()}
     predicted.update(threshold_na=12800.0, settle_ns=100.0, supply_ua=40.0)
     measured = {"a_err_pct": 0.05, "c_err_pct": -0.11, "r_err_pct": 0.0, "threshold_na": 12811.0,
-                "offset_na": -9.0, "settle_ns": 126.0, "idd_ua": 40.0}
+                "offset_na": -9.0, "toggle_na": 0.0, "settle_ns": 126.0, "idd_ua": 40.0}
     assert misses(predicted, measured, "tt") == {("tt", "c_err_pct"), ("tt", "threshold_na"),
                                                  ("tt", "settle_ns")}
     measured.update(c_err_pct=0.11, threshold_na=12789.0, settle_ns=74.0)
