@@ -110,6 +110,11 @@ def stage(plan):
     b.add("XBM", "p", "QCAS", "CAS", rail_p, plan.bias_unit)
     b.diode("XBD", "q", "QCAS", rail_q, plan.bias_q_unit)
 
+    # Copy B's cascode gate has a bias of its own. Switched onto CAS, its charge pulled CAS down
+    # by 0.7 V, starved copy A and flipped the comparator back, a 90 ns limit cycle.
+    b.add("XBQB", "q", "CASX", "IREF", rail_q, finger, plan.bias_fingers)
+    b.diode("XBPB", "p", "CASX", rail_p, plan.bias_unit)
+
     # comparator: the first inverter holds the comparison node through the follower and the dump
     b.add("XIN1", "nmos", "T", "A", "VSS", plan.inverter_n)
     b.add("XIP1", "pmos", "T", "A", "VDD", plan.inverter_p)
@@ -122,8 +127,8 @@ def stage(plan):
     b.add("XIP3", "pmos", second, first, "VDD", plan.logic_p)
 
     # copy B on while the bit is 0
-    b.add("XSN", "nmos", "CASB", "BN", "CAS", plan.switch_n)
-    b.add("XSP", "pmos", "CASB", "B", "CAS", plan.switch_p)
+    b.add("XSN", "nmos", "CASB", "BN", "CASX", plan.switch_n)
+    b.add("XSP", "pmos", "CASB", "B", "CASX", plan.switch_p)
     if b.p == "nmos":
         b.add("XSO", "nmos", "CASB", "B", "VSS", plan.switch_n)
     else:

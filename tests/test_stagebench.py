@@ -39,6 +39,8 @@ def misses(predicted, measured, corner):
         want, got = predicted[PREDICTED[figure]], measured[figure]
         if abs(got - want) > max(absolute, relative * abs(want)):
             found.add((corner, figure))
+    if abs(measured["offset_na"]) > predicted["offset_budget_na"]:
+        found.add((corner, "offset_budget"))
     return found
 
 
@@ -67,16 +69,10 @@ def test_residue_limit(bench, corner):
     assert max(limits) <= high
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_offset_within_budget(bench, corner):
-    plan, predicted, figures = bench
-    assert abs(figures[("stage_n", corner)]["offset_na"]) <= predicted["offset_budget_na"]
-
-
-def test_threshold_against_hand_calculation(bench):
-    # half of Iref, since the error model puts the carry at R / a with both ideal
-    _, _, figures = bench
-    assert figures[("stage_n", "tt")]["threshold_na"] == pytest.approx(12800, abs=40)
+def test_predicted_threshold_against_hand_calculation(bench):
+    # half of Iref, since the error model puts the carry at R / a and both are within 0.1 % of ideal
+    _, predicted, _ = bench
+    assert predicted["threshold_na"] == pytest.approx(12800, abs=13)
 
 
 # The bench's own checks
@@ -190,8 +186,11 @@ def test_misses_in_both_orders():
     predicted.update(threshold_na=12800.0, settle_ns=100.0, supply_ua=40.0)
     measured = {"a_err_pct": 0.05, "c_err_pct": -0.11, "r_err_pct": 0.0, "threshold_na": 12811.0,
                 "offset_na": -9.0, "toggle_na": 0.0, "settle_ns": 126.0, "idd_ua": 40.0}
+    predicted["offset_budget_na"] = 400.0
     assert misses(predicted, measured, "tt") == {("tt", "c_err_pct"), ("tt", "threshold_na"),
                                                  ("tt", "settle_ns")}
-    measured.update(c_err_pct=0.11, threshold_na=12789.0, settle_ns=74.0)
+    measured.update(c_err_pct=0.11, threshold_na=12789.0, settle_ns=74.0, offset_na=-401.0)
+    assert ("tt", "offset_budget") in misses(predicted, measured, "tt")
+    measured.update(offset_na=-9.0)
     assert misses(predicted, measured, "tt") == {("tt", "c_err_pct"), ("tt", "threshold_na"),
                                                  ("tt", "settle_ns")}
