@@ -8,6 +8,15 @@ KIT = "ihp-sg13g2"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+# sign-off corners of adc8: process, supply, temperature
+SIGNOFF_CORNERS = {
+    "tt": ("tt", 3.3, 27),
+    "ss_hot": ("ss", 3.0, 125),
+    "ff_cold": ("ff", 3.6, -40),
+    "sf_cold": ("sf", 3.0, -40),
+    "fs_hot": ("fs", 3.6, 125),
+}
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 LENGTH_RANGE_UM = (0.45, 10.0)
 WIDTH_MIN_UM = 0.3

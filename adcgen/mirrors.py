@@ -7,14 +7,7 @@ from pathlib import Path
 
 from . import cells, gmid, kit, spice
 
-# the signed-off corners: process, supply, temperature
-CORNERS = {
-    "tt": ("tt", 3.3, 27),
-    "ss_hot": ("ss", 3.0, 125),
-    "ff_cold": ("ff", 3.6, -40),
-    "sf_cold": ("sf", 3.0, -40),
-    "fs_hot": ("fs", 3.6, 125),
-}
+CORNERS = kit.SIGNOFF_CORNERS
 CURRENTS_UA = (1.6, 12.8, 25.6)
 CARRY_UA = 12.8
 FREQUENCY = 1e6

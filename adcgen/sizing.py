@@ -3,15 +3,16 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import frontend, gmid, kit, spice
+from . import frontend, gmid, kit
 
 IREF = 25.6e-6
 FULL_SCALE = 25.6e-6
 STAGE_RANGE = (4, 8)
 TRIMMED = 4
+STAGES = 8
 TRIM_STEP = 0.002
 FINGERS = 64                # fingers of a whole Iref copy, so that every copy ratio is a finger count
 SLICE_FINGERS = 17          # with SLICE_P_DIODE, a trim step 3.75 % above 0.2 % x 2^(k-1)
@@ -19,14 +20,7 @@ SLICE_P_DIODE = 4
 TABLE_CORNERS = kit.CORNERS
 TABLE_TEMPERATURES = kit.TEMPERATURES
 
-# Sign-off corners: process, supply, temperature
-CORNERS = {
-    "tt": ("tt", 3.3, 27),
-    "ss_hot": ("ss", 3.0, 125),
-    "ff_cold": ("ff", 3.6, -40),
-    "sf_cold": ("sf", 3.0, -40),
-    "fs_hot": ("fs", 3.6, 125),
-}
+CORNERS = kit.SIGNOFF_CORNERS
 
 # Lengths the search tries, in um
 LENGTHS_UM = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
@@ -472,9 +466,6 @@ def predict(plan, plans, tables):
     figures["inl_lsb"] = 2 * total(sigmas["ca"]) * weight / 2 if plan.trimmed else float("nan")
     figures["gate_area_um2"] = sum(device.w * device.l for device in stage_devices(plan))
     return figures
-
-
-STAGES = 8
 
 
 def gm_id_ratio(tables, plan, temp):

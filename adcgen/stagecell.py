@@ -2,7 +2,6 @@
 
 from .cells import Cell, Device
 
-MIN_WIDTH = 0.3
 OTHER = {"nmos": "pmos", "pmos": "nmos"}
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -20,15 +19,6 @@ def stage_ports(plan):
 
 def slice_ports(plan):
     return ("IREF", "TA") + trim_ports(plan) + ("VDD", "VSS")
-
-
-def scaled(size, ratio):
-    """A bias device at the density of size carrying ratio times its current; narrow ones grow long."""
-    w, l = size
-    width = w * ratio
-    if width < MIN_WIDTH:
-        return (MIN_WIDTH, round(l * MIN_WIDTH / width, 2))
-    return (round(width, 3), l)
 
 
 class Builder:
