@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard adcgen/*.py adcgen/templates/*.j2)
 
-.PHONY: all install tables netlists stagecells layouts extracted mirrors drift mismatch frontend sizing check test signoff check-layout clean
+.PHONY: all install tables netlists stagecells layouts extracted mirrors drift drift-cell mismatch frontend sizing check test signoff check-layout clean
 
 all: install tables netlists stagecells layouts
 
@@ -58,6 +58,10 @@ drift: tables
 # sizes and predictions of every stage, the stage bench on every cell and the input study, written to doc/sizing.rst
 sizing: tables
 	$(PYTHON) -m adcgen.sizing --bench all --jobs $(JOBS)
+
+# stage 1 over 20 mismatch samples, trimmed at 27 C and held at -40 and 125 C, written to doc/drift.rst
+drift-cell: tables
+	$(PYTHON) -m adcgen.driftcell --jobs $(JOBS)
 
 # the paper's 1/64 mirror mismatch claim against the error model, untrimmed
 mismatch:

@@ -426,10 +426,10 @@ def predict(plan, plans, tables):
 
     # supply: every standing branch from VDD, taken at full scale
     finger = iref / FINGERS
-    standing = (plan.diode_fingers + plan.copy_fingers + 4 * plan.pedestal_fingers + 2 * plan.bias_fingers
+    standing = (plan.diode_fingers + plan.copy_fingers + 4 * plan.pedestal_fingers + 3 * plan.bias_fingers
                 + plan.replica_fingers) * finger + INVERTER_CURRENT
     if plan.polarity == "pmos":
-        standing = 3 * (iref + plan.pedestal) + plan.bias_fingers * finger + INVERTER_CURRENT
+        standing = 3 * (iref + plan.pedestal) + 2 * plan.bias_fingers * finger + INVERTER_CURRENT
     if plan.input_kind == "active":
         standing += 6 * frontend.pedestal_ua("active") * 1e-6
     if plan.trimmed:

@@ -140,7 +140,9 @@ def run(deck, rundir, figures=(), name="deck"):
     return results
 
 
-def run_many(jobs, workers=None):
+def run_many(jobs, workers=None, keep_failures=False):
+    """Results of every job in order. A failed run raises, or with keep_failures stands in the
+    results as its SpiceError, for runs such as mismatch samples where one failure is a result."""
     folders = [Path(job["rundir"]).resolve() for job in jobs]
     if len(set(folders)) != len(folders):
         raise ValueError("every job needs a run folder of its own")
@@ -148,6 +150,6 @@ def run_many(jobs, workers=None):
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
         futures = [pool.submit(run, **job) for job in jobs]
     failures = [future.exception() for future in futures if future.exception()]
-    if failures:
+    if failures and not (keep_failures and all(isinstance(error, SpiceError) for error in failures)):
         raise failures[0]
-    return [future.result() for future in futures]
+    return [future.exception() or future.result() for future in futures]

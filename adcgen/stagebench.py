@@ -15,7 +15,7 @@ POWER_UP = 1e-6
 SETTLE = 2e-6
 HOLD = 2e-6
 RAMP = 10e-6
-RAMP_SPAN = 0.02
+RAMP_SPAN = 0.05
 TRIM_INPUT = 0.75
 TRIM_HOLD = 0.5e-6
 EDGE = 1e-9
@@ -98,7 +98,7 @@ class Schedule:
         return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def schedule(plan, vdd):
+def schedule(plan, vdd, span=RAMP_SPAN):
     iref = plan.iref
     pedestal = bench_pedestal(plan)
     middle = 2 ** (plan.trim_bits - 1) if plan.trimmed else 0
@@ -114,7 +114,7 @@ def schedule(plan, vdd):
 
     # threshold, up and down through Iref / 2 so the comparator's lag cancels
     centre = iref / 2 + pedestal
-    low, high = centre * (1 - RAMP_SPAN), centre * (1 + RAMP_SPAN)
+    low, high = centre * (1 - span), centre * (1 + span)
     plan_schedule.hold_input(low, HOLD)
     start = plan_schedule.time
     plan_schedule.input.append((start + RAMP, high))
@@ -142,16 +142,20 @@ def schedule(plan, vdd):
     return plan_schedule
 
 
-def deck(plan, load, netlist_path, corner):
-    process, vdd, temp = sizing.CORNERS[corner]
-    timing = schedule(plan, vdd)
+def deck(plan, load, netlist_path, corner, seed=None, temp=None, span=RAMP_SPAN):
+    """The bench deck at a sign-off corner, or at its process and supply with another temperature,
+    with mismatch when a seed is given, and threshold ramps of the given span about Iref / 2."""
+    process, vdd, corner_temp = sizing.CORNERS[corner]
+    temp = corner_temp if temp is None else temp
+    timing = schedule(plan, vdd, span)
     ramp = [(0.0, 0.0), (POWER_UP, 1.0), (timing.time, 1.0)]
 
     def scaled(value):
         return Schedule.pwl([(time, level * value) for time, level in ramp])
 
     return spice.render(
-        "stage.sp.j2", cell=plan.cell, corner=corner, header=spice.header(process, temp),
+        "stage.sp.j2", cell=plan.cell, corner=corner,
+        header=spice.header(process, temp, mismatch=seed is not None, seed=seed),
         netlist=Path(netlist_path).resolve(), polarity=plan.polarity, temp=temp,
         supply=scaled(vdd), input=Schedule.pwl(timing.input),
         feed=scaled(plan.feed * plan.iref), load_feed=scaled(load.feed * load.iref),
@@ -314,15 +318,20 @@ def run(plans, rundir, corners=("tt", "ss_hot"), cells=None, jobs=2, strict=True
     spice.run_many(work, workers=jobs)
     figures = {}
     for (plan, corner, timing), job in zip(keys, work):
-        try:
-            time, residue, bit, supply = read_waveform(job["rundir"] / WAVEFORM)
-            values = sampled(timing, time, residue, bit, supply)
-            figures[(plan.cell, corner)] = evaluate(plan, values, corner, (time, residue, bit, timing.step_at))
-        except BenchError as error:
-            if strict:
-                raise BenchError(f"{plan.cell} at {corner}: {error}") from None
-            figures[(plan.cell, corner)] = str(error)
+        figures[(plan.cell, corner)] = read(plan, corner, timing, job["rundir"], strict)
     return figures
+
+
+def read(plan, corner, timing, rundir, strict=True, step=True):
+    """Figures of one finished bench run, or the reason they cannot be read."""
+    try:
+        time, residue, bit, supply = read_waveform(Path(rundir) / WAVEFORM)
+        values = sampled(timing, time, residue, bit, supply)
+        return evaluate(plan, values, corner, (time, residue, bit, timing.step_at) if step else None)
+    except BenchError as error:
+        if strict:
+            raise BenchError(f"{plan.cell} at {corner}: {error}") from None
+        return str(error)
 
 
 def main(argv=None):

@@ -260,25 +260,26 @@ on the PMOS-input cells fell back to pseudo-transient operating points that did 
 Kirchhoff's current law (a diode carrying 26 uA for an input of 8.7 uA). The transient starts
 from all nodes at zero with the supply ramped in 1 us, so every run also powers the cell up.
 
-What the bench shows is not a finished cell. Two instabilities remain.
+What the bench shows is not a finished cell. Three faults remain, each an open row of the pending
+list.
 
 Near its threshold the comparator toggled with a period of about 90 ns. A probe with the input
 held 0.5 % below the threshold showed the mechanism: each time the bit fell to 0, the switch that
 turns copy B's cascode on shared its charge with CAS, pulled CAS down by 0.7 V, starved copy A and
-flipped the comparator back. Copy B's cascode gate now has a bias node of its own (CASX), which
-took stage_p's toggling band from the whole 540 nA of the ramp to about 20 nA. stage_n still
-toggles over most of the ramp.
+flipped the comparator back. Copy B's cascode gate now has a bias node of its own (CASX). In the
+bench of ``make sizing`` the band where the bit toggles is now about 15 nA on stage_p, but still
+330 to 370 nA on stage_n and 650 to 1300 nA on stage 1, so a second coupling path is left, most
+likely the swing of the residue node X into the inverter's output through the follower.
 
-With the bit at 1 and a small residue, the loop of the first inverter and the follower rings.
-At 0.6 Iref into stage_n the residue swings by about 2 uA over the last microsecond of its hold,
-while at 0.9 Iref it holds within 30 nA. The follower's transconductance falls with the residue,
-so the pole at the comparison node drops below the inverter's crossover. A MOS capacitor of
-about 230 fF at the inverter's output did not cure it and was left out. The stage bench samples
-such points at one instant, so their figures carry the ringing.
+On stages 2, 3 and 4 the bit stays at 1 on the falling threshold ramp of the bench schedule, and
+the residue stops following 2 r - R, as if the comparison node had latched low and starved the
+Iref copy. A probe of stage 4 with the same input ramp started from a steady input flips back
+at 0.50 Iref as it should, so the state depends on what the schedule did before. We have not
+found the cause.
 
-Away from these cases the residue is steady, and the residue limit holds between 1.11 and
-1.22 Iref. Stage 1's active input leaves a(1) and the copy B offset far from their targets, and
-the trim slices are not monotonic. Each of these is an open row of the pending list.
+Stage 1's active input leaves a(1) and c(1) apart by 1.7 to 2.3 % and 4.8 to 7.6 LSB of copy B
+offset, and none of the four trim slices is monotonic. Away from these cases the residue is
+steady, and the residue limit holds between 1.11 and 1.22 Iref.
 
 
 Run times

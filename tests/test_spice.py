@@ -214,3 +214,14 @@ def test_run_many_with_a_shared_folder_fails(tmp_path):
     jobs = [{"deck": echo_deck("x = 1"), "rundir": tmp_path, "figures": ["x"], "name": name} for name in "ab"]
     with pytest.raises(ValueError, match="run folder"):
         spice.run_many(jobs, workers=2)
+
+
+def test_run_many_keeps_failures_when_asked(tmp_path):
+    good = {"deck": echo_deck("x = 1"), "rundir": tmp_path / "good", "figures": ["x"]}
+    bad = {"deck": echo_deck("x = 1", control=["bogus_command"]), "rundir": tmp_path / "bad",
+           "figures": ["x"]}
+    results = spice.run_many([good, bad], workers=2, keep_failures=True)
+    assert results[0] == {"x": 1.0}
+    assert isinstance(results[1], spice.SpiceError)
+    with pytest.raises(spice.SpiceError):
+        spice.run_many([dict(good, rundir=tmp_path / "g2"), dict(bad, rundir=tmp_path / "b2")], workers=2)
