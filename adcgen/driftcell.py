@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import statistics
 from pathlib import Path
 
 from . import drift, sizing, spice, stagebench
@@ -59,15 +58,8 @@ def summarise(results):
     return rows
 
 
-def two_sigma(rows, name):
-    values = [row[name] for row in rows if name in row]
-    if len(values) < 2:
-        return math.nan
-    return 2 * statistics.pstdev(values)
-
-
 def two_rms(rows, name):
-    """Twice the root mean square, which is 2 sigma for a spread about zero given only magnitudes."""
+    """Twice the root mean square: 2 sigma for a spread about zero, and with a common shift counted."""
     values = [row[name] for row in rows if name in row]
     if len(values) < 2:
         return math.nan
@@ -142,7 +134,7 @@ def section(rows, prediction, command):
         "     - the plan's share",
     ]
     for temp in TEMPERATURES[1:]:
-        lines += [f"   * - carry drift from 27 to {temp} C", f"     - {two_sigma(drift_rows, f'drift_{temp}'):.2f}",
+        lines += [f"   * - carry drift from 27 to {temp} C, as 2 x RMS", f"     - {two_rms(drift_rows, f'drift_{temp}'):.2f}",
                   f"     - {prediction[f'drift_{temp}_lsb']:.2f}", f"     - {DRIFT_SHARE:g}"]
     lines += ["   * - INL from c(1)/a(1) at 27 C, as 2 x RMS", f"     - {two_rms(rows, f'inl_{TRIM_TEMP}'):.2f}",
               f"     - {prediction['inl_lsb']:.2f}", f"     - {INL_SHARE:g}"]

@@ -17,6 +17,7 @@ TRIM_STEP = 0.002
 FINGERS = 64                # fingers of a whole Iref copy, so that every copy ratio is a finger count
 SLICE_FINGERS = 17          # with SLICE_P_DIODE, a trim step 3.75 % above 0.2 % x 2^(k-1)
 SLICE_P_DIODE = 4
+SLICE_LENGTH = 8.0
 TABLE_CORNERS = kit.CORNERS
 TABLE_TEMPERATURES = kit.TEMPERATURES
 
@@ -319,10 +320,13 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
             half = 2 ** (plan.trim_bits - 1)
             plan.trim_step = SLICE_FINGERS / (FINGERS * SLICE_P_DIODE * half)
             feed_current = SLICE_FINGERS * finger_current / SLICE_P_DIODE
-            plan.slice_p_finger = (round(feed_current / own.look_at("id_w", 2.0, DRAIN_VOLTAGE, gm_id=8.0), 2), 2.0)
+            # long fingers, so that the drain voltages of the sink and the fingers, which differ from
+            # those of the diodes they copy, move the middle code by little
+            plan.slice_p_finger = (round(feed_current / own.look_at("id_w", SLICE_LENGTH, DRAIN_VOLTAGE, gm_id=8.0), 2),
+                                   SLICE_LENGTH)
             step = plan.trim_step * iref
-            width = step / opposite.look_at("id_w", 2.0, DRAIN_VOLTAGE, gm_id=12.0)
-            plan.slice_q_finger = (round(max(kit.WIDTH_MIN_UM, width), 2), 2.0)
+            width = step / opposite.look_at("id_w", SLICE_LENGTH, DRAIN_VOLTAGE, gm_id=12.0)
+            plan.slice_q_finger = (round(max(kit.WIDTH_MIN_UM, width), 2), SLICE_LENGTH)
         plans.append(plan)
 
     # names
@@ -544,16 +548,15 @@ BENCH_ROWS = (
 )
 
 
-def bench_section(bench, plans, command):
-    """The stage bench's figures, one column per cell and corner."""
-    from . import stagebench
-
-    by_cell = {plan.cell: plan for plan in plans}
+def bench_section(bench, slices, command):
+    """The stage bench's figures, one column per cell and corner, with the slice bench's trim figures."""
     keys = list(bench)
     lines = [f"``{command}`` runs the stage bench (adcgen.stagebench) on every bit cell at tt and ss_hot. One",
              "transient from all nodes at zero walks a schedule of input points, two threshold ramps, every",
              "trim code and a step from full scale to zero, with the next stage of the other polarity as",
-             "load. A column that the bench could not read gives the reason in its last row.", ""]
+             "load. A column that the bench could not read gives the reason in its last row. The trim row",
+             "comes from the slice alone, with DC operating points of every code and the comparison node",
+             "held at the stage's trip point.", ""]
     header = ["figure"] + [f"{cell} {corner}" for cell, corner in keys]
     rows = []
     for label, name, form in BENCH_ROWS:
@@ -563,19 +566,15 @@ def bench_section(bench, plans, command):
                                                    else "-" for key in keys])
     trims = []
     for key in keys:
-        figures = bench[key]
-        if isinstance(figures, dict) and "trim" in figures:
-            trim = stagebench.trim_figures(by_cell[key[0]], figures["trim"])
-            trims.append(f"{'yes' if trim['monotonic'] else 'no'}, {trim['middle_steps']:+.1f}, "
-                         f"{trim['span_pct']:.1f}")
-        else:
-            trims.append("-")
-    rows.append(["trim: monotonic, middle code (steps), span (%)"] + trims)
+        trim = slices.get(key)
+        trims.append(f"{'yes' if trim['monotonic'] else 'no'}, {trim['middle_steps']:+.2f}, "
+                     f"{trim['span_pct']:.1f}" if trim else "-")
+    rows.append(["trim slice alone: monotonic, middle code (steps), span (%)"] + trims)
     rows.append(["bench"] + ["read" if isinstance(bench[key], dict) else bench[key] for key in keys])
     return list_table(header, rows) + [""]
 
 
-def report(plans, predictions, bench, sections, command="make sizing"):
+def report(plans, predictions, bench, sections, command="make sizing", slices=None):
     distinct = {}
     for plan in plans:
         distinct.setdefault(plan.cell, plan)
@@ -603,7 +602,7 @@ def report(plans, predictions, bench, sections, command="make sizing"):
               "design target, before the comparators.", ""]
     lines += ["Stage bench", "-----------", ""]
     if bench:
-        lines += bench_section(bench, plans, command)
+        lines += bench_section(bench, slices or {}, command)
     for section in sections:
         lines += [section, ""]
     return "\n".join(lines).rstrip() + "\n"
@@ -633,9 +632,15 @@ def main(argv=None):
     if args.bench:
         cells = None if args.bench == ["all"] else tuple(args.bench)
         bench = stagebench.run(plans, Path(args.rundir) / "stage", cells=cells, jobs=args.jobs, strict=False)
+    slices = {}
+    for plan in plans:
+        if plan.trimmed and bench:
+            for corner in ("tt", "ss_hot"):
+                levels = stagebench.slice_levels(plan, Path(args.rundir) / "slice" / corner, corner)
+                slices[(plan.cell, corner)] = stagebench.trim_figures(plan, levels)
     rows = frontend.study(Path(args.rundir) / "frontend", jobs=min(args.jobs, 3))
     sections = [frontend.report_section(rows, command="make frontend"), mismatch.report_section()]
-    text = report(plans, predictions, bench, sections)
+    text = report(plans, predictions, bench, sections, slices=slices)
     Path(args.report).write_text(text)
     print(text)
     return 0

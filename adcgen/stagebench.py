@@ -15,10 +15,11 @@ POWER_UP = 1e-6
 SETTLE = 2e-6
 HOLD = 2e-6
 RAMP = 10e-6
-RAMP_SPAN = 0.05
+RAMP_SPAN = 0.1
 TRIM_INPUT = 0.75
 TRIM_HOLD = 0.5e-6
 EDGE = 1e-9
+BIT_EDGE = 10e-9            # trim bits switch slower than the input; 1 ns edges stalled the solver
 STEP_HOLD = 1e-6
 STEP_WINDOW = 400e-9
 TIME_STEP = 2e-9
@@ -85,9 +86,12 @@ class Schedule:
             self.samples[name] = self.time - EDGE
 
     def set_bits(self, code):
+        # hold each level up to the change, or the PWL source would ramp across the whole hold
         for bit, points in enumerate(self.bits):
             level = self.vdd if (code >> bit) & 1 else 0.0
-            points += [(self.time + EDGE, level)]
+            if self.time > points[-1][0]:
+                points.append((self.time, points[-1][1]))
+            points.append((self.time + BIT_EDGE, level))
 
     def end_bits(self):
         for points in self.bits:
@@ -128,7 +132,10 @@ def schedule(plan, vdd, span=RAMP_SPAN):
     if plan.trimmed:
         trim_input = TRIM_INPUT * iref + pedestal
         plan_schedule.hold_input(trim_input, HOLD)
-        for code in range(2 ** plan.trim_bits):
+        # Gray-code order, one bit changing at a time: four bits switching together between codes
+        # 39 and 40 stalled the solver on stage 1
+        for index in range(2 ** plan.trim_bits):
+            code = index ^ (index >> 1)
             plan_schedule.set_bits(code)
             plan_schedule.hold_input(trim_input, TRIM_HOLD, f"trim_{code}")
         plan_schedule.set_bits(middle)
@@ -288,6 +295,27 @@ def evaluate(plan, values, corner, step=None):
     return figures
 
 
+def slice_levels(plan, rundir, corner="tt"):
+    """R(k) at every trim code from the slice alone, its comparison node held at the stage's trip
+    point, as R at the middle code (one unit) plus the slice's current in units of Iref."""
+    process, vdd, temp = sizing.CORNERS[corner]
+    finger = plan.reference_finger
+    codes = [[vdd if (code >> bit) & 1 else 0 for bit in range(plan.trim_bits)]
+             for code in range(2 ** plan.trim_bits)]
+    path = write_netlist([plan], Path(rundir) / "slice.spice")
+    text = spice.render(
+        "slice.sp.j2", cell=plan.slice_cell, corner=corner, header=spice.header(process, temp),
+        netlist=path.resolve(), nmos=plan.polarity == "nmos", vdd=vdd, temp=temp,
+        feed=f"{plan.feed * plan.iref:.6g}",
+        diode=(round(finger[0] * plan.diode_fingers, 3), finger[1], plan.diode_fingers),
+        node=plan.notes["trip_v"] * vdd / 3.3, bits=plan.trim_bits, codes=codes)
+    names = [f"code_{code}" for code in range(len(codes))]
+    values = spice.run(text, Path(rundir) / plan.slice_cell, names, name="slice")
+    # the slice adds to R(k) what it sources into the node of an nmos stage, or sinks from a pmos one
+    sign = 1 if plan.polarity == "nmos" else -1
+    return [1 + sign * values[name] / plan.iref for name in names]
+
+
 def trim_figures(plan, levels):
     """Monotonicity, the middle code against one unit, and the span, from R(k) at every code."""
     steps = np.diff(levels)
@@ -315,9 +343,12 @@ def run(plans, rundir, corners=("tt", "ss_hot"), cells=None, jobs=2, strict=True
             keys.append((plan, corner, timing))
             work.append({"deck": text, "rundir": rundir / f"{plan.cell}_{corner}",
                          "figures": figure_names(), "name": "stage"})
-    spice.run_many(work, workers=jobs)
+    outcomes = spice.run_many(work, workers=jobs, keep_failures=not strict)
     figures = {}
-    for (plan, corner, timing), job in zip(keys, work):
+    for (plan, corner, timing), job, outcome in zip(keys, work, outcomes):
+        if isinstance(outcome, spice.SpiceError):
+            figures[(plan.cell, corner)] = "simulation failed: " + str(outcome).split(": ", 1)[-1][:100]
+            continue
         figures[(plan.cell, corner)] = read(plan, corner, timing, job["rundir"], strict)
     return figures
 

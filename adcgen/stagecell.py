@@ -164,14 +164,18 @@ def trim_slice(plan):
     b.diode("XTD", "q", "nt2", rail_q, plan.slice_q_finger, half)
     b.add("XTS", "p", "TA", "nt1", rail_p, plan.slice_p_finger, plan.slice_p_copy)
 
-    # binary-weighted fingers, each behind an nmos switch driven by its trim bit
+    # Binary-weighted fingers, steered by their trim bit: an nmos switch onto the comparison node
+    # while the bit is 1, a pmos switch to the far rail while it is 0. A finger left floating when
+    # off stalled the solver, and would take time to recharge.
     for bit in range(plan.trim_bits):
         node = f"nf{bit}"
         b.add(f"XTF{bit}", "q", node, "nt2", rail_q, plan.slice_q_finger, 2 ** bit)
         if b.q == "pmos":
             b.add(f"XTW{bit}", "nmos", node, f"TRIM{bit}", "TA", plan.trim_switch, 2 ** bit)
+            b.add(f"XTO{bit}", "pmos", "VSS", f"TRIM{bit}", node, plan.trim_switch, 2 ** bit)
         else:
             b.add(f"XTW{bit}", "nmos", "TA", f"TRIM{bit}", node, plan.trim_switch, 2 ** bit)
+            b.add(f"XTO{bit}", "pmos", node, f"TRIM{bit}", "VDD", plan.trim_switch, 2 ** bit)
     return Cell(plan.slice_cell, slice_ports(plan), tuple(b.devices), plan.polarity, rail_p)
 
 

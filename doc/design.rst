@@ -260,26 +260,32 @@ on the PMOS-input cells fell back to pseudo-transient operating points that did 
 Kirchhoff's current law (a diode carrying 26 uA for an input of 8.7 uA). The transient starts
 from all nodes at zero with the supply ramped in 1 us, so every run also powers the cell up.
 
-What the bench shows is not a finished cell. Three faults remain, each an open row of the pending
-list.
+What the bench shows is not a finished cell yet. ``make sizing`` reads every cell at tt and
+ss_hot, and three faults remain, each an open row of the pending list.
 
 Near its threshold the comparator toggled with a period of about 90 ns. A probe with the input
 held 0.5 % below the threshold showed the mechanism: each time the bit fell to 0, the switch that
 turns copy B's cascode on shared its charge with CAS, pulled CAS down by 0.7 V, starved copy A and
-flipped the comparator back. Copy B's cascode gate now has a bias node of its own (CASX). In the
-bench of ``make sizing`` the band where the bit toggles is now about 15 nA on stage_p, but still
-330 to 370 nA on stage_n and 650 to 1300 nA on stage 1, so a second coupling path is left, most
-likely the swing of the residue node X into the inverter's output through the follower.
+flipped the comparator back. Copy B's cascode gate now has a bias node of its own (CASX). The
+band where the bit toggles is now 30 to 80 nA on stage_p, stage 2 and stage 4, the PMOS-input
+stages, but 300 to 960 nA on stage_n, stage 3 and stage 1, the NMOS-input ones, so a second
+coupling path is left there. The swing of the residue node X into the inverter's output through
+the follower is the likely one.
 
-On stages 2, 3 and 4 the bit stays at 1 on the falling threshold ramp of the bench schedule, and
-the residue stops following 2 r - R, as if the comparison node had latched low and starved the
-Iref copy. A probe of stage 4 with the same input ramp started from a steady input flips back
-at 0.50 Iref as it should, so the state depends on what the schedule did before. We have not
-found the cause.
+Stage 1's active input sets its pedestal through short gain mirrors, and the pedestal comes out
+about 1 uA below the 4.8 uA that the removal copies take out. R(1) then reads 5 to 7 % high, and
+copy B's offset is -4.7 to -7.6 LSB of the stage-2 input, far from the 0.2 LSB allowed. Stage 2's
+active input shows the same at tt (R(2) 3.9 % low, copy B offset 2.5 LSB).
 
-Stage 1's active input leaves a(1) and c(1) apart by 1.7 to 2.3 % and 4.8 to 7.6 LSB of copy B
-offset, and none of the four trim slices is monotonic. Away from these cases the residue is
-steady, and the residue limit holds between 1.11 and 1.22 Iref.
+The trim slices, measured alone with DC operating points, are monotonic with the middle code
+within 0.4 of a step and a span of 13.5 to 13.8 %. Away from the threshold the residue is steady,
+and the residue limit holds between 1.11 and 1.22 Iref.
+
+Two faults of the bench itself were found on the way and mended. The trim bits were PWL sources
+with one point per change, so each bit ramped across the whole hold instead of stepping, and the
+trim codes of every trimmed stage drifted during the schedule. Four bits switching at once
+between codes 39 and 40 stalled the solver, so the codes are now walked in Gray order, and the
+fingers of an off trim bit are steered to the rail instead of left floating.
 
 
 Run times

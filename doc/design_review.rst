@@ -62,10 +62,11 @@ Iref, which is 25.6 uA.
        steps of 32, 16, 8 and 4
      - Partly. The trim slices are netlisted. The fixed part of the trimmed
        Iref copy is a whole unit and the slice sinks half its range, so the
-       middle code gives one unit. ``make sizing`` measures every trim code
-       of stages 1 to 4, and none of the four slices came out monotonic in
-       that run (``work:trim_slice``). The calibration and the linearity
-       bench are missing (``work:calibration``).
+       middle code gives one unit. tests/test_trimslice.py measures every
+       code of the four slices alone at tt and ss_hot: all are monotonic,
+       the middle code lies within half a step of one unit and each spans
+       at least 12.8 %. The calibration and the linearity bench are missing
+       (``work:calibration``).
    * - D3
      - The even stages need an NMOS Iref sink, whose local diode must be fed
        by a pushed current, but the NMOS master array can only pull. R(2)
@@ -194,8 +195,8 @@ Iref, which is 25.6 uA.
      - Partly. ``make sizing`` measures the comparator offset of each bit
        cell on the schematic at tt and ss_hot, and the stage bench test holds
        stage_n's against the sizing prediction, where it is a listed miss.
-       Near its threshold the comparator toggles over a band of several
-       hundred nA, which is an open finding of its own. The compiled chain and the calibration are missing
+       Near its threshold the comparator toggles over a band of 300 to
+       960 nA on the NMOS-input cells, which is an open finding of its own. The compiled chain and the calibration are missing
        (``work:prediction_check``, ``work:calibration``).
 
 

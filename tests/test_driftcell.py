@@ -43,11 +43,6 @@ def test_summary_without_the_trim_run():
     assert "code" not in rows[0]
 
 
-def test_two_sigma_needs_two_samples():
-    assert math.isnan(driftcell.two_sigma([{"x": 1.0}], "x"))
-    assert driftcell.two_sigma([{"x": 1.0}, {"x": -1.0}], "x") == pytest.approx(2.0)
-
-
 def test_garbled_figures_fail():
     with pytest.raises(KeyError):
         driftcell.carry_lsb({"a_err_pct": 0.0}, 0)

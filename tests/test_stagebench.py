@@ -194,3 +194,19 @@ def test_misses_in_both_orders():
     measured.update(offset_na=-9.0)
     assert misses(predicted, measured, "tt") == {("tt", "c_err_pct"), ("tt", "threshold_na"),
                                                  ("tt", "settle_ns")}
+
+
+def test_trim_bits_hold_their_code_through_each_sample():
+    # a PWL point only at each change would ramp every bit across the whole hold
+    plan = sizing.plan_chain()[3]
+    timing = stagebench.schedule(plan, 3.3)
+    for code in range(2 ** plan.trim_bits):
+        at = timing.samples[f"trim_{code}"]
+        for bit, points in enumerate(timing.bits):
+            times, levels = zip(*points)
+            assert np.interp(at, times, levels) == pytest.approx(3.3 if (code >> bit) & 1 else 0.0)
+    middle = 2 ** (plan.trim_bits - 1)
+    at = timing.samples["high1"]
+    for bit, points in enumerate(timing.bits):
+        times, levels = zip(*points)
+        assert np.interp(at, times, levels) == pytest.approx(3.3 if (middle >> bit) & 1 else 0.0)
