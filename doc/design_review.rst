@@ -230,8 +230,8 @@ two of them, R2 and R3.
      - the residue limit in tests/test_stagebench.py, and the linearity
        bench's top transitions in every mismatch sample
      - Partly. The bit cells carry the residue limit. The stage bench test
-       holds it on stage_n at tt and ss_hot, and ``make sizing`` measures it
-       on every cell at both corners; the other three corners are not run. The linearity bench and the compiled chain
+       holds it on stage_n at all five corners, and ``make sizing`` measures
+       it on every cell at tt and ss_hot. The linearity bench and the compiled chain
        are not built yet (``work:review_overrange``,
        ``adc:spec:no_missing_codes``).
    * - R2

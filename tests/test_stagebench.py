@@ -210,3 +210,18 @@ def test_trim_bits_hold_their_code_through_each_sample():
     for bit, points in enumerate(timing.bits):
         times, levels = zip(*points)
         assert np.interp(at, times, levels) == pytest.approx(3.3 if (middle >> bit) & 1 else 0.0)
+
+
+@pytest.fixture(scope="module")
+def other_corners(tmp_path_factory):
+    plans = sizing.plan_chain()
+    return stagebench.run(plans, tmp_path_factory.mktemp("limit"), corners=("ff_cold", "sf_cold", "fs_hot"),
+                          cells=("stage_n",))
+
+
+@pytest.mark.parametrize("corner", ("ff_cold", "sf_cold", "fs_hot"))
+def test_residue_limit_at_the_other_corners(other_corners, corner):
+    limits = other_corners[("stage_n", corner)]["limit"]
+    low, high = stagebench.LIMIT_RANGE
+    assert low <= limits[-1] <= high
+    assert max(limits) <= high
