@@ -84,7 +84,7 @@ def run(rundir, samples=SAMPLES, jobs=None):
     results = {}
     for (seed, temp, timing), job, outcome in zip(keys, work, outcomes):
         if isinstance(outcome, spice.SpiceError):
-            results[(seed, temp)] = "simulation failed: " + str(outcome).split(": ", 1)[-1][:100]
+            results[(seed, temp)] = stagebench.failure(outcome)
         else:
             results[(seed, temp)] = stagebench.read(plan, "tt", timing, job["rundir"], strict=False, step=False)
     return results

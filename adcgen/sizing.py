@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import frontend, gmid, kit
+from . import drift, frontend, gmid, kit
 
 IREF = 25.6e-6
 FULL_SCALE = 25.6e-6
@@ -393,14 +393,14 @@ def trip_point(tables, plan, vdd, corner, temp):
 def predict(plan, plans, tables):
     """The sizing report's figures of one stage."""
     iref = plan.iref
-    own, opposite = tables.get(plan.polarity), tables.get("pmos" if plan.polarity == "nmos" else "nmos")
+    other = "pmos" if plan.polarity == "nmos" else "nmos"
+    own, opposite = tables.get(plan.polarity), tables.get(other)
     gm_id = GM_ID_MATCHED if plan.index <= 2 else GM_ID_LATER
     carry = iref / 2 + plan.pedestal
     largest = 1.05 * iref + plan.pedestal
     sigmas = mirror_sigmas(plan.polarity, gm_id, plan.unit)
     feed = plan.diode_fingers / plan.copy_fingers
-    reference_vt, reference_beta = unit_sigma(plan.polarity == "nmos" and "pmos" or "nmos", GM_ID_MIRROR,
-                                              *plan.reference)
+    reference_vt, reference_beta = unit_sigma(other, GM_ID_MIRROR, *plan.reference)
     spread = math.sqrt(1 + 1 / feed)
     figures = {
         "a_sys_pct": 100 * output_error(own, plan.unit, plan.cascode, carry, 0.5),
@@ -443,7 +443,7 @@ def predict(plan, plans, tables):
 
     # headroom of the comparison node at 3.0 V and ss
     vdd = 3.0
-    slow_q = tables.get("pmos" if plan.polarity == "nmos" else "nmos", "ss", 125)
+    slow_q = tables.get(other, "ss", 125)
     star_unit, _ = vstar(slow, largest, plan.unit)
     star_cascode, _ = vstar(slow, largest, plan.cascode, vds=0.5)
     star_reference, _ = vstar(slow_q, iref, plan.reference)
@@ -474,12 +474,11 @@ def predict(plan, plans, tables):
 
 def gm_id_ratio(tables, plan, temp):
     """gm/ID at another temperature over its 27 C value, at the unit's density at the carry."""
-    cold = tables.get(plan.polarity, "tt", 27)
-    other = tables.get(plan.polarity, "tt", temp)
+    cold = tables.get(plan.polarity, "tt", drift.TRIM_TEMP)
     density = (plan.iref / 2 + plan.pedestal) / plan.unit[0]
     vgs = cold.look_at("vgs", plan.unit[1], DRAIN_VOLTAGE, id_w=density)
     base = cold.look("gm_id", plan.unit[1], vgs, DRAIN_VOLTAGE)
-    return other.look_at("gm_id", plan.unit[1], DRAIN_VOLTAGE, id_w=density) / base
+    return drift.gm_id_ratio(cold, tables.get(plan.polarity, "tt", temp), plan.unit[1], base, DRAIN_VOLTAGE)
 
 
 def stage_devices(plan):

@@ -253,7 +253,7 @@ def settling(time, residue, bit, plan, vdd, step_at):
 
 def evaluate(plan, values, corner, step=None):
     """Figures of one stage at one corner, in the units of the sizing report."""
-    for name in ("res_high1", "res_high2", "res_low1", "res_low2", "threshold"):
+    for name in ("res_high1", "res_high2", "res_low1", "res_low2", "threshold", "toggle_band", "idd_max"):
         if name not in values or not math.isfinite(values[name]):
             raise BenchError(f"{plan.cell} at {corner}: figure {name} is missing or garbled")
     iref = plan.iref
@@ -280,7 +280,7 @@ def evaluate(plan, values, corner, step=None):
         "offset_na": comparator * 1e9,
         "copy_b_offset_lsb": offset_b / out_lsb,
         "idd_ua": values["idd_max"] * 1e6,
-        "toggle_na": values.get("toggle_band", 0.0) * 1e9,
+        "toggle_na": values["toggle_band"] * 1e9,
         "limit": [residue(f"limit{index}") / iref for index in (1, 2, 3)],
     }
     if plan.trimmed:
@@ -347,10 +347,15 @@ def run(plans, rundir, corners=("tt", "ss_hot"), cells=None, jobs=2, strict=True
     figures = {}
     for (plan, corner, timing), job, outcome in zip(keys, work, outcomes):
         if isinstance(outcome, spice.SpiceError):
-            figures[(plan.cell, corner)] = "simulation failed: " + str(outcome).split(": ", 1)[-1][:100]
+            figures[(plan.cell, corner)] = failure(outcome)
             continue
         figures[(plan.cell, corner)] = read(plan, corner, timing, job["rundir"], strict)
     return figures
+
+
+def failure(error):
+    """The reason a report gives for a run that ngspice could not finish."""
+    return "simulation failed: " + str(error).split(": ", 1)[-1][:100]
 
 
 def read(plan, corner, timing, rundir, strict=True, step=True):
