@@ -34,10 +34,15 @@ GM_ID_LATER = 6.0           # input units of the later stages at the carry, for 
 GM_ID_CASCODE = 8.0         # cascodes at the largest residue, for a low gate voltage
 GM_ID_LIMITER = 5.0         # limiter at its limit: low enough that 25 mV of replica error is 12 %
 LIMIT = 1.15                # residue limit, in Iref
+STEER_DUMP_LENGTH = 1.0
+SLOPE_POINTS = {"c": (0.1, 0.4), "a": (0.6, 0.9)}   # inputs in Iref where the bench reads c(k) and a(k)
+DUMP_CAP = 1.5              # copy B current that the dump passes at most, in Iref
 PEDESTAL = IREF / 32        # pedestal of the later stages
 FEED = 0.25                 # share of Iref that reaches the local diode of stages 3 and later
 BIAS_CURRENT = IREF / 16    # each cascode bias branch and the least limiter replica current
-VDS_MARGIN = 0.1            # above V* for every mirror unit
+# Units sit at V* at the largest residue and no higher: with 0.1 V more, the diode's cascode fell
+# into triode below a fifth of Iref and c(k) read 0.3 % low at ss_hot
+VDS_MARGIN = 0.0
 INVERTER_CURRENT = 4e-6     # class-A current of the first comparator inverter at tt, 3.3 V
 DRAIN_VOLTAGE = 1.0         # drain voltage at which the tables are read for a mirror unit
 
@@ -99,9 +104,12 @@ class StagePlan:
     logic_p: tuple = (0.3, 4.0)
     follower: tuple = (4.0, 0.5)
     dump: tuple = (4.0, 0.5)
-    switch_n: tuple = (0.5, 0.5)
-    switch_p: tuple = (0.5, 0.5)
+    steer_n: tuple = (5.0, 0.5)
+    steer_p: tuple = (10.0, 0.5)
+    steer_dump: tuple = (4.0, 1.0)
+    dump_cap: tuple = (4.0, 1.0)
     pedestal_finger: tuple = (1.0, 2.0)
+    pedestal_cascode: tuple = (0.3, 1.0)
     limit_finger: tuple = (0.5, 1.0)
     limit_fingers: int = 37
     limit_current: float = LIMIT * IREF
@@ -293,6 +301,8 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
         limit_finger = smallest(opposite, replica, lambda w, l: True, gm_id=GM_ID_LIMITER,
                                 lengths=(1.0, 2.0, 3.0, 4.0, 6.0))
         pedestal_finger = smallest(own, replica, lambda w, l: True, gm_id=8.0, lengths=(2.0, 4.0, 6.0, 10.0))
+        # upper half of the self-cascode, eight times the lower one's W/L
+        pedestal_cascode = (round(4 * pedestal_finger[0], 2), pedestal_finger[1] / 2)
         if limit_finger is None or pedestal_finger is None:
             raise SizingError(f"stage {index}: no limiter finger carries the pedestal of {pedestal:g} A")
 
@@ -308,7 +318,8 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
             inverter_n=inverter_n, inverter_p=inverter_p, follower=follower, dump=dump,
             limit_finger=limit_finger, limit_fingers=limit_fingers, limit_current=limit_fingers * replica,
             replica_fingers=round(replica / finger_current),
-            pedestal_finger=pedestal_finger, targets=dict(goal),
+            pedestal_finger=pedestal_finger, pedestal_cascode=pedestal_cascode,
+            targets=dict(goal),
             notes={"cas_v": cas, "qcas_v": qcas, "trip_v": trip},
         )
         if plan.input_kind == "active":
@@ -329,6 +340,17 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
             plan.slice_q_finger = (round(max(kit.WIDTH_MIN_UM, width), 2), SLICE_LENGTH)
         plans.append(plan)
 
+    # Copy B's dump diode takes Iref at the next stage's input voltage for Iref, where X sits
+    # when the bit turns to 1
+    for plan in plans:
+        following = plans[plan.index] if plan.index < len(plans) else plans[plan.index - 2]
+        table = tables.get(following.polarity)
+        _, level = vstar(table, iref + following.pedestal, following.unit)
+        plan.steer_dump, _ = bias_diode(table, level, iref, length=STEER_DUMP_LENGTH)
+        # one short device at the Iref finger's W/L: its current need not be exact
+        finger = plan.reference_finger
+        plan.dump_cap = (round(DUMP_CAP * FINGERS * finger[0] / finger[1], 2), 1.0)
+
     # names
     for plan in plans:
         if plan.trimmed:
@@ -341,6 +363,7 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
 
 # Predictions
 
+SYSTEMATIC_CORNERS = ("tt", "ss_hot")
 SETTLE_BUDGET_NS = {1: 90.0, 2: 35.0}
 LATER_SETTLE_BUDGET_NS = 30.0
 COMPARATOR_BUDGET_NS = 15.0
@@ -351,13 +374,62 @@ def offset_budget_na(index, iref=IREF):
     return 2 ** (index - 1) * 25.0 * iref / IREF
 
 
-def output_error(table, unit, cascode, current, swing):
-    """Relative copy error from a drain voltage difference through a cascoded unit."""
-    gds_unit = table.look("gds", unit[1], table.look_at("vgs", unit[1], DRAIN_VOLTAGE, id_w=current / unit[0]),
-                          DRAIN_VOLTAGE) * unit[0] / gmid.WIDTH_UM
-    vgs = table.look_at("vgs", cascode[1], 0.5, id_w=current / cascode[0])
-    gain = table.look("gm_gds", cascode[1], vgs, 0.5)
-    return swing * gds_unit / current / gain
+def diode_vgs(table, size, current):
+    """Gate-source voltage of a diode-connected device."""
+    vgs = 1.0
+    for _ in range(4):
+        vgs = table.look_at("vgs", size[1], vgs, id_w=current / size[0])
+    return vgs
+
+
+def inner_node(table, cascode, gate, current):
+    """Source voltage of a saturated cascode whose gate sits at the given voltage from the rail."""
+    node = 0.3
+    for _ in range(4):
+        node = gate - table.look_at("vgs", cascode[1], 0.5, min(node, 1.0), id_w=current / cascode[0])
+    return node
+
+
+def copy_error(table, plan, gate, current):
+    """Relative error of one unit of a copy against the diode, from their drain voltages.
+
+    Both inner nodes sit at CAS minus the cascode's VGS while the diode's cascode saturates. At
+    low currents the input voltage falls below that, the diode's cascode drops into triode and
+    the diode's drain follows its gate, while the copies stay at the higher node.
+    """
+    copy = inner_node(table, plan.cascode, gate, current)
+    vgs = diode_vgs(table, plan.unit, current)
+    diode = min(copy, vgs)
+    return table.look("id_w", plan.unit[1], vgs, copy) / table.look("id_w", plan.unit[1], vgs, diode) - 1
+
+
+def systematic(plan, tables, corner):
+    """a(k), c(k) and R(k) errors in % at a sign-off corner, as the stage bench reads them."""
+    process, vdd, temp = CORNERS[corner]
+    own = tables.get(plan.polarity, process, temp)
+    opposite = tables.get("pmos" if plan.polarity == "nmos" else "nmos", process, temp)
+    cas = diode_vgs(own, plan.bias_unit, plan.bias_current)
+
+    def slope(points):
+        currents = [fraction * plan.iref + plan.pedestal for fraction in points]
+        outputs = [2 * current * (1 + copy_error(own, plan, cas, current)) for current in currents]
+        return (outputs[1] - outputs[0]) / (currents[1] - currents[0]) / 2 - 1
+
+    # The comparison node's pedestal copy has no cascode, so its error moves R(k). Its diode's
+    # drain sits at QCAS minus the cascode's VGS, and its own at the trip point.
+    qcas = diode_vgs(opposite, plan.bias_q_unit, plan.bias_current)
+    finger = plan.reference_finger
+    density = plan.feed * plan.iref / (plan.diode_fingers * finger[0])
+    diode_node = qcas - opposite.look_at("vgs", plan.reference_cascode_finger[1], 0.5,
+                                         id_w=plan.feed * plan.iref / plan.diode_fingers
+                                         / plan.reference_cascode_finger[0])
+    vgs = opposite.look_at("vgs", finger[1], diode_node, id_w=density)
+    trip = plan.notes["trip_v"] * vdd / 3.3
+    node = vdd - trip if plan.polarity == "nmos" else trip
+    pedestal = 2 * plan.pedestal * (opposite.look("id_w", finger[1], vgs, node)
+                                    / opposite.look("id_w", finger[1], vgs, diode_node) - 1)
+    return {"a": 100 * slope(SLOPE_POINTS["a"]), "c": 100 * slope(SLOPE_POINTS["c"]),
+            "r": 100 * pedestal / plan.iref}
 
 
 def early_voltage(table, size, current):
@@ -403,9 +475,7 @@ def predict(plan, plans, tables):
     reference_vt, reference_beta = unit_sigma(other, GM_ID_MIRROR, *plan.reference)
     spread = math.sqrt(1 + 1 / feed)
     figures = {
-        "a_sys_pct": 100 * output_error(own, plan.unit, plan.cascode, carry, 0.5),
-        "c_sys_pct": 100 * output_error(own, plan.unit, plan.cascode, carry, 1.0),
-        "r_sys_pct": 100 * output_error(opposite, plan.reference, plan.reference_cascode, iref, 0.5),
+        "systematic": {corner: systematic(plan, tables, corner) for corner in SYSTEMATIC_CORNERS},
         "a_vt_pct": 100 * sigmas["a"][0], "a_beta_pct": 100 * sigmas["a"][1],
         "ca_vt_pct": 100 * sigmas["ca"][0], "ca_beta_pct": 100 * sigmas["ca"][1],
         "r_vt_pct": 100 * spread * reference_vt, "r_beta_pct": 100 * spread * reference_beta,
@@ -414,7 +484,8 @@ def predict(plan, plans, tables):
         "toggle_na": 0.0,
         "offset_budget_na": offset_budget_na(plan.index, iref),
     }
-    figures["threshold_na"] = 1e9 * iref / 2 * (1 + (figures["r_sys_pct"] - figures["a_sys_pct"]) / 100)
+    typical = figures["systematic"]["tt"]
+    figures["threshold_na"] = 1e9 * iref / 2 * (1 + (typical["r"] - typical["a"]) / 100)
 
     # settling at ss_hot to half an LSB of the stage, (C / gm)(1 + ln(I / tolerance))
     slow = tables.get(plan.polarity, "ss", 125)
@@ -428,12 +499,16 @@ def predict(plan, plans, tables):
         figures["settle_ns"] = 1e9 * tau * (1 + max(0.0, math.log(final / tolerance)))
     figures["input_cap_ff"] = 1e15 * capacitance
 
-    # supply: every standing branch from VDD, taken at full scale
+    # supply from VDD at the bench's largest input, 1.3 Iref, with copy B in its capped dump
     finger = iref / FINGERS
-    standing = (plan.diode_fingers + plan.copy_fingers + 4 * plan.pedestal_fingers + 3 * plan.bias_fingers
-                + plan.replica_fingers) * finger + INVERTER_CURRENT
-    if plan.polarity == "pmos":
-        standing = 3 * (iref + plan.pedestal) + 2 * plan.bias_fingers * finger + INVERTER_CURRENT
+    largest_input = 1.3 * iref + plan.pedestal
+    dumped = min(2 * 1.3 * iref, DUMP_CAP * iref)
+    bias = 3 * plan.bias_fingers * finger + INVERTER_CURRENT
+    if plan.polarity == "nmos":
+        standing = ((plan.diode_fingers + plan.copy_fingers + 4 * plan.pedestal_fingers + plan.replica_fingers)
+                    * finger + bias + dumped)
+    else:
+        standing = 3 * largest_input + dumped + 2 * plan.replica_fingers * finger + bias
     if plan.input_kind == "active":
         standing += 6 * frontend.pedestal_ua("active") * 1e-6
     if plan.trimmed:
@@ -497,9 +572,9 @@ ROWS = (
         f"{plan.reference[0]:g}/{plan.reference[1]:g}, {plan.copy_fingers} (diode {plan.diode_fingers})"),
     ("input", lambda plan, figures: plan.input_kind),
     ("pedestal through the diode (uA)", lambda plan, figures: f"{plan.pedestal * 1e6:.2f}"),
-    ("a(k) systematic (%)", lambda plan, figures: f"{figures['a_sys_pct']:+.3f}"),
-    ("c(k) systematic (%)", lambda plan, figures: f"{figures['c_sys_pct']:+.3f}"),
-    ("R(k) systematic (%)", lambda plan, figures: f"{figures['r_sys_pct']:+.3f}"),
+    ("a(k) systematic, tt / ss_hot (%)", lambda plan, figures: systematic_pair(figures, "a")),
+    ("c(k) systematic, tt / ss_hot (%)", lambda plan, figures: systematic_pair(figures, "c")),
+    ("R(k) systematic, tt / ss_hot (%)", lambda plan, figures: systematic_pair(figures, "r")),
     ("a(k) sigma, threshold / factor (%)", lambda plan, figures:
         f"{figures['a_vt_pct']:.3f} / {figures['a_beta_pct']:.3f}"),
     ("copy B against A sigma, threshold / factor (%)", lambda plan, figures:
@@ -522,6 +597,10 @@ ROWS = (
     ("INL from c(k)/a(k), 2 sigma (LSB)", lambda plan, figures:
         "untrimmed" if not plan.trimmed else f"{figures['inl_lsb']:.2f}"),
 )
+
+
+def systematic_pair(figures, name):
+    return " / ".join(f"{figures['systematic'][corner][name]:+.3f}" for corner in SYSTEMATIC_CORNERS)
 
 
 def list_table(header, rows, indent="   "):
@@ -555,7 +634,9 @@ def bench_section(bench, slices, command):
              "trim code and a step from full scale to zero, with the next stage of the other polarity as",
              "load. A column that the bench could not read gives the reason in its last row. The trim row",
              "comes from the slice alone, with DC operating points of every code and the comparison node",
-             "held at the stage's trip point.", ""]
+             "held at the stage's trip point. The settling figure is read on the residue current into the",
+             "load, so it also holds the charge of the output node while the load's input settles, which the",
+             "prediction of the stage's own input leaves out.", ""]
     header = ["figure"] + [f"{cell} {corner}" for cell, corner in keys]
     rows = []
     for label, name, form in BENCH_ROWS:
@@ -586,8 +667,8 @@ def report(plans, predictions, bench, sections, command="make sizing", slices=No
         "",
         "adcgen.sizing sizes every stage of the chain from the gm/ID tables at tt and 27 C. The input",
         "units meet the matching targets at the carry, the Iref copies are whole fingers of one device",
-        "so that every ratio is a finger count, and the cascode gates hold each unit at V* plus 0.1 V",
-        "at the largest residue. Stages 7 and 8 use the cells of stages 5 and 6.",
+        "so that every ratio is a finger count, and the cascode gates hold each unit at V* at the",
+        "largest residue. Stages 7 and 8 use the cells of stages 5 and 6.",
         "",
         "Predictions",
         "-----------",

@@ -9,7 +9,8 @@ import numpy as np
 from . import netlist, sizing, spice, stagecell
 
 SOURCE_CAP = "100f"
-POINTS = {"zero": 0.0, "low1": 0.1, "low2": 0.4, "high1": 0.6, "high2": 0.9,
+POINTS = {"zero": 0.0, "low1": sizing.SLOPE_POINTS["c"][0], "low2": sizing.SLOPE_POINTS["c"][1],
+          "high1": sizing.SLOPE_POINTS["a"][0], "high2": sizing.SLOPE_POINTS["a"][1],
           "limit1": 1.0, "limit2": 1.15, "limit3": 1.3}
 POWER_UP = 1e-6
 SETTLE = 2e-6
@@ -257,7 +258,7 @@ def evaluate(plan, values, corner, step=None):
         if name not in values or not math.isfinite(values[name]):
             raise BenchError(f"{plan.cell} at {corner}: figure {name} is missing or garbled")
     iref = plan.iref
-    replica = sizing.PEDESTAL * iref / sizing.IREF
+    replica = plan.replica_fingers * iref / sizing.FINGERS
     pedestal = bench_pedestal(plan)
 
     def residue(name):

@@ -77,7 +77,7 @@ def stage(plan):
         gate = passive_input(b, plan)
     else:
         gate = active_input(b, plan)
-    for copy, drain, cascode_gate in (("A", "A", "CAS"), ("B", "X", "CASB")):
+    for copy, drain, cascode_gate in (("A", "A", "CAS"), ("B", "BD", "CASX")):
         for index in (1, 2):
             inner = f"n{copy.lower()}{index}"
             b.add(f"XM{copy}{index}", "p", inner, gate, rail_p, plan.unit)
@@ -100,8 +100,8 @@ def stage(plan):
     b.add("XBM", "p", "QCAS", "CAS", rail_p, plan.bias_unit)
     b.diode("XBD", "q", "QCAS", rail_q, plan.bias_q_unit)
 
-    # Copy B's cascode gate has a bias of its own. Switched onto CAS, its charge pulled CAS down
-    # by 0.7 V, starved copy A and flipped the comparator back, a 90 ns limit cycle.
+    # Copy B's cascodes have a gate node of their own, so that the steps of their drains when the
+    # bit changes do not reach copy A through CAS
     b.add("XBQB", "q", "CASX", "IREF", rail_q, finger, plan.bias_fingers)
     b.diode("XBPB", "p", "CASX", rail_p, plan.bias_unit)
 
@@ -111,25 +111,38 @@ def stage(plan):
     b.add("XF", "p", "X", "T", "A", plan.follower)
     b.add("XU", "q", rail_p, "T", "A", plan.dump)
     first, second = ("BN", "B") if b.p == "nmos" else ("B", "BN")
-    b.add("XIN2", "nmos", first, "T", "VSS", plan.logic_n)
-    b.add("XIP2", "pmos", first, "T", "VDD", plan.logic_p)
+    # The second inverter copies the first, so it trips where the first holds the comparison node
+    # and both follower devices are off. A logic-sized one tripped 0.2 V higher, where the follower
+    # already passed 20 to 30 nA, which offset the comparator by as much.
+    b.add("XIN2", "nmos", first, "T", "VSS", plan.inverter_n)
+    b.add("XIP2", "pmos", first, "T", "VDD", plan.inverter_p)
     b.add("XIN3", "nmos", second, first, "VSS", plan.logic_n)
     b.add("XIP3", "pmos", second, first, "VDD", plan.logic_p)
 
-    # copy B on while the bit is 0
-    b.add("XSN", "nmos", "CASB", "BN", "CASX", plan.switch_n)
-    b.add("XSP", "pmos", "CASB", "B", "CASX", plan.switch_p)
-    if b.p == "nmos":
-        b.add("XSO", "nmos", "CASB", "B", "VSS", plan.switch_n)
-    else:
-        b.add("XSO", "pmos", "CASB", "BN", "VDD", plan.switch_p)
+    # Copy B is steered, never switched off: to OUT while the bit is 0, else into a dump diode at
+    # about OUT's level. Switching its cascode off swung the units' drains over a volt, and the
+    # kick through their gate capacitance made the comparator toggle near its threshold. Copy B
+    # passes by the limiter, as it carries at most Iref while the bit is 0. Through the limiter it
+    # pulled X a volt below OUT near Iref, under the comparison node, and the follower then
+    # conducted backwards and flipped the bit. The dump passes at most DUMP_CAP Iref, which saves
+    # supply at large inputs, far from the threshold. Both switches are transmission gates, as
+    # OUT spans more than a pmos or an nmos alone passes at 3.0 V and ss.
+    for name, node, on_low, on_high in (("XQX", "OUT", "B", "BN"), ("XQD", "DMP", "BN", "B")):
+        b.add(f"{name}N", "nmos", node, on_high, "BD", plan.steer_n)
+        b.add(f"{name}P", "pmos", node, on_low, "BD", plan.steer_p)
+    b.diode("XDM", "q", "DMP", "ndc", plan.steer_dump)
+    b.add("XDC", "q", "ndc", "IREF", rail_q, plan.dump_cap)
 
     # Residue limit. A one-finger replica of the limiter hangs from OUT on a pedestal copy, so the
     # limiter passes at most its finger count times P. That copy is also the next stage's input
-    # pedestal, which therefore comes from this tile.
+    # pedestal, which therefore comes from this tile. Its sink is a self-cascode: LG follows OUT
+    # and falls to 0.5 V at 3.0 V and ss, too low for a cascode on CAS, and a plain sink let the
+    # next stage's pedestal move by 50 nA over the residue range.
     b.add("XPQ", "q", "np", "IREF", rail_q, finger, plan.replica_fingers)
-    b.diode("XPD", "p", "np", rail_p, plan.pedestal_finger)
-    b.add("XLS", "p", "LG", "np", rail_p, plan.pedestal_finger)
+    b.add("XPD", "p", "npd", "np", rail_p, plan.pedestal_finger)
+    b.add("XPC", "p", "np", "np", "npd", plan.pedestal_cascode)
+    b.add("XLS", "p", "nls", "np", rail_p, plan.pedestal_finger)
+    b.add("XLC", "p", "LG", "np", "nls", plan.pedestal_cascode)
     b.diode("XLR", "q", "LG", "OUT", plan.limit_finger)
     b.add("XL", "q", "X", "LG", "OUT", plan.limit_finger, plan.limit_fingers)
 

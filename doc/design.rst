@@ -247,7 +247,23 @@ a pedestal copy sets the limit without knowing the next stage's size.
 
 The comparator is a current comparator of the Traff kind. Its first inverter holds the comparison
 node through the follower, which passes the difference to the next stage, and the dump, which
-takes it to the rail. Two more inverters restore the bit and switch copy B's cascode gate.
+takes it to the rail. The second inverter is a copy of the first, so it trips where the first holds
+the comparison node and both follower devices are off. With a logic-sized second inverter the trip
+sat 0.2 V higher, where the follower already passed 20 to 30 nA, and the comparator was offset by
+as much.
+
+Copy B is never switched off. A pair of transmission gates steers it to OUT while the bit is 0 and
+into a dump diode otherwise. The dump diode takes Iref at about the voltage that the next stage's
+input has at Iref, so the drain of copy B hardly moves when the bit changes. Copy B passes by the
+limiter, as it never carries more than Iref while the bit is 0. The dump passes at most 1.5 Iref
+through a short Iref copy in series, which keeps the supply down at large inputs, far from the
+threshold, where copy B then leaves saturation.
+
+Copy B's cascodes have a gate node of their own (CASX), so that the steps of their drains do not
+reach copy A through CAS. The next stage's pedestal, which this stage pulls from OUT through the
+limiter's replica, comes from a self-cascode sink. Without it the pedestal moved by 50 nA over the
+residue range at tt, and a plain cascode on CAS has no room at 3.0 V and ss, where the replica's
+drain falls to 0.5 V.
 
 Every ratio of the local Iref mirror is a count of equal fingers (64 for a whole Iref). A first
 run with widths scaled instead showed the kit's narrow-width effect, a 2 % error between a 3.8 um
@@ -260,22 +276,24 @@ on the PMOS-input cells fell back to pseudo-transient operating points that did 
 Kirchhoff's current law (a diode carrying 26 uA for an input of 8.7 uA). The transient starts
 from all nodes at zero with the supply ramped in 1 us, so every run also powers the cell up.
 
-What the bench shows is not a finished cell yet. ``make sizing`` reads every cell at tt and
-ss_hot, and three faults remain, each an open row of the pending list.
+The comparator toggled near its threshold in the first version of the cell, over 300 to 960 nA of
+input on the NMOS-input stages. Probes with the input held near the threshold found three causes,
+each mended in the cell described above:
 
-Near its threshold the comparator toggled with a period of about 90 ns. A probe with the input
-held 0.5 % below the threshold showed the mechanism: each time the bit fell to 0, the switch that
-turns copy B's cascode on shared its charge with CAS, pulled CAS down by 0.7 V, starved copy A and
-flipped the comparator back. Copy B's cascode gate now has a bias node of its own (CASX). The
-band where the bit toggles is now 30 to 80 nA on stage_p, stage 2 and stage 4, the PMOS-input
-stages, but 300 to 960 nA on stage_n, stage 3 and stage 1, the NMOS-input ones, so a second
-coupling path is left there. The swing of the residue node X into the inverter's output through
-the follower is the likely one.
+* The switch that turned copy B's cascode on shared its charge with CAS and starved copy A.
+* Switching copy B off swung the drains of its units by over a volt, and the kick through their
+  gate capacitance reached the input and copy A.
+* Copy B reached OUT through the limiter, which pulled X a volt below OUT near Iref. X then sat
+  below the comparison node, the follower conducted backwards as soon as it turned on, and the bit
+  flipped back.
 
-Stage 1's active input sets its pedestal through short gain mirrors, and the pedestal comes out
-about 1 uA below the 4.8 uA that the removal copies take out. R(1) then reads 5 to 7 % high, and
-copy B's offset is -4.7 to -7.6 LSB of the stage-2 input, far from the 0.2 LSB allowed. Stage 2's
-active input shows the same at tt (R(2) 3.9 % low, copy B offset 2.5 LSB).
+Copy B's steering switches were single PMOS devices at first. Near the residue limit at 3.0 V and
+ss, X falls to 1.4 V, a PMOS with its body at VDD no longer conducts, and copy B's drain collapsed.
+Both switches are transmission gates now.
+
+``make sizing`` reads every cell at tt and ss_hot. The band where the bit toggles is now 0 to 30 nA,
+and a(k), c(k) and R(k) of the untrimmed cells lie within 0.12 % of ideal. The remaining faults are
+open rows of the pending list.
 
 The trim slices, measured alone with DC operating points, are monotonic with the middle code
 within 0.4 of a step and a span of 13.5 to 13.8 %. Away from the threshold the residue is steady,

@@ -22,10 +22,9 @@ TOLERANCES = {
     "settle_ns": (0.0, 0.25),
     "idd_ua": (0.0, 0.2),
 }
-PREDICTED = {"a_err_pct": "a_sys_pct", "c_err_pct": "c_sys_pct", "r_err_pct": "r_sys_pct",
-             "threshold_na": "threshold_na", "offset_na": "offset_na", "toggle_na": "toggle_na",
-             "settle_ns": "settle_ns",
-             "idd_ua": "supply_ua"}
+PREDICTED = {"threshold_na": "threshold_na", "offset_na": "offset_na", "toggle_na": "toggle_na",
+             "settle_ns": "settle_ns", "idd_ua": "supply_ua"}
+SYSTEMATIC = {"a_err_pct": "a", "c_err_pct": "c", "r_err_pct": "r"}
 
 
 def known_misses():
@@ -36,7 +35,11 @@ def known_misses():
 def misses(predicted, measured, corner):
     found = set()
     for figure, (absolute, relative) in TOLERANCES.items():
-        want, got = predicted[PREDICTED[figure]], measured[figure]
+        if figure in SYSTEMATIC:
+            want = predicted["systematic"][corner][SYSTEMATIC[figure]]
+        else:
+            want = predicted[PREDICTED[figure]]
+        got = measured[figure]
         if abs(got - want) > max(absolute, relative * abs(want)):
             found.add((corner, figure))
     if abs(measured["offset_na"]) > predicted["offset_budget_na"]:
@@ -67,6 +70,15 @@ def test_residue_limit(bench, corner):
     low, high = stagebench.LIMIT_RANGE
     assert low <= limits[-1] <= high
     assert max(limits) <= high
+
+
+def test_missing_corner_of_a_prediction_fails():
+    predicted = {name: 0.0 for name in PREDICTED.values()}
+    predicted.update(systematic={"tt": {"a": 0.0, "c": 0.0, "r": 0.0}}, offset_budget_na=400.0)
+    measured = {"a_err_pct": 0.0, "c_err_pct": 0.0, "r_err_pct": 0.0, "threshold_na": 0.0,
+                "offset_na": 0.0, "toggle_na": 0.0, "settle_ns": 0.0, "idd_ua": 0.0}
+    with pytest.raises(KeyError):
+        misses(predicted, measured, "ss_hot")
 
 
 def test_predicted_threshold_against_hand_calculation(bench):
@@ -183,7 +195,8 @@ def test_a_ramp_without_crossing_fails():
 
 def test_misses_in_both_orders():
     predicted = {name: 0.0 for name in PREDICTED.values()}
-    predicted.update(threshold_na=12800.0, settle_ns=100.0, supply_ua=40.0)
+    predicted.update(threshold_na=12800.0, settle_ns=100.0, supply_ua=40.0,
+                     systematic={"tt": {"a": 0.0, "c": 0.0, "r": 0.0}})
     measured = {"a_err_pct": 0.05, "c_err_pct": -0.11, "r_err_pct": 0.0, "threshold_na": 12811.0,
                 "offset_na": -9.0, "toggle_na": 0.0, "settle_ns": 126.0, "idd_ua": 40.0}
     predicted["offset_budget_na"] = 400.0
