@@ -67,7 +67,7 @@ drift-cell: tables
 mismatch:
 	$(PYTHON) -m adcgen.mismatch
 
-# settling, supply, pedestal offset and loop stability of both input kinds of stages 1 and 2
+# settling, supply, headroom, pedestal offset and loop stability of the input kinds of stages 1 and 2
 frontend: tables
 	$(PYTHON) -m adcgen.frontend
 

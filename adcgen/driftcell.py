@@ -69,7 +69,8 @@ def two_rms(rows, name):
 def run(rundir, samples=SAMPLES, jobs=None):
     rundir = Path(rundir)
     plans = sizing.plan_chain()
-    plan, load = plans[0], stagebench.load_for(plans[0], plans)
+    # stage 2 at its middle trim code is the load
+    plan, load = plans[0], plans[1]
     netlist = stagebench.write_netlist(plans, rundir / "cells.spice")
     work, keys = [], []
     for seed in range(1, samples + 1):
@@ -99,8 +100,9 @@ def section(rows, prediction, command):
         "samples, at 27 C and again at -40 and 125 C with the same seeds. Each sample's trim code is the",
         "one whose stage-1 carry error is least at 27 C, from the R(1) that the bench measures at every",
         "code, and that code is held at the other temperatures. The carry error is",
-        "128 ((c/a)(R + o) - 1) with the later stages taken as ideal, since the load in the bench is a",
-        "later stage of the other polarity and not a nominal stage 2. The INL is 64 |c(1)/a(1) - 1|.",
+        "128 ((c/a)(R + o) - 1) with the later stages taken as ideal, as the bench reads only stage 1's",
+        "residue. The load is stage 2 at its middle trim code, under the same mismatch. The INL is",
+        "64 |c(1)/a(1) - 1|.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

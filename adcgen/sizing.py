@@ -225,7 +225,7 @@ def stage_targets(index, targets):
     return targets[index]
 
 
-def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, input_kind="active",
+def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, input_kind="follower",
                corners=TABLE_CORNERS):
     """Sizes every stage of a chain of the given length."""
     check_request(stages, full_scale)
@@ -244,8 +244,8 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
         # that the previous stage's limiter replica pulls through this stage's input.
         replica = PEDESTAL * scale
         pedestal = replica if index > 1 else 0.0
-        if index <= 2 and input_kind == "active":
-            pedestal += frontend.pedestal_ua("active") * 1e-6 * scale
+        if index <= 2 and input_kind in frontend.LOOPED:
+            pedestal += frontend.pedestal_ua(input_kind) * 1e-6 * scale
         elif index == 1:
             pedestal = replica
 
@@ -322,7 +322,7 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
             targets=dict(goal),
             notes={"cas_v": cas, "qcas_v": qcas, "trip_v": trip},
         )
-        if plan.input_kind == "active":
+        if plan.input_kind in frontend.LOOPED:
             plan.input_sizes = {"unit_w": unit[0], "unit_l": unit[1], "cascode_w": cascode[0],
                                 "cascode_l": cascode[1], "iref_w": reference[0] * IREF / iref,
                                 "iref_l": reference[1]}
@@ -367,7 +367,8 @@ SYSTEMATIC_CORNERS = ("tt", "ss_hot")
 SETTLE_BUDGET_NS = {1: 90.0, 2: 35.0}
 LATER_SETTLE_BUDGET_NS = 30.0
 COMPARATOR_BUDGET_NS = 15.0
-STUDY_SETTLE_NS = 73.9      # active input of stage 1 at ss_hot, from make frontend
+# settling of the follower input at ss_hot from make frontend, stage 1 with 100 fF at IIN
+STUDY_SETTLE_NS = {1: 73.5, 2: 69.2}
 
 
 def offset_budget_na(index, iref=IREF):
@@ -405,9 +406,8 @@ def copy_error(table, plan, gate, current):
 
 def systematic(plan, tables, corner):
     """a(k), c(k) and R(k) errors in % at a sign-off corner, as the stage bench reads them."""
-    process, vdd, temp = CORNERS[corner]
+    process, _, temp = CORNERS[corner]
     own = tables.get(plan.polarity, process, temp)
-    opposite = tables.get("pmos" if plan.polarity == "nmos" else "nmos", process, temp)
     cas = diode_vgs(own, plan.bias_unit, plan.bias_current)
 
     def slope(points):
@@ -415,21 +415,9 @@ def systematic(plan, tables, corner):
         outputs = [2 * current * (1 + copy_error(own, plan, cas, current)) for current in currents]
         return (outputs[1] - outputs[0]) / (currents[1] - currents[0]) / 2 - 1
 
-    # The comparison node's pedestal copy has no cascode, so its error moves R(k). Its diode's
-    # drain sits at QCAS minus the cascode's VGS, and its own at the trip point.
-    qcas = diode_vgs(opposite, plan.bias_q_unit, plan.bias_current)
-    finger = plan.reference_finger
-    density = plan.feed * plan.iref / (plan.diode_fingers * finger[0])
-    diode_node = qcas - opposite.look_at("vgs", plan.reference_cascode_finger[1], 0.5,
-                                         id_w=plan.feed * plan.iref / plan.diode_fingers
-                                         / plan.reference_cascode_finger[0])
-    vgs = opposite.look_at("vgs", finger[1], diode_node, id_w=density)
-    trip = plan.notes["trip_v"] * vdd / 3.3
-    node = vdd - trip if plan.polarity == "nmos" else trip
-    pedestal = 2 * plan.pedestal * (opposite.look("id_w", finger[1], vgs, node)
-                                    / opposite.look("id_w", finger[1], vgs, diode_node) - 1)
-    return {"a": 100 * slope(SLOPE_POINTS["a"]), "c": 100 * slope(SLOPE_POINTS["c"]),
-            "r": 100 * pedestal / plan.iref}
+    # R(k) has no term of this kind: the Iref copy and the pedestal copies are cascoded like
+    # their diodes and carry a fixed current
+    return {"a": 100 * slope(SLOPE_POINTS["a"]), "c": 100 * slope(SLOPE_POINTS["c"]), "r": 0.0}
 
 
 def early_voltage(table, size, current):
@@ -493,8 +481,8 @@ def predict(plan, plans, tables):
     final = plan.pedestal if plan.index > 1 else plan.pedestal + 50e-9
     capacitance = 5 * gate_capacitance(slow, plan.unit, final) + (100e-15 if plan.index == 1 else 0.0)
     tau = capacitance / gm_at(slow, plan.unit, final)
-    if plan.input_kind == "active" and plan.index == 1:
-        figures["settle_ns"] = STUDY_SETTLE_NS
+    if plan.input_kind in frontend.LOOPED:
+        figures["settle_ns"] = STUDY_SETTLE_NS[plan.index]
     else:
         figures["settle_ns"] = 1e9 * tau * (1 + max(0.0, math.log(final / tolerance)))
     figures["input_cap_ff"] = 1e15 * capacitance
@@ -509,8 +497,8 @@ def predict(plan, plans, tables):
                     * finger + bias + dumped)
     else:
         standing = 3 * largest_input + dumped + 2 * plan.replica_fingers * finger + bias
-    if plan.input_kind == "active":
-        standing += 6 * frontend.pedestal_ua("active") * 1e-6
+    if plan.input_kind in frontend.LOOPED:
+        standing += input_block_supply(plan, largest_input)
     if plan.trimmed:
         standing += (plan.slice_fingers * finger
                      + 2 * plan.slice_fingers * finger / plan.slice_p_diode)
@@ -545,6 +533,26 @@ def predict(plan, plans, tables):
     figures["inl_lsb"] = 2 * total(sigmas["ca"]) * weight / 2 if plan.trimmed else float("nan")
     figures["gate_area_um2"] = sum(device.w * device.l for device in stage_devices(plan))
     return figures
+
+
+def input_block_supply(plan, diode_current):
+    """Current of the input block of stages 1 and 2 while the diode carries the given current.
+
+    The follower's sink is a count of copies of an Iref-fingers diode, and its tracking diode at
+    the mirror gate carries the diode's current scaled by their W/L.
+    """
+    finger = plan.iref / FINGERS
+    size = frontend.sizes_with(plan.input_sizes, plan.polarity)
+    biased = [device for device in frontend.devices(plan.input_kind, plan.polarity, plan.input_sizes)
+              if device.gate in ("PG", "NG")]
+    current = sum(device.fingers for device in biased) * finger
+    if plan.input_kind == "follower":
+        current += size["follower_sink_copies"] * size["follower_sink_fingers"] * finger
+        ratio = (size["tracking_w"] / size["tracking_l"]) / (plan.unit[0] / plan.unit[1])
+        current += ratio * diode_current
+    else:
+        current += 2 * frontend.pedestal_ua("active") * 1e-6
+    return current
 
 
 def gm_id_ratio(tables, plan, temp):
@@ -680,6 +688,9 @@ def report(plans, predictions, bench, sections, command="make sizing", slices=No
     settle = sum(predictions[plan.index]["settle_ns"] for plan in plans)
     lines += ["", f"The settling lines of all {len(plans)} stages add up to {settle:.0f} ns against the 170 ns "
               "design target, before the comparators.", ""]
+    supply = sum(predictions[plan.index]["supply_ua"] for plan in plans)
+    lines += [f"Their supply predictions add up to {supply:.0f} uA with every stage at 1.3 Iref, the bench's "
+              "largest input,", "before the bias cell.", ""]
     lines += ["Stage bench", "-----------", ""]
     if bench:
         lines += bench_section(bench, slices or {}, command)

@@ -16,7 +16,9 @@ POWER_UP = 1e-6
 SETTLE = 2e-6
 HOLD = 2e-6
 RAMP = 10e-6
-RAMP_SPAN = 0.1
+# Threshold ramps span 2 % either side of Iref / 2 in 10 us. Ramps five times as fast read the
+# comparator's lag as offset: stage 1 read 41 nA at tt with them and 23 nA with these.
+RAMP_SPAN = 0.02
 TRIM_INPUT = 0.75
 TRIM_HOLD = 0.5e-6
 EDGE = 1e-9
@@ -170,7 +172,8 @@ def deck(plan, load, netlist_path, corner, seed=None, temp=None, span=RAMP_SPAN)
         source_cap=SOURCE_CAP if plan.index == 1 else "",
         trimmed=plan.trimmed, slice=plan.slice_cell, trim_bits=plan.trim_bits,
         trim_sources=[Schedule.pwl(points) for points in timing.bits],
-        load=load.cell, dump=DUMP[load.polarity],
+        load=load.cell, dump=DUMP[load.polarity], load_slice=load.slice_cell,
+        load_trim=[("vdl" if (2 ** (load.trim_bits - 1) >> bit) & 1 else "0") for bit in range(load.trim_bits)],
         step=f"{TIME_STEP:g}", stop=f"{timing.time:.6g}", waveform=WAVEFORM,
     ), timing
 

@@ -54,15 +54,16 @@ SHARED = {"IN": "IN", "G": "G", "CAS": "CAS", "PG": "IREF", "NG": "IREF", "PCAS"
 
 
 def active_input(b, plan):
-    """The input amplifier of stages 1 and 2, its inner nets renamed apart from the stage's."""
+    """The input block of stages 1 and 2, its inner nets renamed apart from the stage's."""
     from . import frontend
 
     def net(name):
         return SHARED.get(name, f"i{name.lower()}")
 
-    for device in frontend.devices("active", plan.polarity, plan.input_sizes):
+    for device in frontend.devices(plan.input_kind, plan.polarity, plan.input_sizes):
         b.devices.append(Device(device.name, device.polarity, net(device.drain), net(device.gate),
-                                net(device.source), device.bulk, device.w, device.l, 0, len(b.devices)))
+                                net(device.source), net(device.bulk), device.w, device.l, 0, len(b.devices),
+                                device.fingers))
     return "G"
 
 
@@ -89,10 +90,14 @@ def stage(plan):
     b.add("XMR1", "q", "nr1", "IREF", rail_q, finger, plan.copy_fingers)
     b.add("XCR1", "q", "A", "QCAS", "nr1", cascode_finger, plan.copy_fingers)
 
-    # pedestal copies: 2P at the comparison node, P into each unit of copy B below its cascode
-    b.add("XPA", "q", "A", "IREF", rail_q, finger, 2 * plan.pedestal_fingers)
-    b.add("XPB1", "q", "nb1", "IREF", rail_q, finger, plan.pedestal_fingers)
-    b.add("XPB2", "q", "nb2", "IREF", rail_q, finger, plan.pedestal_fingers)
+    # Pedestal copies: 2P at the comparison node, P into each unit of copy B below its cascode.
+    # They are cascoded like the Iref copy: uncascoded, their drains sat 2 V from the diode's, and
+    # stage 2's copy B came out 0.6 LSB low.
+    for name, node, count in (("XPA", "A", 2 * plan.pedestal_fingers), ("XPB1", "nb1", plan.pedestal_fingers),
+                              ("XPB2", "nb2", plan.pedestal_fingers)):
+        inner = f"n{name[1:].lower()}"
+        b.add(name, "q", inner, "IREF", rail_q, finger, count)
+        b.add(f"{name}C", "q", node, "QCAS", inner, cascode_finger, count)
 
     # cascode gates: an Iref copy into a long p diode, and its p copy into a long q diode
     b.add("XBQ", "q", "CAS", "IREF", rail_q, finger, plan.bias_fingers)

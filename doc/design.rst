@@ -259,6 +259,18 @@ limiter, as it never carries more than Iref while the bit is 0. The dump passes 
 through a short Iref copy in series, which keeps the supply down at large inputs, far from the
 threshold, where copy B then leaves saturation.
 
+Stages 1 and 2 take the follower input of the input study, a flipped voltage follower. A bias
+copy of 12 Iref fingers (4.8 uA) feeds the drain of a common-gate device at IN, and nothing else
+loads that node at DC, so the diode carries exactly IIN plus that copy. The node drives the mirror
+gates through a wide source follower with a sink of its own. The pedestal is then a finger count
+of the same device as the copies that take it out again. The first version used the active input,
+whose pedestal was set by the balance of short gain mirrors. It came out about 1 uA low, R(1)
+read 5 to 7 % high and copy B's lower half was offset by up to 7 LSB. On stage 2 the follower is
+a PMOS in an N-well of its own, tied to its source, which the layout has to give it.
+
+The pedestal copies are cascoded on QCAS like the Iref copy. Uncascoded, their drains sat about
+2 V from the diode's, and stage 2's copy B came out 0.6 LSB low.
+
 Copy B's cascodes have a gate node of their own (CASX), so that the steps of their drains do not
 reach copy A through CAS. The next stage's pedestal, which this stage pulls from OUT through the
 limiter's replica, comes from a self-cascode sink. Without it the pedestal moved by 50 nA over the
@@ -291,9 +303,25 @@ Copy B's steering switches were single PMOS devices at first. Near the residue l
 ss, X falls to 1.4 V, a PMOS with its body at VDD no longer conducts, and copy B's drain collapsed.
 Both switches are transmission gates now.
 
-``make sizing`` reads every cell at tt and ss_hot. The band where the bit toggles is now 0 to 30 nA,
-and a(k), c(k) and R(k) of the untrimmed cells lie within 0.12 % of ideal. The remaining faults are
-open rows of the pending list.
+``make sizing`` reads every cell at tt and ss_hot. The band where the bit toggles is now 0 to 40 nA,
+and a(k), c(k) and R(k) of every cell lie within 0.12 % of ideal, R(k) at the middle trim code.
+Copy B's offset is at most 0.11 LSB of the stage's output. The comparator offset is 9 to 23 nA,
+within the budget of every stage, but it depends on how fast the threshold ramps run: ramps five
+times as fast read stage 1 at 41 nA. Part of it is therefore the comparator's lag, which differs
+between rising and falling inputs.
+
+Settling misses its lines. Stage 1 takes 84 ns at ss_hot against 90 ns, but stage 2 takes 112 ns
+against 35 ns and stage 3 197 ns, where stages 3 to 8 together have 30 ns. Stage 3's units are
+sized for matching at a pedestal of 800 nA. A pedestal of Iref/8 on stages 3 and 4 brought
+stage 3 to 118 ns at tt and 141 ns at ss_hot only, as the units grew with the carry current, so
+we did not keep it. The chain's step bench will show how much of the per-stage figures overlap.
+The supply is at risk too. Steering copy B into a dump instead of switching it off costs up to
+1.5 Iref per stage at large inputs, and the follower input of stages 1 and 2 draws about 80 uA of
+its own at full scale. The sizing predictions add up to 1184 uA with every stage at 1.3 Iref,
+before the bias cell, against 1.0 mA for the converter. At 30 uA the stages behind stage 1 see at
+most the residue limit, so the chain's supply bench will read somewhat less.
+
+The remaining faults are open rows of the pending list.
 
 The trim slices, measured alone with DC operating points, are monotonic with the middle code
 within 0.4 of a step and a span of 13.5 to 13.8 %. Away from the threshold the residue is steady,

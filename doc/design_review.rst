@@ -167,7 +167,7 @@ Iref, which is 25.6 uA.
      - signoff spec row settling at ss_hot (steps to 0 and 127 to 128), and
        the extracted input node capacitance in the stage bench
      - Partly. T1 and T2 replaced the small stages 1 and 2 of this fix. Their
-       input is now an active input, studied by ``make frontend`` (see T1).
+       input is now the follower input, chosen by ``make frontend`` (see T1).
        mirror_n and mirror_p are extracted in sign-off. The extracted node
        capacitance of the stages comes with their layouts, and the step bench
        is not built yet (``adc:spec:settling``).
@@ -195,8 +195,10 @@ Iref, which is 25.6 uA.
      - Partly. ``make sizing`` measures the comparator offset of each bit
        cell on the schematic at tt and ss_hot, and the stage bench test holds
        stage_n's against the sizing prediction, where it is a listed miss.
-       Near its threshold the comparator toggles over a band of 300 to
-       960 nA on the NMOS-input cells, which is an open finding of its own. The compiled chain and the calibration are missing
+       The offset is within its budget on every cell, stage 1 reading
+       23 nA at tt and 16 nA at ss_hot against 25 nA. The bit still
+       toggles over up to 40 nA on stage_n and 11 nA on stage 3. The
+       compiled chain and the calibration are missing
        (``work:prediction_check``, ``work:calibration``).
 
 
@@ -319,17 +321,20 @@ current.
        that stage.
      - ``make frontend`` (tests/test_frontend.py), the settling per stage in
        the stage bench, and the step bench at ss_hot
-     - Partly. ``make frontend`` simulates both input candidates of stage 1
-       at ss_hot with 100 fF at IIN. The active input settles in 73.9 ns
-       after a full-scale step to 50 nA, inside the 90 ns stage-1 line, with
-       a phase margin of at least 53 degrees at every corner from 50 nA to
-       30 uA. The large pedestal takes 251.6 ns, so the active input is
-       chosen. Its copy B pedestal offset is 5.3 LSB sigma in 20 seeds
-       against 0.2 LSB allowed, which is an open miss (the large pedestal's
-       is 0.38 LSB). ``make sizing`` measures each bit cell's settling, and
-       the stage bench test holds stage_n's against the sizing prediction,
-       where it is a listed miss. The step bench is not built yet
-       (``adc:spec:settling``).
+     - Partly. ``make frontend`` simulates three input candidates of stages
+       1 and 2 at ss_hot with 100 fF at IIN. The follower input, a flipped
+       voltage follower, settles in 73.5 ns after a full-scale step to 50 nA,
+       inside the 90 ns stage-1 line, keeps at least 61.4 degrees of phase
+       margin at every corner from 50 nA to 30 uA, and leaves a copy B
+       pedestal offset of 0.26 LSB sigma in 20 seeds. It is chosen. The
+       active input settles in 67.6 ns but leaves 5.1 LSB sigma, and the
+       large pedestal takes 229.3 ns. Open misses: stage 2 settles in
+       69.2 ns against 35 ns, the offset sigma is over the 0.2 LSB line, and
+       the follower's pedestal copy is 0.03 V short of saturation at full
+       scale at 3.0 V and ss. ``make sizing`` measures each bit cell's
+       settling (stage 1 65.6 ns at tt and 83.6 ns at ss_hot), and the stage
+       bench test holds stage_n's against the sizing prediction, where it is
+       a listed miss. The step bench is not built yet (``adc:spec:settling``).
    * - T2
      - One trim per stage makes the carry continuous but not the two halves
        equal. With stage 2's copy A 4 % high, the trim leaves codes 0 to 127

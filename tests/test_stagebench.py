@@ -238,3 +238,12 @@ def test_residue_limit_at_the_other_corners(other_corners, corner):
     low, high = stagebench.LIMIT_RANGE
     assert low <= limits[-1] <= high
     assert max(limits) <= high
+
+
+def test_a_trimmed_load_sits_at_its_middle_code():
+    plans = sizing.plan_chain()
+    text, _ = stagebench.deck(plans[0], plans[1], "cells.spice", "tt")
+    assert "xl inl outl irefl bl tal vdl 0 stage2" in text
+    assert "xtl irefl tal 0 0 0 0 vdl vdl 0 trim2" in text
+    text, _ = stagebench.deck(plans[4], plans[5], "cells.spice", "tt")
+    assert "xtl" not in text
