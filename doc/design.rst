@@ -312,9 +312,13 @@ between rising and falling inputs.
 
 Settling misses its lines. Stage 1 takes 84 ns at ss_hot against 90 ns, but stage 2 takes 112 ns
 against 35 ns and stage 3 197 ns, where stages 3 to 8 together have 30 ns. Stage 3's units are
-sized for matching at a pedestal of 800 nA. A pedestal of Iref/8 on stages 3 and 4 brought
+sized for matching at a pedestal of 800 nA. We tried two changes in stage bench runs on a changed
+plan, neither kept in the tool. A pedestal of Iref/8 on stages 3 and 4 brought
 stage 3 to 118 ns at tt and 141 ns at ss_hot only, as the units grew with the carry current, so
-we did not keep it. The chain's step bench will show how much of the per-stage figures overlap.
+we did not keep it. The follower input on stage 3 brought it to 38 ns at tt and
+46 ns at ss_hot, but raised its supply from 92 to 166 uA, with the supply already at risk (below),
+so we did not keep that either. The chain's step bench will show how much of the per-stage figures
+overlap.
 The supply is at risk too. Steering copy B into a dump instead of switching it off costs up to
 1.5 Iref per stage at large inputs, and the follower input of stages 1 and 2 draws about 80 uA of
 its own at full scale. The sizing predictions add up to 1184 uA with every stage at 1.3 Iref,
