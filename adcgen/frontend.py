@@ -464,11 +464,12 @@ def pelgrom_offset_lsb(kind, sizes=None, corner=STUDY_CORNER, folder="build/tabl
 
 # Study
 
-def stage_sizes(folder="build/tables"):
+def stage_sizes(folder="build/tables", plans=None):
     """Unit, cascode and Iref sizes of stages 1 and 2, as the sizing plan gives them to the stage."""
-    from . import sizing
+    if plans is None:
+        from . import sizing
 
-    plans = sizing.plan_chain(tables=folder)
+        plans = sizing.plan_chain(tables=folder)
     return {plan.polarity: dict(plan.input_sizes) for plan in plans[:2]}
 
 

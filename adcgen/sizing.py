@@ -319,6 +319,8 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
             limit_finger=limit_finger, limit_fingers=limit_fingers, limit_current=limit_fingers * replica,
             replica_fingers=round(replica / finger_current),
             pedestal_finger=pedestal_finger, pedestal_cascode=pedestal_cascode,
+            # one short device at the Iref finger's W/L: its current need not be exact
+            dump_cap=(round(DUMP_CAP * reference[0] / reference[1], 2), 1.0),
             targets=dict(goal),
             notes={"cas_v": cas, "qcas_v": qcas, "trip_v": trip},
         )
@@ -347,9 +349,6 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
         table = tables.get(following.polarity)
         _, level = vstar(table, iref + following.pedestal, following.unit)
         plan.steer_dump, _ = bias_diode(table, level, iref, length=STEER_DUMP_LENGTH)
-        # one short device at the Iref finger's W/L: its current need not be exact
-        finger = plan.reference_finger
-        plan.dump_cap = (round(DUMP_CAP * FINGERS * finger[0] / finger[1], 2), 1.0)
 
     # names
     for plan in plans:
@@ -363,7 +362,8 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
 
 # Predictions
 
-SYSTEMATIC_CORNERS = ("tt", "ss_hot")
+# the corners where the stage bench reads every cell and the systematic errors are predicted
+BENCH_CORNERS = ("tt", "ss_hot")
 SETTLE_BUDGET_NS = {1: 90.0, 2: 35.0}
 LATER_SETTLE_BUDGET_NS = 30.0
 COMPARATOR_BUDGET_NS = 15.0
@@ -463,7 +463,7 @@ def predict(plan, plans, tables):
     reference_vt, reference_beta = unit_sigma(other, GM_ID_MIRROR, *plan.reference)
     spread = math.sqrt(1 + 1 / feed)
     figures = {
-        "systematic": {corner: systematic(plan, tables, corner) for corner in SYSTEMATIC_CORNERS},
+        "systematic": {corner: systematic(plan, tables, corner) for corner in BENCH_CORNERS},
         "a_vt_pct": 100 * sigmas["a"][0], "a_beta_pct": 100 * sigmas["a"][1],
         "ca_vt_pct": 100 * sigmas["ca"][0], "ca_beta_pct": 100 * sigmas["ca"][1],
         "r_vt_pct": 100 * spread * reference_vt, "r_beta_pct": 100 * spread * reference_beta,
@@ -608,7 +608,7 @@ ROWS = (
 
 
 def systematic_pair(figures, name):
-    return " / ".join(f"{figures['systematic'][corner][name]:+.3f}" for corner in SYSTEMATIC_CORNERS)
+    return " / ".join(f"{figures['systematic'][corner][name]:+.3f}" for corner in BENCH_CORNERS)
 
 
 def list_table(header, rows, indent="   "):
@@ -726,10 +726,11 @@ def main(argv=None):
     slices = {}
     for plan in plans:
         if plan.trimmed and bench:
-            for corner in ("tt", "ss_hot"):
+            for corner in BENCH_CORNERS:
                 levels = stagebench.slice_levels(plan, Path(args.rundir) / "slice" / corner, corner)
                 slices[(plan.cell, corner)] = stagebench.trim_figures(plan, levels)
-    rows = frontend.study(Path(args.rundir) / "frontend", jobs=min(args.jobs, 3))
+    rows = frontend.study(Path(args.rundir) / "frontend", jobs=min(args.jobs, 3),
+                          sizes=frontend.stage_sizes(plans=plans), folder=args.tables)
     sections = [frontend.report_section(rows, command="make frontend"), mismatch.report_section()]
     text = report(plans, predictions, bench, sections, slices=slices)
     Path(args.report).write_text(text)

@@ -332,7 +332,7 @@ def trim_figures(plan, levels):
     }
 
 
-def run(plans, rundir, corners=("tt", "ss_hot"), cells=None, jobs=2, strict=True):
+def run(plans, rundir, corners=sizing.BENCH_CORNERS, cells=None, jobs=2, strict=True):
     """Figures per (cell, corner). With strict off, a cell the bench cannot read gets the reason."""
     rundir = Path(rundir)
     chosen = [plan for plan in distinct_plans(plans) if cells is None or plan.cell in cells]
@@ -381,7 +381,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     plans = sizing.plan_chain()
-    figures = run(plans, args.rundir, corners=tuple(args.corner or ("tt", "ss_hot")), jobs=args.jobs)
+    figures = run(plans, args.rundir, corners=tuple(args.corner or sizing.BENCH_CORNERS), jobs=args.jobs)
     for (cell, corner), values in figures.items():
         for name, value in values.items():
             if isinstance(value, list):

@@ -48,12 +48,12 @@ def passive_input(b, plan):
     return "IN"
 
 
-# the active input's bias nets are the stage's Iref gate and cascode gate
+# the input block's bias nets are the stage's Iref gate and cascode gate
 SHARED = {"IN": "IN", "G": "G", "CAS": "CAS", "PG": "IREF", "NG": "IREF", "PCAS": "QCAS", "NCAS": "QCAS",
           "VDD": "VDD", "VSS": "VSS"}
 
 
-def active_input(b, plan):
+def input_block(b, plan):
     """The input block of stages 1 and 2, its inner nets renamed apart from the stage's."""
     from . import frontend
 
@@ -77,7 +77,7 @@ def stage(plan):
     if plan.input_kind == "passive":
         gate = passive_input(b, plan)
     else:
-        gate = active_input(b, plan)
+        gate = input_block(b, plan)
     for copy, drain, cascode_gate in (("A", "A", "CAS"), ("B", "BD", "CASX")):
         for index in (1, 2):
             inner = f"n{copy.lower()}{index}"

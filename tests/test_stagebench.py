@@ -8,7 +8,7 @@ import pytest
 from adcgen import sizing, stagebench
 
 CASES = Path(__file__).parent / "cases"
-CORNERS = ("tt", "ss_hot")
+CORNERS = sizing.BENCH_CORNERS
 STEP_AT = 20e-9
 
 # tolerances of each prediction, absolute and relative, the looser of the two

@@ -5,7 +5,7 @@ import pytest
 from adcgen import sizing, stagebench
 
 PLANS = sizing.plan_chain()
-SLICES = [(plan, corner) for plan in PLANS if plan.trimmed for corner in ("tt", "ss_hot")]
+SLICES = [(plan, corner) for plan in PLANS if plan.trimmed for corner in sizing.BENCH_CORNERS]
 
 
 @pytest.fixture(scope="module", params=SLICES, ids=lambda case: f"{case[0].slice_cell}-{case[1]}")
