@@ -2,15 +2,17 @@
 
 PYTHON ?= python3
 CELLS := mirror_n mirror_p
+TILES := stage1 stage2 stage3 stage4 stage_n stage_p trim1 trim2 trim3 trim4
 JOBS ?= $(shell nproc)
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+TILE_LAYOUTS := $(TILES:%=build/gds/%.gds)
 SOURCES := $(wildcard adcgen/*.py adcgen/templates/*.j2)
 
-.PHONY: all install tables netlists stagecells layouts extracted mirrors drift drift-cell mismatch frontend sizing check test signoff check-layout clean
+.PHONY: all install tables netlists stagecells layouts tiles extracted mirrors drift drift-cell mismatch frontend sizing check test signoff check-layout clean
 
-all: install tables netlists stagecells layouts
+all: install tables netlists stagecells layouts tiles
 
 # the package, unless it is importable already
 install:
@@ -38,13 +40,23 @@ build/spice/stagecells.done: build/tables/done $(SOURCES)
 
 layouts: $(LAYOUTS)
 
-build/gds/%.gds: $(SOURCES)
+$(LAYOUTS): build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m adcgen.layout --out build/gds $*
 
-# netlists with parasitics, as sign-off extracts them
-extracted: $(CELLS:%=build/extracted/%.spice)
+# stage tiles and trim slices, drawn from the sized cells
+tiles: build/gds/tiles.done
 
-build/extracted/%.spice: build/spice/%.spice build/gds/%.gds
+build/gds/tiles.done: build/tables/done $(SOURCES)
+	$(PYTHON) -m adcgen.tiles --out build/gds
+	touch $@
+
+# netlists with parasitics, as sign-off extracts them
+extracted: $(CELLS:%=build/extracted/%.spice) $(TILES:%=build/extracted/%.spice)
+
+$(CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/spice/%.spice build/gds/%.gds
+	signoff extract signoff/adc.toml $*
+
+$(TILES:%=build/extracted/%.spice): build/extracted/%.spice: build/spice/stagecells.done build/gds/tiles.done
 	signoff extract signoff/adc.toml $*
 
 # ratio, input capacitance and mismatch of the mirror arrays, written to doc/mirrors.rst
@@ -77,11 +89,11 @@ check: test signoff
 test: all extracted
 	$(PYTHON) -m pytest -q
 
-signoff: netlists layouts
+signoff: netlists layouts stagecells tiles
 	signoff run signoff/adc.toml
 
-check-layout: layouts
-	$(PYTHON) -m adcgen.layoutcheck $(LAYOUTS)
+check-layout: layouts tiles
+	$(PYTHON) -m adcgen.layoutcheck $(LAYOUTS) $(TILE_LAYOUTS)
 
 clean:
 	rm -rf build

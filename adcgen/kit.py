@@ -47,6 +47,8 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
     "HeatTrans": (51, 0),
     "TEXT": (63, 0),
 }

@@ -34,14 +34,18 @@ def um(value):
 
 
 class Tiler:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.library = kit.pcell_library()
+    def __init__(self, name, parent=None):
+        if parent is None:
+            self.layout = db.Layout()
+            self.layout.dbu = 0.001
+            self.layout.technology_name = "sg13g2"
+            self.library = kit.pcell_library()
+            self.layers = {key: self.layout.layer(*value) for key, value in kit.LAYERS.items()}
+            self.variants = {}
+        else:
+            self.layout, self.library = parent.layout, parent.library
+            self.layers, self.variants = parent.layers, parent.variants
         self.top = self.layout.create_cell(name)
-        self.layers = {key: self.layout.layer(*value) for key, value in kit.LAYERS.items()}
-        self.variants = {}
 
     def box(self, layer, left, bottom, right, top):
         self.top.shapes(self.layers[layer]).insert(db.Box(int(left), int(bottom), int(right), int(top)))
@@ -53,11 +57,11 @@ class Tiler:
         self.box(f"{layer}.pin", left, bottom, right, top)
         self.label(layer, text, (left + right) // 2, (bottom + top) // 2)
 
-    def device(self, polarity, w, l):
-        key = (polarity, w, l)
+    def device(self, polarity, w, l, fingers=1):
+        key = (polarity, w, l, fingers)
         if key not in self.variants:
             cell = self.layout.create_cell(kit.PCELLS[polarity], "SG13_dev",
-                                           {"w": f"{w}u", "l": f"{l}u", "ng": "1"})
+                                           {"w": f"{w}u", "l": f"{l}u", "ng": str(fingers)})
             active = db.Region(cell.begin_shapes_rec(self.layers["Activ"])).bbox()
             self.variants[key] = (cell, active)
         return self.variants[key]

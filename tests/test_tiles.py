@@ -1,0 +1,164 @@
+import math
+
+import pytest
+
+from adcgen import cells, sizing, stagecell, tiles
+
+
+@pytest.fixture(scope="module")
+def plans():
+    return sizing.plan_chain()
+
+
+@pytest.fixture(scope="module")
+def stage_n(plans):
+    return next(stagecell.stage(plan) for plan in plans if plan.cell == "stage_n")
+
+
+def device(name="XM", w=8.0, l=1.0, fingers=1, gate="G", source="VSS", drain="D"):
+    return cells.Device(name, "nmos", drain, gate, source, "VSS", w, l, 0, 0, fingers)
+
+
+# finger choice
+
+def test_narrow_fingers_merge_by_a_divisor():
+    runs = tiles.drawn_fingers(device(w=12 * 0.328, l=10, fingers=12))
+    assert len(runs) == 1
+    count, width = runs[0]
+    assert 12 % count == 0
+    assert count * width == pytest.approx(12 * 0.328)
+    assert width <= tiles.FINGER_TARGET
+
+
+def test_wide_finger_splits():
+    count, width = tiles.drawn_fingers(device(w=2.5 * tiles.FINGER_MAX, fingers=1))[0]
+    assert count == 3 and width == pytest.approx(2.5 * tiles.FINGER_MAX / 3)
+
+
+def test_finger_at_the_limit_stays_whole():
+    assert tiles.drawn_fingers(device(w=tiles.FINGER_MAX, fingers=1)) == [(1, tiles.FINGER_MAX)]
+    count, _ = tiles.drawn_fingers(device(w=tiles.FINGER_MAX + 0.01, fingers=1))[0]
+    assert count == 2
+
+
+# floorplan
+
+def test_every_device_keeps_its_width(stage_n):
+    regions = tiles.floorplan(stage_n, tiles.um(40))
+    drawn = {}
+    for region in regions:
+        for row in region.rows:
+            for block in row.blocks:
+                if not block.dummy:
+                    drawn[block.device.name] = drawn.get(block.device.name, 0.0) + block.fingers * block.finger_w
+    assert set(drawn) == {device.name for device in stage_n.devices}
+    for item in stage_n.devices:
+        assert drawn[item.name] == pytest.approx(item.w), item.name
+
+
+def test_dummies_only_at_row_ends(stage_n):
+    for region in tiles.floorplan(stage_n, tiles.um(40)):
+        for row in region.rows:
+            flags = [block.dummy for block in row.blocks]
+            assert flags[0] and flags[-1] and not any(flags[1:-1]), region.name
+            for end in (row.blocks[0], row.blocks[-1]):
+                terminals = {end.device.gate, end.device.source, end.device.drain}
+                assert terminals == {region.rail}
+
+
+def test_regions_by_polarity_and_bulk(plans):
+    stage2 = next(stagecell.stage(plan) for plan in plans if plan.cell == "stage2")
+    regions = tiles.floorplan(stage2, tiles.um(60))
+    keys = {(region.polarity, region.rail) for region in regions}
+    assert ("nmos", "VSS") in keys and ("pmos", "VDD") in keys
+    assert ("pmos", "G") in keys, "the follower's own well is tied to G"
+
+
+def test_copy_pairs_sit_either_side_of_the_middle(stage_n):
+    units = [d for d in stage_n.devices if d.name in ("XMD", "XMA1", "XMA2", "XMB1", "XMB2")]
+    names = [block.device.name for block in tiles.group_blocks(units)]
+    middle = (len(names) - 1) / 2
+    for first, second in (("XMA1", "XMA2"), ("XMB1", "XMB2")):
+        left = [i for i, name in enumerate(names) if name == first]
+        right = [i for i, name in enumerate(names) if name == second]
+        assert math.isclose(sum(left) / len(left) + sum(right) / len(right), 2 * middle)
+    diode = [i for i, name in enumerate(names) if name == "XMD"]
+    assert sum(diode) / len(diode) == pytest.approx(middle)
+
+
+# height limit
+
+class Drawn:
+    def __init__(self, height):
+        self.height = height
+
+
+@pytest.mark.parametrize("height, expected", [(tiles.um(tiles.REGION_HEIGHT_UM), False),
+                                              (tiles.um(tiles.REGION_HEIGHT_UM) + tiles.GRID, True)])
+def test_height_limit(height, expected):
+    assert tiles.limited(Drawn(height)) is expected
+
+
+def test_tall_region_is_split(stage_n):
+    tiler = tiles.Tiler("probe")
+    drawings = tiles.drawn_regions(tiler, stage_n, tiles.um(20))
+    assert all(drawing.height <= tiles.um(tiles.REGION_HEIGHT_UM) for drawing in drawings)
+    assert len({drawing.region.name for drawing in drawings}) == len(drawings)
+
+
+# tile and its choice
+
+def test_tile_has_one_top_cell_and_every_port(stage_n):
+    drawn = tiles.tile(stage_n, 40)
+    assert [cell.name for cell in drawn.layout.top_cells()] == ["stage_n"]
+    labels = set()
+    layer = drawn.layers["Metal3.text"]
+    for shape in drawn.top.shapes(layer).each():
+        labels.add(shape.text.string)
+    assert labels == set(stage_n.ports)
+
+
+def test_port_without_track_fails():
+    lonely = cells.Cell("lonely", ("G", "D", "VSS", "NC"), (device(), device("XM2")), "nmos", "VSS")
+    with pytest.raises(tiles.TileError, match="NC"):
+        tiles.tile(lonely, 20)
+
+
+class Fake:
+    def __init__(self, area):
+        self.area = area
+
+
+@pytest.mark.parametrize("areas", [(300.0, 200.0, 400.0), (200.0, 300.0, 400.0), (400.0, 300.0, 200.0)])
+def test_best_tile_is_least_area(monkeypatch, areas):
+    widths = iter(areas)
+    monkeypatch.setattr(tiles, "WIDTHS_UM", (10, 20, 30))
+    monkeypatch.setattr(tiles, "tile", lambda cell, width: Fake(next(widths)))
+    monkeypatch.setattr(tiles, "area_um2", lambda drawn: drawn.area)
+    assert tiles.best_tile(None).area == min(areas)
+
+
+def test_best_tile_skips_widths_that_fail(monkeypatch):
+    def tile(cell, width):
+        if width == 10:
+            raise tiles.TileError("no free place")
+        return Fake(width)
+
+    monkeypatch.setattr(tiles, "WIDTHS_UM", (10, 20))
+    monkeypatch.setattr(tiles, "tile", tile)
+    monkeypatch.setattr(tiles, "area_um2", lambda drawn: drawn.area)
+    assert tiles.best_tile(None).area == 20
+
+
+def test_no_width_fits(monkeypatch):
+    def tile(cell, width):
+        raise tiles.TileError("no free place")
+
+    monkeypatch.setattr(tiles, "tile", tile)
+    with pytest.raises(tiles.TileError, match="no row width"):
+        tiles.best_tile(cells.Cell("nothing", (), (), "nmos", "VSS"))
+
+
+def test_unknown_tile_name():
+    with pytest.raises(SystemExit):
+        tiles.main(["stage9", "--out", "/nonexistent"])
