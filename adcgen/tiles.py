@@ -195,16 +195,26 @@ def dummy(block, rail):
     return Block(device, 1, block.finger_w, dummy=True)
 
 
-def pack(blocks, width, rail):
-    """Blocks in order into rows of at most the given width, with a dummy at each end of a row."""
-    rows, current, used = [], [], 0
-    for block in blocks:
-        if current and used + block.width + BLOCK_GAP > width:
-            rows.append(current)
-            current, used = [], 0
-        current.append(block)
-        used += block.width + BLOCK_GAP
-    if current:
+def span(blocks):
+    return sum(block.width + BLOCK_GAP for block in blocks)
+
+
+def pack(units, width, rail, first_fit=True):
+    """Units, tallest first, into rows of at most the given width, with a dummy at each end of a row.
+    With first fit, a unit goes into the first row with room for it, or else into rows of its own;
+    without, the blocks simply fill row after row in order."""
+    rows = []
+    for unit in units:
+        home = next((row for row in rows if span(row) + span(unit) <= width), None) if first_fit else None
+        if home is not None:
+            home.extend(unit)
+            continue
+        current = [] if first_fit or not rows else rows.pop()
+        for block in unit:
+            if current and span(current) + block.width + BLOCK_GAP > width:
+                rows.append(current)
+                current = []
+            current.append(block)
         rows.append(current)
     return [Row([dummy(row[0], rail)] + row + [dummy(row[-1], rail)]) for row in rows]
 
@@ -213,7 +223,7 @@ def region_key(device):
     return device.polarity, device.bulk
 
 
-def floorplan(cell, width):
+def floorplan(cell, width, first_fit=True):
     """Regions of one cell, each a guarded array of rows no wider than the given width."""
     by_region = {}
     for device in cell.devices:
@@ -222,10 +232,9 @@ def floorplan(cell, width):
     for (polarity, bulk), devices in sorted(by_region.items(), key=lambda item: (item[0][0] != "nmos", item[0][1])):
         units = [group_blocks(members) for members in groups(devices)]
         units.sort(key=lambda unit: -max(block.finger_w for block in unit))
-        blocks = [block for unit in units for block in unit]
         region = Region(f"{cell.name}_{polarity[0]}{'' if bulk in ('VDD', 'VSS') else '_' + bulk.lower()}_array",
                         polarity, bulk)
-        region.rows = pack(blocks, width, bulk)
+        region.rows = pack(units, width, bulk, first_fit)
         regions.append(region)
     return regions
 
@@ -503,7 +512,7 @@ def grid(value):
 
 GRID = 5
 DUMMY_LENGTH = 0.5
-WIDTHS_UM = (20, 25, 30, 35, 40, 50, 60, 70)
+WIDTHS_UM = tuple(range(20, 95, 5))
 M3_SPACE = 210
 MIN_BAR = 740
 MIN_TRACK = 800
@@ -525,10 +534,10 @@ def limited(drawing):
     return drawing.height > um(REGION_HEIGHT_UM)
 
 
-def drawn_regions(tiler, cell, width):
+def drawn_regions(tiler, cell, width, first_fit=True):
     """Regions of the floorplan, a tall one split into arrays of consecutive rows."""
     drawings = []
-    for region in floorplan(cell, width):
+    for region in floorplan(cell, width, first_fit):
         drawing = RegionDrawing(Tiler(region.name + "_trial", parent=tiler), region)
         parts = 1
         while limited(drawing) and parts < len(region.rows):
@@ -555,10 +564,10 @@ def drawn_regions(tiler, cell, width):
     return drawings
 
 
-def tile(cell, width_um):
+def tile(cell, width_um, first_fit=True):
     """The GDS of one stage tile or trim slice."""
     tiler = Tiler(cell.name)
-    drawings = drawn_regions(tiler, cell, um(width_um))
+    drawings = drawn_regions(tiler, cell, um(width_um), first_fit)
 
     # regions stacked from the bottom, NMOS first
     y = 0
@@ -615,12 +624,13 @@ def best_tile(cell):
     """The tile of least area over a few row widths."""
     best = None
     for width in WIDTHS_UM:
-        try:
-            drawn = tile(cell, width)
-        except TileError:
-            continue
-        if best is None or area_um2(drawn) < area_um2(best):
-            best = drawn
+        for first_fit in (True, False):
+            try:
+                drawn = tile(cell, width, first_fit)
+            except TileError:
+                continue
+            if best is None or area_um2(drawn) < area_um2(best):
+                best = drawn
     if best is None:
         raise TileError(f"{cell.name}: no row width from {WIDTHS_UM[0]} to {WIDTHS_UM[-1]} um gives a tile")
     return best

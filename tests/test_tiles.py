@@ -129,17 +129,18 @@ class Fake:
         self.area = area
 
 
-@pytest.mark.parametrize("areas", [(300.0, 200.0, 400.0), (200.0, 300.0, 400.0), (400.0, 300.0, 200.0)])
+@pytest.mark.parametrize("areas", [(300.0, 200.0, 400.0, 500.0), (200.0, 300.0, 400.0, 500.0),
+                                   (500.0, 400.0, 300.0, 200.0)])
 def test_best_tile_is_least_area(monkeypatch, areas):
     widths = iter(areas)
-    monkeypatch.setattr(tiles, "WIDTHS_UM", (10, 20, 30))
-    monkeypatch.setattr(tiles, "tile", lambda cell, width: Fake(next(widths)))
+    monkeypatch.setattr(tiles, "WIDTHS_UM", (10, 20))
+    monkeypatch.setattr(tiles, "tile", lambda cell, width, first_fit: Fake(next(widths)))
     monkeypatch.setattr(tiles, "area_um2", lambda drawn: drawn.area)
     assert tiles.best_tile(None).area == min(areas)
 
 
 def test_best_tile_skips_widths_that_fail(monkeypatch):
-    def tile(cell, width):
+    def tile(cell, width, first_fit):
         if width == 10:
             raise tiles.TileError("no free place")
         return Fake(width)
@@ -151,7 +152,7 @@ def test_best_tile_skips_widths_that_fail(monkeypatch):
 
 
 def test_no_width_fits(monkeypatch):
-    def tile(cell, width):
+    def tile(cell, width, first_fit):
         raise tiles.TileError("no free place")
 
     monkeypatch.setattr(tiles, "tile", tile)
