@@ -14,6 +14,7 @@ VIAS = ("Via1", "Via2")
 
 ROW_TOLERANCE_UM = 0.25
 ROW_MINIMUM = 3
+ARRAY_SUFFIX = "_array"
 
 
 class CheckError(Exception):
@@ -75,8 +76,7 @@ class Result:
         return line + (f" ({', '.join(facts)})" if facts else "")
 
 
-def read(path, cell=None):
-    """The named cell, or the only top cell, of a layout file, flattened."""
+def load(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no GDS file at {path}")
@@ -85,20 +85,63 @@ def read(path, cell=None):
         layout.read(str(path))
     except RuntimeError as error:
         raise CheckError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
+    return layout
+
+
+def scope(layout, path, cell=None):
+    """The named cell, or every top cell."""
     if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
+        named = layout.cell(cell)
+        if named is None:
             raise CheckError(f"{path} has no cell named {cell}")
-    else:
-        tops = layout.top_cells()
-        if not tops:
-            raise CheckError(f"{path} holds no cell")
-        if len(tops) > 1:
-            names = ", ".join(sorted(top.name for top in tops))
-            raise CheckError(f"{path} has {len(tops)} top cells ({names}); name the cell to check")
-        top = tops[0]
+        return [named]
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError(f"{path} holds no cell")
+    return tops
+
+
+def read(path, cell=None):
+    """The named cell, or the only top cell, of a layout file, flattened."""
+    layout = load(path)
+    tops = scope(layout, path, cell)
+    if len(tops) > 1:
+        names = ", ".join(sorted(top.name for top in tops))
+        raise CheckError(f"{path} has {len(tops)} top cells ({names}); name the cell to check")
+    top = tops[0]
     top.flatten(True)
     return layout, top
+
+
+def array_cells(layout, cells):
+    """Cells named as mirror arrays among the given ones and below them, by name."""
+    indices = set()
+    for cell in cells:
+        indices.add(cell.cell_index())
+        indices.update(cell.called_cells())
+    arrays = [layout.cell(index) for index in indices if layout.cell(index).name.endswith(ARRAY_SUFFIX)]
+    return sorted(arrays, key=lambda cell: cell.name)
+
+
+def loose_gates(layout, top, arrays):
+    """Gates under the top cell outside every array cell, and how many lie in each cell below the top."""
+    activ, poly, holders = db.Region(), db.Region(), {}
+    for name, region in (("Activ", activ), ("GatPoly", poly)):
+        walk = db.RecursiveShapeIterator(layout, top, layout.layer(*LAYERS[name]))
+        walk.unselect_cells([array.cell_index() for array in arrays])
+        while not walk.at_end():
+            polygon = walk.shape().polygon
+            if polygon is not None:
+                polygon = polygon.transformed(walk.trans())
+                region.insert(polygon)
+                if name == "Activ":
+                    path = walk.path()
+                    holder = layout.cell(path[0].inst().cell_index).name if path else top.name
+                    holders.setdefault(holder, db.Region()).insert(polygon)
+            walk.next()
+    gates = (activ & poly).merged()
+    counts = {holder: gates.interacting(shapes).count() for holder, shapes in holders.items()}
+    return gates.count(), {holder: count for holder, count in counts.items() if count}
 
 
 class Extraction:
@@ -256,24 +299,60 @@ def check_cell(layout, top):
     return result
 
 
+def guarded(name, check):
+    """The check's result, or a failed one when the check cannot run."""
+    try:
+        return check()
+    except CheckError as error:
+        return Result(name, reasons=[str(error)])
+    except RuntimeError as error:
+        return Result(name, reasons=[f"extraction failed: {str(error).splitlines()[0]}"])
+
+
 def check_file(path, cell=None):
     """Check the named cell, or the only top cell, of a GDS file."""
+    return guarded(cell or str(path), lambda: check_cell(*read(path, cell)))
+
+
+def check_array(layout, array):
+    # No pruning: a subcell that another array also places must survive this flattening.
+    array.flatten(False)
+    return check_cell(layout, array)
+
+
+def check_gds(path, cell=None):
+    """One result per array cell of a GDS file, or one for the whole cell when it holds no arrays."""
     try:
-        layout, top = read(path, cell)
-        return check_cell(layout, top)
+        layout = load(path)
+        cells = scope(layout, path, cell)
     except CheckError as error:
-        return Result(cell or str(path), reasons=[str(error)])
-    except RuntimeError as error:
-        return Result(cell or str(path), reasons=[f"extraction failed: {str(error).splitlines()[0]}"])
+        return [Result(cell or str(path), reasons=[str(error)])]
+    arrays = array_cells(layout, cells)
+    if not arrays:
+        return [check_file(path, cell)]
+
+    # Devices outside the array cells would go unchecked, so they fail the cell that holds them.
+    results = []
+    for top in cells:
+        total, loose = loose_gates(layout, top, arrays)
+        if total:
+            holders = ", ".join(f"{holder} ({count})" for holder, count in sorted(loose.items()))
+            results.append(Result(top.name, reasons=[f"{total} gate{'s' if total != 1 else ''} outside every "
+                                                     f"{ARRAY_SUFFIX} cell, in {holders}"]))
+
+    results += [guarded(array.name, lambda array=array: check_array(layout, array)) for array in arrays]
+    return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="adcgen layoutcheck",
                                      description="Check the end dummies and the tap ring of mirror arrays.")
-    parser.add_argument("gds", nargs="+", help="GDS files, one cell checked in each")
-    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("gds", nargs="+",
+                        help=f"GDS files: every cell named *{ARRAY_SUFFIX} is checked, or else the one top cell")
+    parser.add_argument("--cell", help=f"cell to check, or whose {ARRAY_SUFFIX} cells to check (default: every "
+                                       "top cell)")
     args = parser.parse_args(argv)
-    results = [check_file(path, args.cell) for path in args.gds]
+    results = [result for path in args.gds for result in check_gds(path, args.cell)]
     for result in results:
         print(result.line())
     failed = sum(not result.passed for result in results)

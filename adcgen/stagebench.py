@@ -55,18 +55,105 @@ def bench_pedestal(plan):
     return sizing.PEDESTAL * plan.iref / sizing.IREF if plan.index > 1 else 0.0
 
 
-def write_netlist(plans, path):
+def plan_cells(plan):
+    """The schematic cells of one stage: its bit cell, and its trim slice when it has one."""
+    return [stagecell.stage(plan)] + ([stagecell.trim_slice(plan)] if plan.trimmed else [])
+
+
+def write_netlist(plans, path, given=None):
+    """Every cell of the plans from the schematic, except those that given maps to their text."""
+    given = given or {}
     text = []
     written = set()
     for plan in plans:
-        for cell in [stagecell.stage(plan)] + ([stagecell.trim_slice(plan)] if plan.trimmed else []):
-            if cell.name not in written:
-                written.add(cell.name)
-                text.append(netlist.subcircuit(cell))
+        for cell in plan_cells(plan):
+            if cell.name in written:
+                continue
+            written.add(cell.name)
+            text.append(given[cell.name] if cell.name in given else netlist.subcircuit(cell))
+
+    # a second definition of a schematic cell would leave ngspice to pick one
+    schematic = {name.lower() for name in written - set(given)}
+    for name, lines in given.items():
+        for other in defined(lines.splitlines()):
+            if other.lower() in schematic:
+                raise BenchError(f"the netlist given for {name} also defines {other}, a schematic cell of the bench")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text))
     return path
+
+
+# Netlists given in place of the schematic
+
+def joined_lines(text):
+    """Lines of a SPICE file with continuations joined, comments and blank lines left out."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise BenchError("the file begins with a continuation line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def defined(lines):
+    return [line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1]
+
+
+def header_ports(tokens):
+    """Ports of a .subckt line split into tokens, up to its parameters."""
+    ports = []
+    for token in tokens[2:]:
+        if "=" in token or token.lower() == "params:":
+            break
+        ports.append(token)
+    return ports
+
+
+def given_subcircuit(path, cell):
+    """The text of a cell's file, joined line by line, once its subcircuit's name and ports match
+    the schematic cell's. ngspice folds case, so names and ports compare without it."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"netlist {path} for {cell.name} is missing")
+    try:
+        lines = joined_lines(path.read_text(errors="replace"))
+    except BenchError as error:
+        raise BenchError(f"netlist {path} is garbled: {error}") from None
+    names = defined(lines)
+    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    if len(names) != len(headers) or len(headers) != sum(line.lower().startswith(".ends") for line in lines):
+        raise BenchError(f"netlist {path} is garbled: its .subckt and .ends lines do not pair up")
+    matching = [tokens for tokens in headers if tokens[1].lower() == cell.name.lower()]
+    if not matching:
+        raise BenchError(f"netlist {path} defines no subcircuit {cell.name}, only {', '.join(names) or 'none'}")
+    if len(matching) > 1:
+        raise BenchError(f"netlist {path} defines {cell.name} {len(matching)} times")
+    ports = header_ports(matching[0])
+    if [port.upper() for port in ports] != [port.upper() for port in cell.ports]:
+        raise BenchError(f"netlist {path}: {cell.name} has ports {' '.join(ports)}, "
+                         f"the schematic cell {' '.join(cell.ports)}")
+    return "\n".join([f"* {cell.name} from {path}"] + lines) + "\n"
+
+
+def given_netlists(plan, netlists):
+    """The checked text of the stage's cells from a folder of CELL.spice files, or from a mapping
+    of cell names to files."""
+    if isinstance(netlists, (str, Path)):
+        folder = Path(netlists)
+        paths = {cell.name: folder / f"{cell.name}.spice" for cell in plan_cells(plan)}
+    else:
+        paths = {cell.name: netlists.get(cell.name) for cell in plan_cells(plan)}
+    for name, path in paths.items():
+        if path is None:
+            raise BenchError(f"no netlist given for {name}")
+    return {cell.name: given_subcircuit(paths[cell.name], cell) for cell in plan_cells(plan)}
 
 
 class Schedule:
@@ -332,16 +419,23 @@ def trim_figures(plan, levels):
     }
 
 
-def run(plans, rundir, corners=sizing.BENCH_CORNERS, cells=None, jobs=2, strict=True):
-    """Figures per (cell, corner). With strict off, a cell the bench cannot read gets the reason."""
+def run(plans, rundir, corners=sizing.BENCH_CORNERS, cells=None, jobs=2, strict=True, netlists=None):
+    """Figures per (cell, corner). With strict off, a cell the bench cannot read gets the reason.
+
+    netlists, a folder such as build/extracted or a mapping of cell names to files, gives the
+    bench's own cell and its trim slice in place of the schematic. The load stays the schematic.
+    """
     rundir = Path(rundir)
     chosen = [plan for plan in distinct_plans(plans) if cells is None or plan.cell in cells]
     if not chosen:
         raise BenchError(f"no stage cell named {', '.join(cells or ())}")
-    path = write_netlist(plans, rundir / "cells.spice")
+    if netlists is None:
+        path = write_netlist(plans, rundir / "cells.spice")
     work, keys = [], []
     for plan in chosen:
         load = load_for(plan, plans)
+        if netlists is not None:
+            path = write_netlist(plans, rundir / f"{plan.cell}_cells.spice", given_netlists(plan, netlists))
         for corner in corners:
             text, timing = deck(plan, load, path, corner)
             keys.append((plan, corner, timing))
@@ -379,9 +473,13 @@ def main(argv=None):
     parser.add_argument("--rundir", default="build/stagebench")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--cell", action="append", help="stage cell to run (default: every cell)")
+    parser.add_argument("--netlists", help="folder of CELL.spice files, such as build/extracted, that "
+                        "replace the schematic of the bench's cell and its trim slice")
     args = parser.parse_args(argv)
     plans = sizing.plan_chain()
-    figures = run(plans, args.rundir, corners=tuple(args.corner or sizing.BENCH_CORNERS), jobs=args.jobs)
+    figures = run(plans, args.rundir, corners=tuple(args.corner or sizing.BENCH_CORNERS), cells=args.cell,
+                  jobs=args.jobs, netlists=args.netlists)
     for (cell, corner), values in figures.items():
         for name, value in values.items():
             if isinstance(value, list):

@@ -121,23 +121,43 @@ class Region:
 
 # floorplan
 
-def drawn_fingers(device):
-    """Fingers of one width per device: narrow fingers merged by the largest divisor of their count
-    that stays under the target width, wide ones split, the total width kept."""
+def drawn_fingers(device, merge=None):
+    """Fingers of one width per device, the total width kept: wide ones split, narrow ones merged
+    by the group's count where it divides theirs, or else by the largest divisor of their count
+    under the target width."""
     finger = device.w / device.fingers
     if finger > FINGER_MAX:
         split = math.ceil(finger / FINGER_MAX)
         return [(device.fingers * split, finger / split)]
-    merge = max(m for m in range(1, device.fingers + 1) if device.fingers % m == 0 and m * finger <= max(
-        FINGER_TARGET, finger))
+    if merge is None or device.fingers % merge:
+        merge = largest_merge(device.fingers, finger, merge)
     return [(device.fingers // merge, finger * merge)]
 
 
-def mirrored_sequence(devices):
+def largest_merge(count, finger, most=None):
+    target = max(FINGER_TARGET, finger) if most is None else most * finger
+    return max(m for m in range(1, count + 1) if count % m == 0 and m * finger <= target)
+
+
+def group_merge(devices):
+    """One merge count for a group whose devices share a finger, so that their fingers stay equal.
+    The kit's narrow-width effect turns unequal fingers into ratio errors: with each device merged
+    on its own, the extracted stage 1 read 69 nA of comparator offset and 0.32 LSB on copy B,
+    against 30 nA and 0.11 LSB with equal fingers. Devices of an odd count, the cascode bias
+    copies of stage 1, do not hold the others to single fingers."""
+    widths = {round(device.w / device.fingers, 6) for device in devices}
+    if len(devices) < 2 or len(widths) > 1 or max(widths) > FINGER_MAX:
+        return None
+    even = [device.fingers for device in devices if device.fingers % 2 == 0]
+    counts = even if even else [device.fingers for device in devices]
+    return largest_merge(math.gcd(*counts), widths.pop())
+
+
+def mirrored_sequence(devices, merge=None):
     """Fingers of one group in a common-centroid order: each device halved about the middle."""
     left, middle = [], []
     for device in devices:
-        for count, width in drawn_fingers(device):
+        for count, width in drawn_fingers(device, merge):
             half, odd = divmod(count, 2)
             if half:
                 left.append(Block(device, half, width))
@@ -164,13 +184,14 @@ def copy_pairs(devices):
 def group_blocks(devices):
     """One group: copy pairs outermost, other devices halved about the middle."""
     pairs, rest = copy_pairs(devices)
+    merge = group_merge(devices)
     left, right = [], []
     for first, second in pairs:
-        for count, width in drawn_fingers(first):
+        for count, width in drawn_fingers(first, merge):
             left.append(Block(first, count, width))
-        for count, width in drawn_fingers(second):
+        for count, width in drawn_fingers(second, merge):
             right.insert(0, Block(second, count, width))
-    blocks = left + mirrored_sequence(rest) + right
+    blocks = left + mirrored_sequence(rest, merge) + right
     for block in blocks:
         block.matched = len(devices) > 1
     return blocks
@@ -538,20 +559,9 @@ def drawn_regions(tiler, cell, width, first_fit=True):
     """Regions of the floorplan, a tall one split into arrays of consecutive rows."""
     drawings = []
     for region in floorplan(cell, width, first_fit):
-        drawing = RegionDrawing(Tiler(region.name + "_trial", parent=tiler), region)
-        parts = 1
-        while limited(drawing) and parts < len(region.rows):
+        pieces, parts = [region.rows], 1
+        while any(limited(trial(tiler, region, rows)) for rows in pieces) and parts < len(region.rows):
             parts += 1
-            size = math.ceil(len(region.rows) / parts)
-            pieces = [region.rows[start:start + size] for start in range(0, len(region.rows), size)]
-            trial = [RegionDrawing(Tiler(f"{region.name}_{number}_trial", parent=tiler),
-                                   Region(region.name, region.polarity, region.rail, rows))
-                     for number, rows in enumerate(pieces)]
-            if max(piece.height for piece in trial) <= um(REGION_HEIGHT_UM) or parts == len(region.rows):
-                break
-        if parts == 1:
-            pieces = [region.rows]
-        else:
             size = math.ceil(len(region.rows) / parts)
             pieces = [region.rows[start:start + size] for start in range(0, len(region.rows), size)]
         for number, rows in enumerate(pieces):
@@ -562,6 +572,11 @@ def drawn_regions(tiler, cell, width, first_fit=True):
             raise TileError(f"{drawing.region.name} is {drawing.height / 1000:.1f} um tall, over "
                             f"{REGION_HEIGHT_UM} um with one row")
     return drawings
+
+
+def trial(tiler, region, rows):
+    """A region laid out but not drawn, under a name of its own, to learn its height."""
+    return RegionDrawing(tiler, Region(region.name + "_trial", region.polarity, region.rail, rows))
 
 
 def tile(cell, width_um, first_fit=True):

@@ -4,9 +4,12 @@ import re
 import klayout.db as db
 import pytest
 
-from adcgen import layout, layoutcheck
+from adcgen import layout, layoutcheck, sizing, stagecell, tiles
+from adcgen.kit import LAYERS
 
 CELLS = {"nmos": "mirror_n", "pmos": "mirror_p"}
+TILES = ("stage_n", "stage2")
+TILE_WIDTH_UM = 30
 
 
 @pytest.fixture(scope="module")
@@ -223,3 +226,183 @@ def test_command_line_failure(built, tmp_path, capsys):
     assert re.fullmatch(r"layout check mirror_p: FAIL: row 1 \(y=[\d.]+ um\) has no dummy at its left end "
                         r"\(2 rows of 6 and 7 devices, ring closed\)", lines[1])
     assert lines[-1] == "layout check: 1 passed, 1 failed"
+
+
+# stage tiles, one line per array
+
+@pytest.fixture(scope="module")
+def tiled(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tiles")
+    cells = {plan.cell: stagecell.stage(plan) for plan in sizing.plan_chain() if plan.cell in TILES}
+    return {name: tiles.tile(cells[name], TILE_WIDTH_UM).write(folder / f"{name}.gds") for name in TILES}
+
+
+def array_names(path):
+    return sorted(cell.name for cell in layoutcheck.load(path).each_cell() if cell.name.endswith("_array"))
+
+
+def gate_count(copy, cell):
+    def shapes(name):
+        return db.Region(cell.begin_shapes_rec(copy.layer(*LAYERS[name])))
+    return (shapes("Activ") & shapes("GatPoly")).merged().count()
+
+
+def array_rows(cell):
+    """An array's PCell instances in rows from the bottom, each left to right."""
+    rows = []
+    for instance in sorted(cell.each_inst(), key=lambda instance: instance.bbox().center().y):
+        if rows and instance.bbox().center().y - rows[-1][0].bbox().center().y <= 250:
+            rows[-1].append(instance)
+        else:
+            rows.append([instance])
+    return [sorted(row, key=lambda instance: instance.bbox().center().x) for row in rows]
+
+
+def without_end_dummy(source, target, side):
+    """A copy with the end instance of one row deleted, beside a multi-finger block; (array, row number)."""
+    copy = db.Layout()
+    copy.read(str(source))
+    end, neighbour = (0, 1) if side == "left" else (-1, -2)
+    for name in array_names(source):
+        cell = copy.cell(name)
+        for number, row in reversed(list(enumerate(array_rows(cell), 1))):
+            if len(row) > 3 and gate_count(copy, copy.cell(row[neighbour].cell_index)) > 1:
+                cell.erase(row[end])
+                copy.write(str(target))
+                return name, number
+    pytest.fail(f"{source.name} has no row with a multi-finger block at its {side} end")
+
+
+def by_cell(results):
+    return {result.cell: result for result in results}
+
+
+@pytest.mark.parametrize("name", TILES)
+def test_every_array_of_a_tile_passes(tiled, name):
+    results = layoutcheck.check_gds(tiled[name])
+    assert [result.line() for result in results if not result.passed] == []
+    assert sorted(result.cell for result in results) == array_names(tiled[name])
+    assert all(result.rows and result.dummies_at_ends and result.ring_closed for result in results)
+
+
+def test_ring_on_a_net_other_than_the_supply(tiled):
+    # stage 2's input follower sits in a well of its own, tied to its source G
+    cells = layoutcheck.load(tiled["stage2"]).each_cell()
+    well = next(cell.name for cell in cells if cell.name.startswith("stage2_p_g"))
+    result = layoutcheck.check_file(tiled["stage2"], well)
+    assert result.passed, result.reasons
+    assert result.line().startswith(f"layout check {well}: pass, 1 row of ")
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_tile_row_without_end_dummy_fails(tiled, side, tmp_path):
+    path = tmp_path / f"{side}.gds"
+    array, number = without_end_dummy(tiled["stage2"], path, side)
+    results = by_cell(layoutcheck.check_gds(path))
+    assert len(results[array].reasons) == 1
+    assert re.fullmatch(rf"row {number} \(y=[\d.]+ um\) has no dummy at its {side} end", results[array].reasons[0])
+    assert results[array].ring_closed
+    assert all(result.passed for cell, result in results.items() if cell != array and cell.endswith("_array"))
+
+
+def test_tile_ring_gap_fails_one_array(tiled, tmp_path):
+    cut = array_names(tiled["stage_n"])[-1]
+
+    def edit(copy, _):
+        shapes = copy.cell(cut).shapes(copy.layer(*LAYERS["Activ"]))
+        ring = db.Region(shapes)
+        box = ring.bbox()
+        gap = db.Box(box.left, box.center().y - 500, box.left + 2000, box.center().y + 500)
+        shapes.clear()
+        shapes.insert(ring - db.Region(gap))
+
+    results = by_cell(layoutcheck.check_gds(edited(tiled["stage_n"], tmp_path / "gap.gds", edit)))
+    assert results[cut].reasons == ["ring not closed"]
+    assert results[cut].dummies_at_ends
+    others = [result for cell, result in results.items() if cell != cut and cell.endswith("_array")]
+    assert others and all(result.passed for result in others)
+
+
+def loose(results, top):
+    """Gates the check found outside the array cells of a tile, as (count, holders)."""
+    result = by_cell(results).get(top)
+    if result is None:
+        return 0, ""
+    found = re.fullmatch(r"(\d+) gates? outside every _array cell, in (.+)", result.reasons[0])
+    assert found and len(result.reasons) == 1, result.reasons
+    return int(found[1]), found[2]
+
+
+def test_array_under_another_name_fails(tiled, tmp_path):
+    names = array_names(tiled["stage2"])
+    source = layoutcheck.load(tiled["stage2"])
+    gates = gate_count(source, source.cell(names[0]))
+    before, _ = loose(layoutcheck.check_gds(tiled["stage2"]), "stage2")
+
+    def edit(copy, _):
+        copy.cell(names[0]).name = "stage2_spare"
+
+    results = layoutcheck.check_gds(edited(tiled["stage2"], tmp_path / "renamed.gds", edit))
+    assert sorted(result.cell for result in results if result.cell.endswith("_array")) == names[1:]
+    count, holders = loose(results, "stage2")
+    assert count == before + gates
+    assert f"stage2_spare ({gates})" in holders.split(", ")
+
+
+def test_device_in_the_tile_cell_fails(tiled, tmp_path):
+    source = layoutcheck.load(tiled["stage_n"])
+    device = next(cell.name for cell in source.each_cell()
+                  if cell.name.startswith("nmosHV") and gate_count(source, cell) == 1)
+    before, _ = loose(layoutcheck.check_gds(tiled["stage_n"]), "stage_n")
+
+    def edit(copy, top):
+        top.insert(db.CellInstArray(copy.cell(device).cell_index(), db.Trans(0, -20000)))
+
+    results = layoutcheck.check_gds(edited(tiled["stage_n"], tmp_path / "loose.gds", edit))
+    count, holders = loose(results, "stage_n")
+    assert count == before + 1
+    assert f"{device} (1)" in holders.split(", ")
+
+
+def test_empty_array_fails(tmp_path, capsys):
+    empty = db.Layout()
+    empty.dbu = 0.001
+    empty.create_cell("lonely_array")
+    path = tmp_path / "lonely.gds"
+    empty.write(str(path))
+    assert [result.reasons for result in layoutcheck.check_gds(path)] == [["no MOS devices found"]]
+    assert layoutcheck.main([str(path)]) == 1
+    assert capsys.readouterr().out.splitlines() == ["layout check lonely_array: FAIL: no MOS devices found",
+                                                    "layout check: 0 passed, 1 failed"]
+
+
+def test_command_line_over_tiles(tiled, tmp_path, capsys):
+    path = tmp_path / "left.gds"
+    array, number = without_end_dummy(tiled["stage2"], path, "left")
+    assert layoutcheck.main([str(tiled["stage_n"]), str(path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    for name in array_names(tiled["stage_n"]) + array_names(path):
+        assert len([line for line in lines if line.startswith(f"layout check {name}: ")]) == 1, name
+    line = next(line for line in lines if line.startswith(f"layout check {array}:"))
+    assert re.fullmatch(rf"layout check {array}: FAIL: row {number} \(y=[\d.]+ um\) has no dummy at its left end "
+                        r"\(.*ring closed\)", line)
+    passed = sum(": pass, " in line for line in lines)
+    failed = sum(": FAIL: " in line for line in lines)
+    assert passed + failed == len(lines) - 1
+    assert lines[-1] == f"layout check: {passed} passed, {failed} failed"
+
+
+def test_command_line_unreadable_files_fail(tmp_path, capsys):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(random.Random(8).randbytes(4096))
+    assert layoutcheck.main([str(tmp_path / "absent.gds"), str(garbled)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith(f"layout check {tmp_path / 'absent.gds'}: FAIL: no GDS file at")
+    assert lines[1].startswith(f"layout check {garbled}: FAIL: cannot read")
+    assert lines[2] == "layout check: 0 passed, 2 failed"
+
+
+def test_command_line_unknown_cell_fails(tiled, capsys):
+    assert layoutcheck.main([str(tiled["stage2"]), "--cell", "nocell"]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        f"layout check nocell: FAIL: {tiled['stage2']} has no cell named nocell", "layout check: 0 passed, 1 failed"]

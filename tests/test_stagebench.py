@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from adcgen import sizing, stagebench
+from adcgen import cells, netlist, sizing, stagebench, stagecell
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = sizing.BENCH_CORNERS
@@ -247,3 +247,140 @@ def test_a_trimmed_load_sits_at_its_middle_code():
     assert "xtl irefl tal 0 0 0 0 vdl vdl 0 trim2" in text
     text, _ = stagebench.deck(plans[4], plans[5], "cells.spice", "tt")
     assert "xtl" not in text
+
+
+# Netlists given in place of the schematic
+
+PORTS = ("IN", "OUT", "IREF", "B", "VDD", "VSS")
+
+
+def schematic_cell(name="stage_n", ports=PORTS):
+    return cells.Cell(name, ports, (), "nmos", "VSS")
+
+
+def standin(text, extra=()):
+    """An extracted-style copy of a schematic subcircuit: its header split over a continuation
+    line, and the given wiring capacitors before .ends."""
+    lines = text.splitlines()
+    header = lines[1].split()
+    lines[1] = " ".join(header[:4]) + "\n+ " + " ".join(header[4:])
+    return "\n".join(["* stand-in for an extracted cell"] + lines[1:-1] + list(extra) + lines[-1:]) + "\n"
+
+
+def write_standin(folder, text, name="stage_n"):
+    path = Path(folder) / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def test_given_cell_is_taken_without_case(tmp_path):
+    text = ".SUBCKT Stage_N in out iref b vdd vss\nXMD nd in vss vss sg13_hv_nmos w=1u l=1u\n.ENDS\n"
+    given = stagebench.given_subcircuit(write_standin(tmp_path, text), schematic_cell())
+    assert ".SUBCKT Stage_N in out iref b vdd vss" in given
+
+
+def test_given_cell_joins_continuations(tmp_path):
+    text = "* stage_n\n.subckt stage_n IN OUT\n+ IREF B VDD VSS\nCw0 IN VSS 1e-15\n.ends stage_n\n"
+    given = stagebench.given_subcircuit(write_standin(tmp_path, text), schematic_cell())
+    assert ".subckt stage_n IN OUT IREF B VDD VSS" in given.splitlines()
+
+
+def test_missing_given_cell_fails(tmp_path):
+    with pytest.raises(stagebench.BenchError, match="stage_n.spice for stage_n is missing"):
+        stagebench.given_subcircuit(tmp_path / "stage_n.spice", schematic_cell())
+
+
+def test_given_cell_of_another_name_fails(tmp_path):
+    path = write_standin(tmp_path, ".subckt stage_p IN OUT IREF B VDD VSS\n.ends\n")
+    with pytest.raises(stagebench.BenchError, match="defines no subcircuit stage_n, only stage_p"):
+        stagebench.given_subcircuit(path, schematic_cell())
+
+
+@pytest.mark.parametrize("ports", ["IN OUT B IREF VDD VSS", "IN OUT IREF B VDD", "IN OUT IREF B VDD VSS G"])
+def test_given_cell_with_other_ports_fails(tmp_path, ports):
+    path = write_standin(tmp_path, f".subckt stage_n {ports}\n.ends\n")
+    with pytest.raises(stagebench.BenchError, match=f"stage_n has ports {ports}, the schematic cell"):
+        stagebench.given_subcircuit(path, schematic_cell())
+
+
+@pytest.mark.parametrize("text", [".subckt stage_n IN OUT IREF B VDD VSS\nCw0 IN VSS 1e-15\n",
+                                  "+ IN OUT\n.subckt stage_n IN OUT IREF B VDD VSS\n.ends\n",
+                                  ".subckt\n.ends\n"])
+def test_garbled_given_cell_fails(tmp_path, text):
+    with pytest.raises(stagebench.BenchError, match="garbled"):
+        stagebench.given_subcircuit(write_standin(tmp_path, text), schematic_cell())
+
+
+def test_given_cell_defined_twice_fails(tmp_path):
+    text = ".subckt stage_n IN OUT IREF B VDD VSS\n.ends\n" * 2
+    with pytest.raises(stagebench.BenchError, match="defines stage_n 2 times"):
+        stagebench.given_subcircuit(write_standin(tmp_path, text), schematic_cell())
+
+
+@pytest.fixture(scope="module")
+def plans():
+    return sizing.plan_chain()
+
+
+def test_a_folder_gives_the_cell_and_its_slice(plans, tmp_path):
+    plan = plans[0]
+    for cell in stagebench.plan_cells(plan):
+        write_standin(tmp_path, netlist.subcircuit(cell), cell.name)
+    assert set(stagebench.given_netlists(plan, tmp_path)) == {"stage1", "trim1"}
+
+
+def test_a_mapping_without_the_slice_fails(plans, tmp_path):
+    plan = plans[0]
+    path = write_standin(tmp_path, netlist.subcircuit(stagecell.stage(plan)), "stage1")
+    with pytest.raises(stagebench.BenchError, match="no netlist given for trim1"):
+        stagebench.given_netlists(plan, {"stage1": path})
+
+
+def test_schematic_netlist_is_unchanged_without_given_cells(plans, tmp_path):
+    path = stagebench.write_netlist(plans, tmp_path / "cells.spice")
+    names = []
+    expected = []
+    for plan in plans:
+        for cell in stagebench.plan_cells(plan):
+            if cell.name not in names:
+                names.append(cell.name)
+                expected.append(netlist.subcircuit(cell))
+    assert path.read_text() == "\n".join(expected)
+
+
+def test_given_cell_replaces_the_schematic(plans, tmp_path):
+    plan = next(plan for plan in plans if plan.cell == "stage_n")
+    text = standin(netlist.subcircuit(stagecell.stage(plan)), ["Cw0 IN VSS 4e-14"])
+    given = stagebench.given_netlists(plan, {"stage_n": write_standin(tmp_path, text)})
+    written = stagebench.write_netlist(plans, tmp_path / "cells.spice", given).read_text()
+    assert written.count(".subckt stage_n ") == 1
+    assert "Cw0 IN VSS 4e-14" in written
+
+
+def test_given_netlist_that_redefines_the_load_fails(plans, tmp_path):
+    plan = next(plan for plan in plans if plan.cell == "stage_n")
+    load = stagebench.load_for(plan, plans)
+    text = netlist.subcircuit(stagecell.stage(plan)) + netlist.subcircuit(stagecell.stage(load))
+    given = stagebench.given_netlists(plan, {"stage_n": write_standin(tmp_path, text)})
+    with pytest.raises(stagebench.BenchError, match="also defines stage_p"):
+        stagebench.write_netlist(plans, tmp_path / "cells.spice", given)
+
+
+@pytest.fixture(scope="module")
+def standin_bench(tmp_path_factory, plans):
+    folder = tmp_path_factory.mktemp("standin")
+    plan = next(plan for plan in plans if plan.cell == "stage_n")
+    write_standin(folder, standin(netlist.subcircuit(stagecell.stage(plan)),
+                                  ["Cw0 IN VSS 4e-14", "Cw1 IN OUT 5e-15", "Cw2 OUT VSS 1e-14"]))
+    return stagebench.run(plans, tmp_path_factory.mktemp("standin_run"), corners=("tt",), cells=("stage_n",),
+                          netlists=folder)
+
+
+def test_extracted_figures_stand_beside_the_schematic(bench, standin_bench):
+    # the stand-in adds wiring capacitance only: the static figures stay and the step slows
+    _, _, figures = bench
+    schematic, extracted = figures[("stage_n", "tt")], standin_bench[("stage_n", "tt")]
+    for name in ("a_err_pct", "c_err_pct", "r_err_pct"):
+        assert extracted[name] == pytest.approx(schematic[name], abs=0.01)
+    assert extracted["threshold_na"] == pytest.approx(schematic["threshold_na"], abs=2.0)
+    assert extracted["settle_ns"] > schematic["settle_ns"]

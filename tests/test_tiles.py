@@ -163,3 +163,27 @@ def test_no_width_fits(monkeypatch):
 def test_unknown_tile_name():
     with pytest.raises(SystemExit):
         tiles.main(["stage9", "--out", "/nonexistent"])
+
+
+# equal fingers in a ratio group
+
+def test_ratio_group_keeps_one_finger_width(stage_n):
+    group = next(members for members in tiles.groups(stage_n.devices) if "XMR1" in {d.name for d in members})
+    assert {"XMR0", "XPA", "XPB1", "XPB2", "XPQ"} <= {d.name for d in group}
+    widths = {round(block.finger_w, 6) for block in tiles.group_blocks(group)}
+    assert len(widths) == 1
+
+
+@pytest.mark.parametrize("counts", [(64, 12, 5), (5, 12, 64)])
+def test_odd_bias_copy_does_not_set_the_merge(counts):
+    members = [device(f"X{i}", w=0.5 * n, l=5, fingers=n, gate="IREF") for i, n in enumerate(counts)]
+    merge = tiles.group_merge(members)
+    assert merge == 4
+    assert tiles.drawn_fingers(members[counts.index(12)], merge) == [(3, pytest.approx(2.0))]
+    count, width = tiles.drawn_fingers(members[counts.index(5)], merge)[0]
+    assert count * width == pytest.approx(2.5) and width <= 4 * 0.5
+
+
+def test_group_of_unequal_fingers_merges_alone():
+    members = [device("XA", w=2.0, fingers=4), device("XB", w=3.0, fingers=4)]
+    assert tiles.group_merge(members) is None
