@@ -67,9 +67,10 @@ mirrors: tables netlists extracted
 drift: tables
 	$(PYTHON) -m adcgen.drift
 
-# sizes and predictions of every stage, the stage bench on every cell and the input study, written to doc/sizing.rst
-sizing: tables
-	$(PYTHON) -m adcgen.sizing --bench all --jobs $(JOBS)
+# sizes and predictions of every stage, the stage bench on every cell, schematic and extracted, the input
+# nodes and the input study, written to doc/sizing.rst
+sizing: tables extracted
+	$(PYTHON) -m adcgen.sizing --bench all --extracted build/extracted --jobs $(JOBS)
 
 # stage 1 over 20 mismatch samples, trimmed at 27 C and held at -40 and 125 C, written to doc/drift.rst
 drift-cell: tables

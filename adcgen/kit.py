@@ -49,6 +49,8 @@ LAYERS = {
     "Metal3.text": (30, 25),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "HeatTrans": (51, 0),
     "TEXT": (63, 0),
 }

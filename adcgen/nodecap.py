@@ -267,7 +267,34 @@ def main(argv=None):
     for cell, values in figures.items():
         for name, value in values.items():
             print(f"{cell}.{name} = {value:.6g}")
+    for cell, node, total, budget, met in held(plans, figures):
+        print(f"{cell}.{node.lower()}_total_ff = {total:.6g}")
+        print(f"{cell}.{node.lower()}_budget_ff = {budget:.6g}")
 
 
 if __name__ == "__main__":
     main()
+
+
+# budgets of the input nodes, in fF; stage 1 counts the source capacitance at IIN
+BUDGET_FF = {1: 1000.0, 2: 1000.0}
+LATER_BUDGET_FF = 400.0
+SOURCE_FF = 100.0
+
+
+def held(plans, figures):
+    """Each measured node of each cell against its budget: (cell, node, total fF, budget fF, met)."""
+    rows = []
+    for plan in stagebench.distinct_plans(plans):
+        if plan.cell not in figures:
+            continue
+        budget = BUDGET_FF.get(plan.index, LATER_BUDGET_FF)
+        for node in measured_nodes(plan):
+            value = figures[plan.cell].get(f"{node}_ff")
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise NodecapError(f"{plan.cell}: no capacitance of node {node}")
+            total = value + (SOURCE_FF if plan.index == 1 and node == "in" else 0.0)
+            rows.append((plan.cell, node.upper(), total, budget, total <= budget))
+    if not rows:
+        raise NodecapError("no cell of the chain was measured")
+    return rows

@@ -662,7 +662,75 @@ def bench_section(bench, slices, command):
     return list_table(header, rows) + [""]
 
 
-def report(plans, predictions, bench, sections, command="make sizing", slices=None):
+def prediction_of(name, figures, corner):
+    """The sizing's prediction of one stage bench figure at a corner, or None where it makes none."""
+    systematic = figures["systematic"][corner]
+    known = {"a_err_pct": systematic["a"], "c_err_pct": systematic["c"], "r_err_pct": systematic["r"],
+             "ca_err_pct": systematic["c"] - systematic["a"], "offset_na": figures["offset_na"],
+             "toggle_na": figures["toggle_na"]}
+    if corner == "ss_hot":
+        known["settle_ns"] = figures["settle_ns"]
+    if corner == "tt":
+        known["idd_ua"] = figures["supply_ua"]
+    return known.get(name)
+
+
+def extracted_section(plans, predictions, bench, extracted, capacitances, command):
+    """Stage bench figures of the extracted tiles beside the schematic's and the predictions, and
+    the input nodes against their budgets."""
+    from . import nodecap
+
+    cells = {}
+    for plan in plans:
+        cells.setdefault(plan.cell, plan)
+    lines = ["Extracted tiles", "---------------", "",
+             f"``{command}`` also runs the stage bench on the netlists that ``signoff extract`` writes for",
+             "the stage tiles and trim slices (build/extracted), with the load stage left as schematic.",
+             "Each entry gives the prediction, the schematic figure and the extracted figure, with a dash",
+             "where the sizing makes no prediction. A column that the bench could not read gives the reason.",
+             ""]
+    for corner in BENCH_CORNERS:
+        keys = [(cell, corner) for cell in cells if (cell, corner) in bench or (cell, corner) in extracted]
+        header = [f"figure at {corner}"] + [cell for cell, _ in keys]
+        rows = []
+        for label, name, form in BENCH_ROWS:
+            row = [label]
+            for cell, _ in keys:
+                parts = []
+                expected = prediction_of(name, predictions[cells[cell].index], corner)
+                parts.append("-" if expected is None else form.format(expected))
+                for source in (bench, extracted):
+                    values = source.get((cell, corner))
+                    parts.append(form.format(values[name]) if isinstance(values, dict) else "-")
+                row.append(" / ".join(parts))
+            rows.append(row)
+        rows.append(["bench, schematic / extracted"] + [
+            " / ".join("read" if isinstance(source.get(key), dict) else str(source.get(key, "not run"))
+                       for source in (bench, extracted)) for key in keys])
+        lines += list_table(header, rows) + [""]
+
+    lines += ["The input nodes are measured with adcgen.nodecap at tt, with the input 1 % either side of",
+              "Iref / 2, as the imaginary part of the node's admittance while every other node of the cell is",
+              "held at AC ground. Stage 1 counts the 100 fF source capacitance at IIN. The prediction is the",
+              "sizing's five unit gates at ss_hot and the pedestal current, the settling condition, so it",
+              "lies below a figure taken at the carry.", ""]
+    schematic, layout = capacitances
+    rows = []
+    for cell, node, total, budget, met in nodecap.held(plans, layout):
+        plan = cells[cell]
+        source = nodecap.SOURCE_FF if plan.index == 1 and node == "IN" else 0.0
+        predicted = predictions[plan.index]["input_cap_ff"] if node == ("IN" if plan.input_kind == "passive"
+                                                                       else "G") else None
+        measured = schematic.get(cell, {}).get(f"{node.lower()}_ff")
+        rows.append([f"{cell} {node}", "-" if predicted is None else f"{predicted:.0f}",
+                     "-" if measured is None else f"{measured + source:.0f}", f"{total:.0f}", f"{budget:.0f}",
+                     "met" if met else "missed"])
+    lines += list_table(["node", "predicted (fF)", "schematic (fF)", "extracted (fF)", "budget (fF)", "budget"],
+                        rows) + [""]
+    return lines
+
+
+def report(plans, predictions, bench, sections, command="make sizing", slices=None, extracted_lines=None):
     distinct = {}
     for plan in plans:
         distinct.setdefault(plan.cell, plan)
@@ -694,6 +762,7 @@ def report(plans, predictions, bench, sections, command="make sizing", slices=No
     lines += ["Stage bench", "-----------", ""]
     if bench:
         lines += bench_section(bench, slices or {}, command)
+    lines += extracted_lines or []
     for section in sections:
         lines += [section, ""]
     return "\n".join(lines).rstrip() + "\n"
@@ -710,6 +779,7 @@ def main(argv=None):
     parser.add_argument("--full-scale", type=float, default=FULL_SCALE)
     parser.add_argument("--bench", action="append", help="cells the stage bench measures, or all")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--extracted", help="folder of extracted tiles, such as build/extracted, to bench as well")
     args = parser.parse_args(argv)
     try:
         tables = Tables(args.tables)
@@ -732,7 +802,19 @@ def main(argv=None):
     rows = frontend.study(Path(args.rundir) / "frontend", jobs=min(args.jobs, 3),
                           sizes=frontend.stage_sizes(plans=plans), folder=args.tables)
     sections = [frontend.report_section(rows, command="make frontend"), mismatch.report_section()]
-    text = report(plans, predictions, bench, sections, slices=slices)
+    extracted_lines = []
+    if args.extracted:
+        from . import nodecap
+
+        cells = None if not args.bench or args.bench == ["all"] else tuple(args.bench)
+        extracted = stagebench.run(plans, Path(args.rundir) / "extracted", cells=cells, jobs=args.jobs,
+                                   strict=False, netlists=args.extracted)
+        capacitances = (nodecap.run(plans, Path(args.rundir) / "nodecap" / "schematic", cells=cells,
+                                    jobs=min(args.jobs, 3)),
+                        nodecap.run(plans, Path(args.rundir) / "nodecap" / "extracted", cells=cells,
+                                    netlists=args.extracted, jobs=min(args.jobs, 3)))
+        extracted_lines = extracted_section(plans, predictions, bench, extracted, capacitances, "make sizing")
+    text = report(plans, predictions, bench, sections, slices=slices, extracted_lines=extracted_lines)
     Path(args.report).write_text(text)
     print(text)
     return 0

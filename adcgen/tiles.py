@@ -532,6 +532,10 @@ def grid(value):
 
 
 GRID = 5
+SLICE_NETS = ("IREF", "TA", "VDD", "VSS")
+STRAP_MARGIN = 1500
+STRAP_PITCH = 600
+EDGE_MARGIN = 1000
 DUMMY_LENGTH = 0.5
 WIDTHS_UM = tuple(range(20, 95, 5))
 M3_SPACE = 210
@@ -580,7 +584,11 @@ def trial(tiler, region, rows):
 
 
 def tile(cell, width_um, first_fit=True):
-    """The GDS of one stage tile or trim slice."""
+    """The GDS of one stage tile or trim slice. A trimmed stage brings the nets it shares with its
+    slice out on its right edge, and the slice on its left edge, on Metal4 straps at the same
+    heights below the arrays, so that the slice abuts the stage."""
+    side = "left" if cell.name.startswith("trim") else "right"
+    shared = [net for net in SLICE_NETS if net in cell.ports] if "TA" in cell.ports else []
     tiler = Tiler(cell.name)
     drawings = drawn_regions(tiler, cell, um(width_um), first_fit)
 
@@ -607,8 +615,9 @@ def tile(cell, width_um, first_fit=True):
     left = min(drawing.inner.left for drawing in drawings)
     right = max(drawing.inner.right for drawing in drawings)
     spines = {}
+    straps = {net: -STRAP_MARGIN - index * STRAP_PITCH for index, net in enumerate(shared)}
     for net in spined:
-        ys = [y for y, _ in places[net]]
+        ys = [y for y, _ in places[net]] + ([straps[net]] if net in straps else [])
         xs = [x for _, track in places[net] for x in track]
         low, high = min(ys) - VIA_END, (top if net in cell.ports else max(ys) + VIA_END)
         x = place_spine(wires, low, high, sum(xs) / len(xs) if xs else left, left, right)
@@ -623,6 +632,18 @@ def tile(cell, width_um, first_fit=True):
     for drawing in drawings:
         drawing.finish({net: x for net, x in spines.items()})
         tiler.top.insert(db.CellInstArray(drawing.tiler.top.cell_index(), db.Trans(0, drawing.offset)))
+
+    # straps to the edge the slice and its stage share
+    outer_left = min(drawing.outer.left for drawing in drawings) - EDGE_MARGIN
+    outer_right = max(drawing.outer.right for drawing in drawings) + EDGE_MARGIN
+    for net, y in straps.items():
+        x = spines[net]
+        via_up(tiler, "Metal4", x, y)
+        edge = outer_right if side == "right" else outer_left
+        low, high = sorted((x, edge))
+        tiler.box("Metal4", low, y - WIRE // 2, high, y + WIRE // 2)
+        pin = (edge - PIN, edge) if side == "right" else (edge, edge + PIN)
+        tiler.pin("Metal4", net, pin[0], y - WIRE // 2, pin[1], y + WIRE // 2)
 
     # trial arrays and device variants that no array uses
     for cell_index in [other.cell_index() for other in tiler.layout.top_cells() if other.cell_index() != tiler.top.cell_index()]:

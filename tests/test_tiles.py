@@ -1,5 +1,6 @@
 import math
 
+import klayout.db as db
 import pytest
 
 from adcgen import cells, sizing, stagecell, tiles
@@ -187,3 +188,42 @@ def test_odd_bias_copy_does_not_set_the_merge(counts):
 def test_group_of_unequal_fingers_merges_alone():
     members = [device("XA", w=2.0, fingers=4), device("XB", w=3.0, fingers=4)]
     assert tiles.group_merge(members) is None
+
+
+# the slice abuts its stage
+
+def edge_pins(drawn):
+    layer = drawn.layers["Metal4.text"]
+    return {shape.text.string: shape.text.y for shape in drawn.top.shapes(layer).each()}
+
+
+def test_slice_abuts_its_stage(plans):
+    plan = next(plan for plan in plans if plan.cell == "stage3")
+    stage, piece = tiles.tile(stagecell.stage(plan), 40), tiles.tile(stagecell.trim_slice(plan), 40)
+    assert edge_pins(stage) == edge_pins(piece)
+    assert set(edge_pins(stage)) == set(tiles.SLICE_NETS)
+
+    # the slice placed against the stage's right edge: each strap meets its partner and nothing else
+    # comes near the seam
+    seam = stage.top.bbox().right
+    shift = db.Trans(seam - piece.top.bbox().left, 0)
+    assert all(strap.bbox().right == seam for strap in straps(stage))
+    near = db.Box(seam - tiles.EDGE_MARGIN // 2, -10 ** 7, seam + tiles.EDGE_MARGIN // 2, 10 ** 7)
+    for drawn, trans in ((stage, db.Trans()), (piece, shift)):
+        for name, layer in drawn.layers.items():
+            if name.startswith("Metal4"):
+                continue
+            shapes = db.Region(drawn.top.begin_shapes_rec(layer)).transformed(trans)
+            assert (shapes & db.Region(near)).is_empty(), name
+    left = db.Region(straps(stage))
+    right = db.Region(straps(piece)).transformed(shift)
+    assert (left + right).merged().count() == len(tiles.SLICE_NETS)
+
+
+def straps(drawn):
+    return [box for box in db.Region(drawn.top.begin_shapes_rec(drawn.layers["Metal4"])).merged().each()
+            if box.bbox().bottom < 0]
+
+
+def test_untrimmed_stage_has_no_straps(stage_n):
+    assert edge_pins(tiles.tile(stage_n, 40)) == {}
