@@ -10,7 +10,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 TILE_LAYOUTS := $(TILES:%=build/gds/%.gds)
 SOURCES := $(wildcard adcgen/*.py adcgen/templates/*.j2)
 
-.PHONY: all install tables netlists stagecells layouts tiles extracted mirrors drift drift-cell mismatch frontend sizing check test signoff check-layout clean
+.PHONY: all install tables netlists stagecells layouts tiles extracted mirrors drift drift-cell mismatch frontend sizing check test signoff pictures check-layout clean
 
 all: install tables netlists stagecells layouts tiles
 
@@ -92,6 +92,10 @@ test: all extracted
 
 signoff: netlists layouts stagecells tiles
 	signoff run signoff/adc.toml
+
+# pictures of the tiles for the design notes
+pictures: tiles
+	$(PYTHON) -m adcgen.pictures $(TILE_LAYOUTS) --out doc/images
 
 check-layout: layouts tiles
 	$(PYTHON) -m adcgen.layoutcheck $(LAYOUTS) $(TILE_LAYOUTS)

@@ -33,9 +33,10 @@ def picture(gds, png, width=WIDTH):
         properties.dither_pattern = pattern
         properties.visible = True
         view.insert_layer(view.end_layers(), properties)
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    view.resize(width, height)
+    view.zoom_fit()
     png = Path(png)
     png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(png), width, height)

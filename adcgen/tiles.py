@@ -220,11 +220,24 @@ def span(blocks):
     return sum(block.width + BLOCK_GAP for block in blocks)
 
 
+def chunks(block, width):
+    """The block as runs of fingers that each fit a row of the given width."""
+    most = max(1, (width - BLOCK_GAP - ACTIVE_EXTRA) // block.pitch)
+    if block.fingers <= most:
+        return [block]
+    pieces = []
+    for start in range(0, block.fingers, most):
+        count = min(most, block.fingers - start)
+        pieces.append(Block(block.device, count, block.finger_w, matched=block.matched))
+    return pieces
+
+
 def pack(units, width, rail, first_fit=True):
     """Units, tallest first, into rows of at most the given width, with a dummy at each end of a row.
     With first fit, a unit goes into the first row with room for it, or else into rows of its own;
-    without, the blocks simply fill row after row in order."""
+    without, the blocks simply fill row after row in order. A block longer than a row is cut."""
     rows = []
+    units = [[piece for block in unit for piece in chunks(block, width)] for unit in units]
     for unit in units:
         home = next((row for row in rows if span(row) + span(unit) <= width), None) if first_fit else None
         if home is not None:
