@@ -9,7 +9,7 @@ from .kit import LAYERS
 SHOWN = (("NWell", 0xd0d0d0, 1), ("Activ", 0x00a000, 5), ("GatPoly", 0xd00000, 5),
          ("Metal1", 0x3050ff, 9), ("Metal2", 0xb000b0, 13), ("Metal3", 0x008080, 13),
          ("Metal4", 0xc08000, 13))
-WIDTH = 900
+WIDTH = 600
 
 
 def picture(gds, png, width=WIDTH):

@@ -2,7 +2,8 @@ Design notes
 ============
 
 These notes cover what this release of adc8 holds: the two x2 mirror arrays of the bit cell,
-the gm/ID tables they were sized from, and the studies run so far. The converter itself is
+the gm/ID tables they were sized from, the bit cells and trim slices with their layouts, and the
+studies run so far. The converter itself is
 described in the adc8 architecture, and the findings of the design review with their status are
 in the design review page of this folder.
 
@@ -127,12 +128,11 @@ Metal1 of the ring.
 
 The areas are the figures of ``signoff run signoff/adc.toml``. Each array is about two thirds of
 the 1500 um2 that the area budget gives a whole stage, because the ring, the dummies and six
-tracks take more area than the 80 um2 of gate. The smaller arrays of stages 1 and 2 and a shared
-ring per stage tile will have to win this back.
+tracks take more area than the 80 um2 of gate. The stage tiles (section Stage tiles and trim
+slices) draw their mirrors in a different way.
 
 The layout check (``make check-layout``) reads the GDS and fails when a row lacks a dummy at
-either end or the guard ring is not closed. The planted fault dummy_removed leaves the left
-dummy out, and sign-off's faults check shows the layout check catching it.
+either end or the guard ring is not closed.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
@@ -336,6 +336,200 @@ with one point per change, so each bit ramped across the whole hold instead of s
 trim codes of every trimmed stage drifted during the schedule. Four bits switching at once
 between codes 39 and 40 stalled the solver, so the codes are now walked in Gray order, and the
 fingers of an off trim bit are steered to the rail instead of left floating.
+
+
+Stage tiles and trim slices
+---------------------------
+
+adcgen.tiles draws every bit cell and trim slice of the sizing study as a tile of its own:
+stage1 to stage4 (the trimmed stages), stage_n and stage_p (stages 5 to 8) and trim1 to trim4.
+``make tiles`` writes them to build/gds, and sign-off runs drc, lvs and pex on all ten.
+
+Floorplan
+~~~~~~~~~
+
+A tile is a stack of guarded arrays, one for each polarity and bulk net. All NMOS devices share a
+ring of substrate taps on VSS and the PMOS devices an N-well with a ring of N-taps on VDD. The
+PMOS source follower of stage 2 has its own well and ring tied to G. An array taller than 38 um
+is cut into several, so that every diffusion lies within 20 um of its ring (rules LU.a and
+LU.b).
+
+Inside an array the devices stand in rows. Each device is one or more instances of the kit's
+nmosHV or pmosHV PCell with several fingers on shared diffusion. Every instance has a poly bar
+with gate contacts below its active, a Metal1 bar over its sources above it, and a Metal2 bar on
+its drains. The rows are centred on a common line, so devices of different widths share a row.
+Each row starts and ends with a single-finger dummy whose gate, source and drain are tied in
+Metal1 to the ring beside it. A dummy next to a matched group copies the group's end finger, and
+elsewhere it is a 0.5 um device of the same width.
+
+Between the rows run channels of horizontal tracks, one track per net, on Metal2 and Metal4. A
+gate reaches the track below its row and a source the track above, in Metal1, or in Metal3
+through a via on the bar where that Metal1 column is taken. A drain always goes up in Metal3, so
+the Metal3 wires in a channel come from one row only. Nets that meet more than one track, and
+every port, get a vertical Metal3 spine placed over the arrays wherever Metal3 is free. The ports
+are labelled on Metal3 at the top edge.
+
+Devices that share gate, source and length form a group, and a group is placed in a
+common-centroid order: the two units of copy A on both sides of the middle, then those of copy B,
+and every other device halved about the middle. The diode, copy A and copy B of the x2 mirror
+therefore share one centroid, and so do the Iref copies, the pedestal copies and the trim
+fingers.
+
+The sizing gives the Iref copies as many narrow fingers (0.33 to 0.61 um, 64 of them for one
+Iref). The tiler merges fingers into wider ones to save area, but it merges every device of a
+group by the same count, so that all fingers of a group keep one width. A first version merged
+each device on its own, and the kit's narrow-width effect turned the unequal fingers into ratio
+errors. The extracted stage 1 then read 69 nA of comparator offset and 0.32 LSB of copy B
+offset at tt, against 30 nA and 0.11 LSB with equal fingers (stage bench, ``python3 -m
+adcgen.stagebench --netlists build/extracted``). The cascode bias copies of stage 1 have an odd
+count of fingers and are merged on their own.
+
+The floorplan packs the groups, tallest first, into rows of a given width, either in order or
+each into the first row with room for it. The tiler draws both packings at row widths from 20 to
+90 um and keeps the tile of least area.
+
+A trimmed stage brings IREF, TA, VDD and VSS out on Metal4 straps at its right edge, below its
+arrays, and its trim slice brings the same nets out at its left edge at the same heights. With
+their lower edges aligned, the slice placed against the stage joins all four nets, and nothing
+else comes within 0.5 um of the seam (tests/test_tiles.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Picture
+   * - stage1
+     - .. image:: images/stage1.png
+   * - stage2
+     - .. image:: images/stage2.png
+   * - stage3
+     - .. image:: images/stage3.png
+   * - stage4
+     - .. image:: images/stage4.png
+   * - stage_n
+     - .. image:: images/stage_n.png
+   * - stage_p
+     - .. image:: images/stage_p.png
+   * - trim1
+     - .. image:: images/trim1.png
+   * - trim2
+     - .. image:: images/trim2.png
+   * - trim3
+     - .. image:: images/trim3.png
+   * - trim4
+     - .. image:: images/trim4.png
+
+The pictures are made from the GDS by ``make pictures`` and show active, poly, Metal1 to Metal4
+and the N-wells.
+
+Area
+~~~~
+
+Every tile misses its share of the area budget, by a factor of 3 to 14. The areas are the
+figures of ``signoff run signoff/adc.toml``, and the active column is the diffusion of all drawn
+devices, dummies included. In one adc8 (stages 5 to 8 are stage_n, stage_p, stage_n and stage_p)
+the tiles add up to 84900 um2, against 15600 um2 of shares and the 30000 um2 of the
+specification, before the bias cell and the wiring between the tiles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Area (um2)
+     - Share (um2)
+     - Active (um2)
+     - Arrays
+   * - stage1
+     - 10127
+     - 3000
+     - 2287
+     - 5
+   * - stage2
+     - 14366
+     - 3000
+     - 2600
+     - 7
+   * - stage3
+     - 5017
+     - 1200
+     - 1084
+     - 4
+   * - stage4
+     - 8002
+     - 1200
+     - 1283
+     - 3
+   * - stage_n
+     - 4086
+     - 1200
+     - 684
+     - 3
+   * - stage_p
+     - 7499
+     - 1200
+     - 1201
+     - 3
+   * - trim1
+     - 8387
+     - 600
+     - 2176
+     - 3
+   * - trim2
+     - 5882
+     - 600
+     - 1791
+     - 2
+   * - trim3
+     - 5503
+     - 600
+     - 2095
+     - 2
+   * - trim4
+     - 4445
+     - 600
+     - 1890
+     - 2
+
+The misses have two causes. The first is the sizing. The devices alone take 19000 um2 of active
+in the cells of one adc8, and the four trim slices 7950 um2 of it, more than three times their
+share for the whole slice, since their fingers are 1.2 to 7 um wide and 8 um long for matching. Stage 2, stage 4 and stage_p
+take their Iref copies as fingers of 0.33 by 10 um, which keep one width only as pairs (0.66 um),
+so each of these arrays is a set of long, thin rows whose bars and channels take more area than
+the gates. At these sizes adc8 cannot meet 30000 um2 however its devices are packed. A sizing
+that counts area would use wider, shorter Iref fingers, fewer fingers per trim step and a shorter
+trim finger, at the matching the budgets allow.
+
+The second cause is the tiler. Channels take 28 to 52 % of the arrays' height, because a
+channel carries one track for every net of the rows on both sides, and each array pays for its
+ring and margins. The tiles are 2.4 to 6.2 times their active area. Rows that face each other
+across a shared gate channel, and diffusion shared between neighbouring devices of one net,
+would win some of it back.
+
+Extracted tiles
+~~~~~~~~~~~~~~~
+
+``make sizing`` runs the stage bench and the node capacitance bench on the extracted tiles as
+well (sizing page, section Extracted tiles). The wiring moves the static figures little: a(k),
+c(k) and R(k) stay within 0.13 % of ideal and copy B's offset within 0.12 LSB. The comparator
+offsets grow to 2 to 32 nA, and stage 1 misses its 25 nA at tt with 32 nA. The dynamic figures
+suffer more. The bit latency grows by 40 to 90 % and settling by up to 72 % (stage 1 from 84 to
+143 ns at ss_hot), since the wiring loads the comparison node, the comparator's inner nodes and
+the mirror gate, and the band where the bit toggles grows to 112 nA on stage_n. The mirror gate
+of stage 1 carries 1712 fF and that of stage 2 1060 fF against the 1000 fF budget, and IN of
+stage 3 1207 fF and of stage_n 450 fF against 400 fF. Only stage 4 and stage_p meet theirs. The
+schematic nodes of stage 1, stage 3 and stage_n already miss, by most of these margins, so the
+input nodes are again a sizing matter.
+
+Layout check
+~~~~~~~~~~~~
+
+``make check-layout`` runs the layout check on every array of every tile (the cells whose name
+ends in _array) and on mirror_n and mirror_p. It extracts the devices of each array with
+klayout.db, groups them into rows by the height of their gate centres, and fails when a row has
+no dummy at either end or the ring does not close around every gate. A gate outside every
+array fails the tile. The planted fault dummy_removed leaves out the left dummy of every row in
+the tiles and of the mirror row in mirror_n and mirror_p, and sign-off's faults check shows the
+layout check failing on all of them.
 
 
 Run times

@@ -16,7 +16,9 @@ dummies and guard rings. It now also holds the sizing module and its report
 (``make sizing``, which also runs the stage bench on every bit cell), the bit
 cell netlists at schematic level with a stage bench test on stage_n
 (tests/test_stagebench.py), and the study of the input of stages 1 and 2
-(``make frontend``). The drift run of a trimmed stage 1 is not built. The compiled chain, adc_bias, the calibration and the
+(``make frontend``), and the tiles of every bit cell and trim slice with DRC,
+LVS and extraction in sign-off and the stage bench on their extracted
+netlists (``make sizing``). The compiled chain, adc_bias, the calibration and the
 linearity, step, supply and fft benches are not built yet, so many tests named
 below are still missing, and the status says which. Each open item is a row of
 the pending list, named in the status. ``work:design_review`` stays on that
@@ -168,9 +170,12 @@ Iref, which is 25.6 uA.
        the extracted input node capacitance in the stage bench
      - Partly. T1 and T2 replaced the small stages 1 and 2 of this fix. Their
        input is now the follower input, chosen by ``make frontend`` (see T1).
-       mirror_n and mirror_p are extracted in sign-off. The extracted node
-       capacitance of the stages comes with their layouts, and the step bench
-       is not built yet (``adc:spec:settling``).
+       The stage tiles are extracted in sign-off, and the sizing page gives
+       their extracted input nodes against the budget (section Extracted
+       tiles): the mirror gate of stage 1 reads 1712 fF and that of stage 2
+       1060 fF against 1000 fF, and IN of stage 3 1207 fF and of stage_n
+       450 fF against 400 fF (``work:sizing``). The step bench is not built
+       yet (``adc:spec:settling``).
    * - D11
      - The benches at five corners, the 40 samples and the fault runs come
        to 120 to 170 CPU-minutes. On a 2-core machine CI takes 120 to 145
@@ -404,6 +409,9 @@ The first review names four things it did not reach. We keep them as open
 items for the designers, namely the start-up of the bias from all nodes at
 zero, the comparator's dead band right after a carry, the fft bench, and the
 layout factor of the area budget, where only the gate area is known to fit.
+The tiles of this release answer the last one: every tile misses its share,
+and the tiles of one adc8 add up to 84900 um2 against the 30000 um2 of the
+specification (design notes, section Area, and ``adc:spec:area``).
 
 The third reading did not show the residue limit above full scale, the
 headroom of the cascoded branches, start-up or the area failing. The headroom

@@ -1,6 +1,7 @@
 """Node capacitance bench: the method against hand calculations, and the bench's own checks."""
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -251,3 +252,50 @@ def test_missing_extracted_cell_fails(chain, tmp_path):
     _, plans = chain
     with pytest.raises(stagebench.BenchError, match="missing"):
         nodecap.run(plans, tmp_path / "run", cells=("stage_n",), netlists=tmp_path)
+
+
+# input nodes against their budgets
+
+def budget_case(chain, values):
+    _, plans = chain
+    return {row[0] + " " + row[1]: row for row in nodecap.held(plans, values)}
+
+
+def test_budget_just_past_the_limit(chain):
+    later = nodecap.LATER_BUDGET_FF
+    rows = budget_case(chain, {"stage_n": {"in_ff": later}, "stage_p": {"in_ff": later + 0.1}})
+    assert rows["stage_n IN"][4] and not rows["stage_p IN"][4]
+
+
+def test_stage_1_counts_the_source(chain):
+    budget = nodecap.BUDGET_FF[1]
+    rows = budget_case(chain, {"stage1": {"in_ff": budget - nodecap.SOURCE_FF + 0.1, "g_ff": budget}})
+    assert rows["stage1 IN"][2] == pytest.approx(budget + 0.1)
+    assert not rows["stage1 IN"][4]
+    assert rows["stage1 G"][4], "G carries no source capacitance"
+
+
+@pytest.mark.parametrize("values", [{"stage1": {"in_ff": 10.0}}, {"stage_n": {"in_ff": float("nan")}},
+                                    {"stage_n": {"in_ff": -5.0}}, {}])
+def test_missing_or_garbled_capacitance_fails(chain, values):
+    with pytest.raises(nodecap.NodecapError):
+        budget_case(chain, values)
+
+
+# the extracted tiles against their budgets, with the listed misses of tests/cases
+
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
+
+
+def listed_misses():
+    lines = (Path(__file__).parent / "cases" / "nodecap_misses.txt").read_text().splitlines()
+    return {tuple(line.split()) for line in lines if line.strip() and not line.startswith("#")}
+
+
+def test_extracted_input_nodes_hold_or_are_listed(chain, tmp_path):
+    _, plans = chain
+    figures = nodecap.run(plans, tmp_path, netlists=EXTRACTED, jobs=3)
+    rows = nodecap.held(plans, figures)
+    assert {row[0] for row in rows} == {plan.cell for plan in stagebench.distinct_plans(plans)}
+    found = {(cell, node) for cell, node, _, _, met in rows if not met}
+    assert found <= listed_misses(), sorted(found - listed_misses())

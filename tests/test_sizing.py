@@ -43,3 +43,38 @@ def test_stage_one_meets_its_matching_targets():
     sigmas = sizing.mirror_sigmas("nmos", sizing.GM_ID_MATCHED, plan.unit)
     assert sizing.total(sigmas["ca"]) <= 0.003
     assert sigmas["a"][0] <= 0.007
+
+
+# the extracted section of the report
+
+@pytest.fixture(scope="module")
+def chain():
+    tables = sizing.Tables()
+    plans = sizing.plan_chain(tables=tables)
+    return plans, {plan.index: sizing.predict(plan, plans, tables) for plan in plans}
+
+
+def bench_figures(**changes):
+    values = {name: 0.0 for _, name, _ in sizing.BENCH_ROWS}
+    values.update(changes)
+    return values
+
+
+def test_predictions_by_corner(chain):
+    plans, predictions = chain
+    figures = predictions[plans[4].index]
+    assert sizing.prediction_of("settle_ns", figures, "ss_hot") == figures["settle_ns"]
+    assert sizing.prediction_of("settle_ns", figures, "tt") is None
+    assert sizing.prediction_of("idd_ua", figures, "tt") == figures["supply_ua"]
+    assert sizing.prediction_of("threshold_na", figures, "tt") is None
+
+
+def test_extracted_section_shows_all_three(chain):
+    plans, predictions = chain
+    bench = {("stage_n", "tt"): bench_figures(settle_ns=37.0)}
+    extracted = {("stage_n", "tt"): bench_figures(settle_ns=48.0), ("stage_n", "ss_hot"): "simulation failed: x"}
+    capacitance = ({"stage_n": {"in_ff": 390.0}}, {"stage_n": {"in_ff": 401.0}})
+    text = "\n".join(sizing.extracted_section(plans, predictions, bench, extracted, capacitance, "make sizing"))
+    assert "- / 37.0 / 48.0" in text
+    assert "read / simulation failed: x" in text or "not run / simulation failed: x" in text
+    assert "stage_n IN" in text and "401" in text and "missed" in text

@@ -22,13 +22,14 @@ TOLERANCES = {
     "settle_ns": (0.0, 0.25),
     "idd_ua": (0.0, 0.2),
 }
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
 PREDICTED = {"threshold_na": "threshold_na", "offset_na": "offset_na", "toggle_na": "toggle_na",
              "settle_ns": "settle_ns", "idd_ua": "supply_ua"}
 SYSTEMATIC = {"a_err_pct": "a", "c_err_pct": "c", "r_err_pct": "r"}
 
 
-def known_misses():
-    lines = (CASES / "stagebench_misses.txt").read_text().splitlines()
+def known_misses(name="stagebench_misses.txt"):
+    lines = (CASES / name).read_text().splitlines()
     return {tuple(line.split()) for line in lines if line.strip() and not line.startswith("#")}
 
 
@@ -61,6 +62,24 @@ def test_predictions_hold_or_are_listed(bench, corner):
     plan, predicted, figures = bench
     found = misses(predicted, figures[("stage_n", corner)], corner)
     assert found <= known_misses(), sorted(found - known_misses())
+
+
+@pytest.fixture(scope="module")
+def extracted_bench(tmp_path_factory):
+    tables = sizing.Tables()
+    plans = sizing.plan_chain(tables=tables)
+    plan = next(plan for plan in plans if plan.cell == "stage_n")
+    figures = stagebench.run(plans, tmp_path_factory.mktemp("extracted"), corners=CORNERS, cells=("stage_n",),
+                             netlists=EXTRACTED)
+    return plan, sizing.predict(plan, plans, tables), figures
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_extracted_predictions_hold_or_are_listed(extracted_bench, corner):
+    plan, predicted, figures = extracted_bench
+    found = misses(predicted, figures[("stage_n", corner)], corner)
+    listed = known_misses("stagebench_extracted_misses.txt")
+    assert found <= listed, sorted(found - listed)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -20,9 +20,10 @@ adc8 is the 8-bit current-mode algorithmic ADC of our fuzzy controller chip. It 
 |---|---|
 | simulation runner and gm/ID tables | built |
 | x2 mirror arrays mirror_n and mirror_p | built, DRC, LVS and extraction clean in sign-off |
-| layout check for dummies and guard rings | built |
-| sizing module, bit cells and trim slices | netlisted at schematic level, stage bench on stage_n, misses listed in `signoff/pending` |
-| adc_bias, chains of 4 to 8 stages, layouts of the bit cells | not built yet |
+| layout check for dummies and guard rings | built, runs on every array of every tile |
+| sizing module, bit cells and trim slices | netlisted, stage bench on every cell, misses listed in `signoff/pending` |
+| tiles of the bit cells and trim slices | built, DRC, LVS and extraction clean in sign-off, stage bench on the extracted netlists, every tile over its area share |
+| adc_bias, chains of 4 to 8 stages | not built yet |
 | benches, calibration, views and datasheet | not built yet |
 
 Everything that is not built or not met yet stands in `signoff/pending`, one row per item. The doc folder holds the design notes, the characterisation reports and the findings of the design review with their status.
@@ -31,8 +32,10 @@ Everything that is not built or not met yet stands in `signoff/pending`, one row
 
 Two commands build and check everything:
 
-    make          # installs adcgen if needed, then builds the tables, netlists and layouts under build/
+    make          # installs adcgen if needed, then builds the tables, netlists, layouts and tiles under build/
     make check    # runs the tests and the sign-off
+
+`make sizing` remakes the sizing page of the doc folder, with the stage bench on the schematic and the extracted tiles, and `make pictures` the pictures of the tiles.
 
 The flow needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.10 or newer, and `signoff`, the project's sign-off command. `make check` ends with `signoff run signoff/adc.toml`, whose last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -40,7 +43,7 @@ The flow needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit under `
 
 | Folder | Contents |
 |---|---|
-| adcgen | the tool: kit facts, simulation runner, gm/ID tables, netlister, tiler and layout check |
+| adcgen | the tool: kit facts, simulation runner, gm/ID tables, sizing, netlister, tiler, layout check and benches |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc | design notes and the design review table |
