@@ -454,7 +454,7 @@ def predict(plan, plans, tables):
     """The sizing report's figures of one stage."""
     iref = plan.iref
     other = "pmos" if plan.polarity == "nmos" else "nmos"
-    own, opposite = tables.get(plan.polarity), tables.get(other)
+    own = tables.get(plan.polarity)
     gm_id = GM_ID_MATCHED if plan.index <= 2 else GM_ID_LATER
     carry = iref / 2 + plan.pedestal
     largest = 1.05 * iref + plan.pedestal
@@ -659,7 +659,7 @@ def bench_section(bench, slices, command):
                      f"{trim['span_pct']:.1f}" if trim else "-")
     rows.append(["trim slice alone: monotonic, middle code (steps), span (%)"] + trims)
     rows.append(["bench"] + ["read" if isinstance(bench[key], dict) else bench[key] for key in keys])
-    return list_table(header, rows) + [""]
+    return lines + list_table(header, rows) + [""]
 
 
 def prediction_of(name, figures, corner):

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit
 from .layout import Tiler, um
 
 # wiring rules in nm, from the kit's design rules with a little margin
@@ -20,9 +19,9 @@ VIA1_PAD = (210, 290)       # Metal1 around a via1, across and along the stub
 DRAIN_PAD = 330             # Metal1 across a drain via, wide enough for M1.d on a 0.3 um finger
 VIA_END = 145               # half a via plus its endcap enclosure
 STRIP_OFFSET = 70           # S/D strip's left edge from the finger's diffusion start
+GATE_OFFSET = 340           # gate's left edge from the finger's diffusion start
 STRIP_PITCH_EXTRA = 380     # finger pitch is L plus this
 ACTIVE_EXTRA = 300          # active width is fingers times pitch plus this
-GATE_END = 180              # the PCell's poly end cap
 GATE_BAR = (480, 160)       # poly bar below the active: its bottom and top distance from the active
 GATE_CONTACT_Y = 320        # contact centre below the active
 GATE_METAL = (450, 190)     # Metal1 over the gate contacts: bottom and top distance from the active
@@ -38,15 +37,13 @@ TGO_RING_SPACE = 300
 NWELL_OVER_RING = 700
 PSD_OVER_RING = 180
 REGION_GAP = 1000
-SPINE_MARGIN = 1500
 PIN = 500
 
 # drawn finger widths in um
 FINGER_TARGET = 8.0
 FINGER_MAX = 8.0
-FINGER_MIN = 0.3
-# a region's rows and channels stay under this height, so that every P+ diffusion in an N-well
-# lies within 20 um of the ring (LU.a)
+# an array's rows and channels stay under this height, so that every diffusion lies within 20 um
+# of its ring (LU.a and LU.b)
 REGION_HEIGHT_UM = 38.0
 
 
@@ -82,18 +79,12 @@ class Block:
     def height(self):
         return self.drawn_height or um(self.finger_w)
 
-    @property
-    def footprint(self):
-        """Below and above the active: the gate bar and the source bar."""
-        return GATE_BAR[0], self.height + SOURCE_BAR[1]
-
     def strips(self):
         """Centres of the S/D strips, sources at even indices."""
         return [self.x + STRIP_OFFSET + M1_WIDTH // 2 + index * self.pitch for index in range(self.fingers + 1)]
 
     def gates(self):
-        return [self.x + STRIP_OFFSET + M1_WIDTH + 110 + index * self.pitch + self.length // 2
-                for index in range(self.fingers)]
+        return [self.x + GATE_OFFSET + index * self.pitch + self.length // 2 for index in range(self.fingers)]
 
 
 @dataclass
@@ -116,7 +107,6 @@ class Region:
     polarity: str
     rail: str
     rows: list = field(default_factory=list)
-    box: object = None
 
 
 # floorplan

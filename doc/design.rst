@@ -549,9 +549,15 @@ Measured on the 8-core machine this release was built on, from a clean build fol
    * - rest of ``make`` (netlists and layouts)
      - 2.2 s
      - 2.8 s
-   * - ``signoff run signoff/adc.toml``
-     - 7.6 s
-     - 15.6 s
+   * - ``make tiles`` (ten tiles, each drawn at 30 row widths)
+     - 42 s
+     - 43 s
+   * - ``signoff run signoff/adc.toml`` (twelve cells and the fault run)
+     - 62 s
+     - 79 s
+   * - ``make sizing``, 4 jobs, with the extracted tiles
+     - 15 min
+     - 47 min
    * - ``.ci/run`` on a clean clone (install, ``make``, ``make check``)
-     - 68 s
-     - 173 s
+     - CI_WALL
+     - CI_CPU
