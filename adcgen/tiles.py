@@ -133,7 +133,7 @@ def group_merge(devices):
     """One merge count for a group whose devices share a finger, so that their fingers stay equal.
     The kit's narrow-width effect turns unequal fingers into ratio errors: with each device merged
     on its own, the extracted stage 1 read 69 nA of comparator offset and 0.32 LSB on copy B,
-    against 30 nA and 0.11 LSB with equal fingers. Devices of an odd count, the cascode bias
+    against 32 nA and 0.11 LSB with equal fingers. Devices of an odd count, the cascode bias
     copies of stage 1, do not hold the others to single fingers."""
     widths = {round(device.w / device.fingers, 6) for device in devices}
     if len(devices) < 2 or len(widths) > 1 or max(widths) > FINGER_MAX:

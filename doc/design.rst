@@ -380,9 +380,9 @@ Iref). The tiler merges fingers into wider ones to save area, but it merges ever
 group by the same count, so that all fingers of a group keep one width. A first version merged
 each device on its own, and the kit's narrow-width effect turned the unequal fingers into ratio
 errors. The extracted stage 1 then read 69 nA of comparator offset and 0.32 LSB of copy B
-offset at tt, against 30 nA and 0.11 LSB with equal fingers (stage bench, ``python3 -m
-adcgen.stagebench --netlists build/extracted``). The cascode bias copies of stage 1 have an odd
-count of fingers and are merged on their own.
+offset at tt (``python3 -m adcgen.stagebench --netlists build/extracted`` on the tiles of that
+version), against 32 nA and 0.11 LSB with equal fingers (``make sizing``). The cascode bias
+copies of stage 1 have an odd count of fingers and are merged on their own.
 
 The floorplan packs the groups, tallest first, into rows of a given width, either in order or
 each into the first row with room for it. The tiler draws both packings at row widths from 20 to
@@ -559,5 +559,5 @@ Measured on the 8-core machine this release was built on, from a clean build fol
      - 15 min
      - 47 min
    * - ``.ci/run`` on a clean clone (install, ``make``, ``make check``)
-     - CI_WALL
-     - CI_CPU
+     - 13 min
+     - 25 min
