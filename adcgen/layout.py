@@ -112,6 +112,18 @@ class Tiler:
                 self.box("Cont", x - half, y - half, x + half, y + half)
         return outer
 
+    def guard(self, inner, polarity):
+        """The tap ring around the inner box, thick oxide inside it and, for PMOS, the implant and
+        the well; returns the ring's outer box."""
+        outer = self.ring(inner.left, inner.bottom, inner.right, inner.top, polarity)
+        core = inner.enlarged(-TGO_RING_SPACE)
+        self.box("ThickGateOx", core.left, core.bottom, core.right, core.top)
+        if polarity == "pmos":
+            self.box("pSD", core.left, core.bottom, core.right, core.top)
+            well = outer.enlarged(NWELL_OVER_RING)
+            self.box("NWell", well.left, well.bottom, well.right, well.top)
+        return outer
+
     def write(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -183,13 +195,7 @@ def mirror_layout(cell):
     # guard ring around everything
     inner = db.Box(-RING_MARGIN - DEVICE_GAP, below[cell.rail] - TRACK // 2 - RING_MARGIN,
                    link_x + RING_MARGIN, above[cell.rail] + TRACK // 2 + RING_MARGIN)
-    outer = tiler.ring(inner.left, inner.bottom, inner.right, inner.top, polarity)
-    core = inner.enlarged(-TGO_RING_SPACE)
-    tiler.box("ThickGateOx", core.left, core.bottom, core.right, core.top)
-    if polarity == "pmos":
-        tiler.box("pSD", core.left, core.bottom, core.right, core.top)
-        well = outer.enlarged(NWELL_OVER_RING)
-        tiler.box("NWell", well.left, well.bottom, well.right, well.top)
+    tiler.guard(inner, polarity)
 
     # Metal2 tracks, rails run onto the ring
     for tracks in (below, above):

@@ -101,16 +101,20 @@ def scope(layout, path, cell=None):
     return tops
 
 
-def read(path, cell=None):
-    """The named cell, or the only top cell, of a layout file, flattened."""
-    layout = load(path)
-    tops = scope(layout, path, cell)
+def single(path, tops):
+    """The one cell of the scope, flattened."""
     if len(tops) > 1:
         names = ", ".join(sorted(top.name for top in tops))
         raise CheckError(f"{path} has {len(tops)} top cells ({names}); name the cell to check")
     top = tops[0]
     top.flatten(True)
-    return layout, top
+    return top
+
+
+def read(path, cell=None):
+    """The named cell, or the only top cell, of a layout file, flattened."""
+    layout = load(path)
+    return layout, single(path, scope(layout, path, cell))
 
 
 def array_cells(layout, cells):
@@ -329,7 +333,7 @@ def check_gds(path, cell=None):
         return [Result(cell or str(path), reasons=[str(error)])]
     arrays = array_cells(layout, cells)
     if not arrays:
-        return [check_file(path, cell)]
+        return [guarded(cell or str(path), lambda: check_cell(layout, single(path, cells)))]
 
     # Devices outside the array cells would go unchecked, so they fail the cell that holds them.
     results = []

@@ -254,28 +254,6 @@ def run(plans, rundir, cells=None, netlists=None, corner="tt", jobs=2):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="adcgen nodecap")
-    parser.add_argument("--rundir", default="build/nodecap")
-    parser.add_argument("--cell", action="append", help="stage cell to measure (default: every cell)")
-    parser.add_argument("--netlists", help="folder of CELL.spice files, such as build/extracted, that "
-                        "replace the schematic of each cell and its trim slice")
-    parser.add_argument("--jobs", type=int, default=2)
-    args = parser.parse_args(argv)
-    plans = sizing.plan_chain()
-    figures = run(plans, args.rundir, cells=args.cell, netlists=args.netlists, jobs=args.jobs)
-    for cell, values in figures.items():
-        for name, value in values.items():
-            print(f"{cell}.{name} = {value:.6g}")
-    for cell, node, total, budget, met in held(plans, figures):
-        print(f"{cell}.{node.lower()}_total_ff = {total:.6g}")
-        print(f"{cell}.{node.lower()}_budget_ff = {budget:.6g}")
-
-
-if __name__ == "__main__":
-    main()
-
-
 # budgets of the input nodes, in fF; stage 1 counts the source capacitance at IIN
 BUDGET_FF = {1: 1000.0, 2: 1000.0}
 LATER_BUDGET_FF = 400.0
@@ -298,3 +276,26 @@ def held(plans, figures):
     if not rows:
         raise NodecapError("no cell of the chain was measured")
     return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="adcgen nodecap")
+    parser.add_argument("--rundir", default="build/nodecap")
+    parser.add_argument("--cell", action="append", help="stage cell to measure (default: every cell)")
+    parser.add_argument("--netlists", help="folder of CELL.spice files, such as build/extracted, that "
+                        "replace the schematic of each cell and its trim slice")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    plans = sizing.plan_chain()
+    figures = run(plans, args.rundir, cells=args.cell, netlists=args.netlists, jobs=args.jobs)
+    for cell, values in figures.items():
+        for name, value in values.items():
+            print(f"{cell}.{name} = {value:.6g}")
+    for cell, node, total, budget, met in held(plans, figures):
+        print(f"{cell}.{node.lower()}_total_ff = {total:.6g}")
+        print(f"{cell}.{node.lower()}_budget_ff = {budget:.6g}")
+
+
+if __name__ == "__main__":
+    main()
+

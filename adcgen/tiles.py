@@ -7,13 +7,18 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layout import Tiler, um
+from .layout import NWELL_OVER_RING, PSD_OVER_RING, RING, Tiler, um
 
 # wiring rules in nm, from the kit's design rules with a little margin
+GRID = 5
 M1_WIDTH = 160
 M1_SPACE = 180
+M3_SPACE = 210
 WIRE = 200                  # Metal2 tracks and Metal3 stubs and spines
 WIRE_PITCH = 460
+TRACK_LAYERS = ("Metal2", "Metal4")
+MIN_BAR = 740               # Metal2 bars and pads, long enough for M2.d
+MIN_TRACK = 800
 VIA = 190
 VIA1_PAD = (210, 290)       # Metal1 around a via1, across and along the stub
 DRAIN_PAD = 330             # Metal1 across a drain via, wide enough for M1.d on a 0.3 um finger
@@ -31,17 +36,19 @@ SOURCE_BAR = (200, 450)     # Metal1 bar over the sources: bottom and top distan
 BLOCK_GAP = 400
 CHANNEL_MARGIN = 200
 TIE_SIDE = 160              # dummy tie's Metal1 outside the dummy's outer strip
-RING = 600
 RING_MARGIN = 1000
-TGO_RING_SPACE = 300
-NWELL_OVER_RING = 700
-PSD_OVER_RING = 180
 REGION_GAP = 1000
 PIN = 500
+STRAP_MARGIN = 1500         # first strap to the slice below the arrays
+STRAP_PITCH = 600
+EDGE_MARGIN = 1000
+SLICE_NETS = ("IREF", "TA", "VDD", "VSS")
 
-# drawn finger widths in um
+# drawn finger widths, dummy length and the row widths tried, in um
 FINGER_TARGET = 8.0
 FINGER_MAX = 8.0
+DUMMY_LENGTH = 0.5
+WIDTHS_UM = tuple(range(20, 95, 5))
 # an array's rows and channels stay under this height, so that every diffusion lies within 20 um
 # of its ring (LU.a and LU.b)
 REGION_HEIGHT_UM = 38.0
@@ -381,7 +388,8 @@ class RegionDrawing:
 
     def __init__(self, tiler, region):
         self.region = region
-        self.tiler = Tiler(region.name, parent=tiler)
+        self.parent = tiler
+        self.tiler = None          # the array's own cell, made when it is drawn
         self.channels = [Channel() for _ in range(len(region.rows) + 1)]
         self.connections = {}      # (channel, layer, net) -> x of each via
         self.drains = {}           # block -> (channel, layer)
@@ -394,7 +402,7 @@ class RegionDrawing:
         for row in region.rows:
             x = 0
             for block in row.blocks:
-                measure(self.tiler, block)
+                measure(self.parent, block)
                 block.x = x
                 x += block.width + BLOCK_GAP
         self.assign_tracks()
@@ -434,6 +442,7 @@ class RegionDrawing:
 
     def route(self):
         """Blocks, dummy ties and the vertical wires from every terminal to its track."""
+        self.tiler = Tiler(self.region.name, parent=self.parent)
         for index, row in enumerate(self.region.rows):
             for position, block in enumerate(row.blocks):
                 anchors = draw_block(self.tiler, block)
@@ -489,7 +498,7 @@ class RegionDrawing:
                     yield net, self.offset + channel.y(layer, net), self.connections.get((index, layer, net), [])
 
     def finish(self, spines):
-        """Tracks, the rail onto the ring, shared nets out to their spines, then ring, oxide and well."""
+        """Tracks, the rail onto the ring and shared nets out to their spines, then the guard."""
         tiler, region = self.tiler, self.region
         ring_x = self.inner.left - RING // 2
         for index, channel in enumerate(self.channels):
@@ -510,13 +519,7 @@ class RegionDrawing:
                         right = left + MIN_TRACK
                     tiler.box(layer, left, y - WIRE // 2, right, y + WIRE // 2)
 
-        outer = tiler.ring(self.inner.left, self.inner.bottom, self.inner.right, self.inner.top, region.polarity)
-        core = self.inner.enlarged(-TGO_RING_SPACE)
-        tiler.box("ThickGateOx", core.left, core.bottom, core.right, core.top)
-        if region.polarity == "pmos":
-            tiler.box("pSD", core.left, core.bottom, core.right, core.top)
-            well = outer.enlarged(NWELL_OVER_RING)
-            tiler.box("NWell", well.left, well.bottom, well.right, well.top)
+        tiler.guard(self.inner, region.polarity)
 
 
 def via_up(tiler, layer, x, y, pad=VIA_END):
@@ -527,23 +530,10 @@ def via_up(tiler, layer, x, y, pad=VIA_END):
     tiler.box("Metal3", x - WIRE // 2, y - VIA_END, x + WIRE // 2, y + VIA_END)
 
 
-TRACK_LAYERS = ("Metal2", "Metal4")
-
-
 def grid(value):
     return GRID * round(value / GRID)
 
 
-GRID = 5
-SLICE_NETS = ("IREF", "TA", "VDD", "VSS")
-STRAP_MARGIN = 1500
-STRAP_PITCH = 600
-EDGE_MARGIN = 1000
-DUMMY_LENGTH = 0.5
-WIDTHS_UM = tuple(range(20, 95, 5))
-M3_SPACE = 210
-MIN_BAR = 740
-MIN_TRACK = 800
 
 
 def place_spine(wires, low, high, near, left, right):
@@ -567,7 +557,8 @@ def drawn_regions(tiler, cell, width, first_fit=True):
     drawings = []
     for region in floorplan(cell, width, first_fit):
         pieces, parts = [region.rows], 1
-        while any(limited(trial(tiler, region, rows)) for rows in pieces) and parts < len(region.rows):
+        while (any(limited(RegionDrawing(tiler, Region(region.name, region.polarity, region.rail, rows)))
+                   for rows in pieces) and parts < len(region.rows)):
             parts += 1
             size = math.ceil(len(region.rows) / parts)
             pieces = [region.rows[start:start + size] for start in range(0, len(region.rows), size)]
@@ -579,11 +570,6 @@ def drawn_regions(tiler, cell, width, first_fit=True):
             raise TileError(f"{drawing.region.name} is {drawing.height / 1000:.1f} um tall, over "
                             f"{REGION_HEIGHT_UM} um with one row")
     return drawings
-
-
-def trial(tiler, region, rows):
-    """A region laid out but not drawn, under a name of its own, to learn its height."""
-    return RegionDrawing(tiler, Region(region.name + "_trial", region.polarity, region.rail, rows))
 
 
 def tile(cell, width_um, first_fit=True):
@@ -647,10 +633,6 @@ def tile(cell, width_um, first_fit=True):
         tiler.box("Metal4", low, y - WIRE // 2, high, y + WIRE // 2)
         pin = (edge - PIN, edge) if side == "right" else (edge, edge + PIN)
         tiler.pin("Metal4", net, pin[0], y - WIRE // 2, pin[1], y + WIRE // 2)
-
-    # trial arrays and device variants that no array uses
-    for cell_index in [other.cell_index() for other in tiler.layout.top_cells() if other.cell_index() != tiler.top.cell_index()]:
-        tiler.layout.delete_cell_rec(cell_index)
     return tiler
 
 
