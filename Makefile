@@ -10,9 +10,11 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 TILE_LAYOUTS := $(TILES:%=build/gds/%.gds)
 SOURCES := $(wildcard adcgen/*.py adcgen/templates/*.j2)
 
-.PHONY: all install tables netlists stagecells layouts tiles extracted mirrors drift drift-cell mismatch frontend sizing check test signoff pictures check-layout clean
+CHAINS := 4 5 6 7 8
 
-all: install tables netlists stagecells layouts tiles
+.PHONY: all install tables netlists stagecells chains layouts tiles extracted mirrors drift drift-cell mismatch frontend sizing chain sample-time check test signoff pictures check-layout clean
+
+all: install tables netlists stagecells chains layouts tiles
 
 # the package, unless it is importable already
 install:
@@ -28,15 +30,21 @@ build/tables/done: adcgen/gmid.py adcgen/spice.py adcgen/kit.py adcgen/templates
 
 netlists: $(NETLISTS)
 
-build/spice/%.spice: $(SOURCES)
+$(NETLISTS): build/spice/%.spice: $(SOURCES)
 	$(PYTHON) -m adcgen.netlist --out build/spice $*
 
 # bit cells and trim slices of every stage, sized from the tables
 stagecells: build/spice/stagecells.done
 
 build/spice/stagecells.done: build/tables/done $(SOURCES)
-	$(PYTHON) -m adcgen.stagecell --out build/spice
+	$(PYTHON) -m adcgen.sizing cells --out build/spice
 	touch $@
+
+# chains of 4 to 8 stages from the sized cells, each with its adc_bias
+chains: $(CHAINS:%=build/spice/adc%.spice)
+
+$(CHAINS:%=build/spice/adc%.spice): build/spice/adc%.spice: build/spice/stagecells.done $(SOURCES)
+	$(PYTHON) -m adcgen.chain --stages $*
 
 layouts: $(LAYOUTS)
 
@@ -70,7 +78,16 @@ drift: tables
 # sizes and predictions of every stage, the stage bench on every cell, schematic and extracted, the input
 # nodes and the input study, written to doc/sizing.rst
 sizing: tables extracted
-	$(PYTHON) -m adcgen.sizing --bench all --extracted build/extracted --jobs $(JOBS)
+	$(PYTHON) -m adcgen.report sizing --bench all --extracted build/extracted --jobs $(JOBS)
+
+# adc8 on the schematic at every corner: levels from slow ramps, the step list, carry decisions and
+# the supply ramp at tt, written to doc/design.rst, section The chain
+chain: chains
+	$(PYTHON) -m adcgen.report chain --jobs $(JOBS)
+
+# the transitions of one mismatch sample on adc8's schematic, in one ngspice session, with its CPU time
+sample-time: chains
+	$(PYTHON) -m adcgen.sampletime
 
 # stage 1 over 20 mismatch samples, trimmed at 27 C and held at -40 and 125 C, written to doc/drift.rst
 drift-cell: tables
@@ -82,7 +99,7 @@ mismatch:
 
 # settling, supply, headroom, pedestal offset and loop stability of the input kinds of stages 1 and 2
 frontend: tables
-	$(PYTHON) -m adcgen.frontend
+	$(PYTHON) -m adcgen.report frontend
 
 # tests, then the project's sign-off
 check: test signoff

@@ -6,11 +6,12 @@ import sys
 COMMANDS = {
     "tables": ("adcgen.gmid", ["build"]),
     "netlist": ("adcgen.netlist", []),
+    "compile": ("adcgen.chain", []),
     "layout": ("adcgen.layout", []),
     "check-layout": ("adcgen.layoutcheck", []),
     "mirrors": ("adcgen.mirrors", []),
     "drift": ("adcgen.drift", []),
-    "frontend": ("adcgen.frontend", []),
+    "frontend": ("adcgen.report", ["frontend"]),
     "mismatch": ("adcgen.mismatch", []),
 }
 

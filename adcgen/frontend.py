@@ -1,16 +1,14 @@
 """Input of stages 1 and 2: large pedestal, active input and follower input, simulated at ss_hot."""
 
-import argparse
 import math
 import statistics
-import sys
 from pathlib import Path
 
 from . import gmid, kit, spice
 from .cells import Device
-from .mirrors import CORNERS
 from .netlist import format_um
 
+CORNERS = kit.SIGNOFF_CORNERS
 KINDS = ("pedestal", "active", "follower")
 LOOPED = ("active", "follower")
 POLARITIES = ("nmos", "pmos")
@@ -464,22 +462,12 @@ def pelgrom_offset_lsb(kind, sizes=None, corner=STUDY_CORNER, folder="build/tabl
 
 # Study
 
-def stage_sizes(folder="build/tables", plans=None):
-    """Unit, cascode and Iref sizes of stages 1 and 2, as the sizing plan gives them to the stage."""
-    if plans is None:
-        from . import sizing
-
-        plans = sizing.plan_chain(tables=folder)
-    return {plan.polarity: dict(plan.input_sizes) for plan in plans[:2]}
-
-
-def study(rundir, jobs=3, sizes=None, seeds=SEEDS, folder="build/tables"):
+def study(rundir, sizes, jobs=3, seeds=SEEDS, folder="build/tables"):
     """Settling, supply, headroom, pedestal offset and loop stability of every kind.
 
-    sizes maps each polarity to its size overrides; by default those of stages 1 and 2.
+    sizes maps each polarity to its size overrides, those of stages 1 and 2 in the chain.
     """
     rundir = Path(rundir)
-    sizes = stage_sizes(folder) if sizes is None else sizes
     work, keys = [], []
 
     def add(key, deck, name, figures):
@@ -805,22 +793,3 @@ def figure_lines(rows):
             elif isinstance(value, (int, float)) and not isinstance(value, bool):
                 lines.append(f"{kind}_{name} = {value:.4g}")
     return lines
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="adcgen frontend")
-    parser.add_argument("--rundir", default="build/frontend")
-    parser.add_argument("--tables", default="build/tables")
-    parser.add_argument("--jobs", type=int, default=3)
-    args = parser.parse_args(argv)
-    rows = study(args.rundir, jobs=min(args.jobs, 3), folder=args.tables)
-    chosen, _ = choose(rows)
-    print("\n".join(figure_lines(rows)))
-    print(f"chosen = {chosen}")
-    print()
-    print(report_section(rows))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

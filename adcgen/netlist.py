@@ -19,6 +19,22 @@ def subcircuit(cell):
     return "\n".join(lines) + "\n"
 
 
+def joined_lines(text):
+    """Lines of a SPICE file with continuations joined, comments and blank lines left out."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError("the file begins with a continuation line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
 def write(cell, folder):
     path = Path(folder) / f"{cell.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import drift, frontend, gmid, kit
+from . import drift, frontend, gmid, kit, netlist, stagecell
 
 IREF = 25.6e-6
 FULL_SCALE = 25.6e-6
@@ -565,13 +565,15 @@ def gm_id_ratio(tables, plan, temp):
 
 
 def stage_devices(plan):
-    from . import stagecell
-
-    cells = [stagecell.stage(plan)] + ([stagecell.trim_slice(plan)] if plan.trimmed else [])
-    return [device for cell in cells for device in cell.devices]
+    return [device for cell in stagecell.stage_cells(plan) for device in cell.devices]
 
 
-# Report
+def stage_sizes(plans):
+    """Unit, cascode and Iref sizes of stages 1 and 2 by polarity, as the input study takes them."""
+    return {plan.polarity: dict(plan.input_sizes) for plan in plans[:2]}
+
+
+# Predictions table
 
 ROWS = (
     ("unit W/L (um)", lambda plan, figures: f"{plan.unit[0]:g}/{plan.unit[1]:g}"),
@@ -611,57 +613,6 @@ def systematic_pair(figures, name):
     return " / ".join(f"{figures['systematic'][corner][name]:+.3f}" for corner in BENCH_CORNERS)
 
 
-def list_table(header, rows, indent="   "):
-    lines = [".. list-table::", f"{indent}:header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"{indent}* - {row[0]}")
-        lines += [f"{indent}  - {cell}" for cell in row[1:]]
-    return lines
-
-
-BENCH_ROWS = (
-    ("a(k) error (%)", "a_err_pct", "{:+.3f}"),
-    ("c(k) error (%)", "c_err_pct", "{:+.3f}"),
-    ("R(k) error (%)", "r_err_pct", "{:+.3f}"),
-    ("copy B against A (%)", "ca_err_pct", "{:+.3f}"),
-    ("threshold (nA)", "threshold_na", "{:.0f}"),
-    ("comparator offset (nA)", "offset_na", "{:+.0f}"),
-    ("copy B offset (LSB of the stage's output)", "copy_b_offset_lsb", "{:+.3f}"),
-    ("band where the bit toggles (nA)", "toggle_na", "{:.0f}"),
-    ("settling to half an LSB (ns)", "settle_ns", "{:.1f}"),
-    ("bit latency (ns)", "latency_ns", "{:.1f}"),
-    ("supply, largest (uA)", "idd_ua", "{:.1f}"),
-)
-
-
-def bench_section(bench, slices, command):
-    """The stage bench's figures, one column per cell and corner, with the slice bench's trim figures."""
-    keys = list(bench)
-    lines = [f"``{command}`` runs the stage bench (adcgen.stagebench) on every bit cell at tt and ss_hot. One",
-             "transient from all nodes at zero walks a schedule of input points, two threshold ramps, every",
-             "trim code and a step from full scale to zero, with the next stage of the other polarity as",
-             "load. A column that the bench could not read gives the reason in its last row. The trim row",
-             "comes from the slice alone, with DC operating points of every code and the comparison node",
-             "held at the stage's trip point. The settling figure is read on the residue current into the",
-             "load, so it also holds the charge of the output node while the load's input settles, which the",
-             "prediction of the stage's own input leaves out.", ""]
-    header = ["figure"] + [f"{cell} {corner}" for cell, corner in keys]
-    rows = []
-    for label, name, form in BENCH_ROWS:
-        rows.append([label] + [form.format(bench[key][name]) if isinstance(bench[key], dict) else "-"
-                               for key in keys])
-    rows.append(["residue at 1.3 Iref (Iref)"] + [f"{bench[key]['limit'][-1]:.3f}" if isinstance(bench[key], dict)
-                                                   else "-" for key in keys])
-    trims = []
-    for key in keys:
-        trim = slices.get(key)
-        trims.append(f"{'yes' if trim['monotonic'] else 'no'}, {trim['middle_steps']:+.2f}, "
-                     f"{trim['span_pct']:.1f}" if trim else "-")
-    rows.append(["trim slice alone: monotonic, middle code (steps), span (%)"] + trims)
-    rows.append(["bench"] + ["read" if isinstance(bench[key], dict) else bench[key] for key in keys])
-    return lines + list_table(header, rows) + [""]
-
-
 def prediction_of(name, figures, corner):
     """The sizing's prediction of one stage bench figure at a corner, or None where it makes none."""
     systematic = figures["systematic"][corner]
@@ -675,148 +626,54 @@ def prediction_of(name, figures, corner):
     return known.get(name)
 
 
-def extracted_section(plans, predictions, bench, extracted, capacitances, command):
-    """Stage bench figures of the extracted tiles beside the schematic's and the predictions, and
-    the input nodes against their budgets."""
-    from . import nodecap
+# Stage cells
 
-    cells = {}
+def write_cells(plans, folder):
+    """One netlist for each distinct bit cell and trim slice of the chain."""
+    paths = []
+    written = set()
     for plan in plans:
-        cells.setdefault(plan.cell, plan)
-    lines = ["Extracted tiles", "---------------", "",
-             f"``{command}`` also runs the stage bench on the netlists that ``signoff extract`` writes for",
-             "the stage tiles and trim slices (build/extracted), with the load stage left as schematic.",
-             "Each entry gives the prediction, the schematic figure and the extracted figure, with a dash",
-             "where the sizing makes no prediction. A column that the bench could not read gives the reason.",
-             ""]
-    for corner in BENCH_CORNERS:
-        keys = [(cell, corner) for cell in cells if (cell, corner) in bench or (cell, corner) in extracted]
-        header = [f"figure at {corner}"] + [cell for cell, _ in keys]
-        rows = []
-        for label, name, form in BENCH_ROWS:
-            row = [label]
-            for cell, _ in keys:
-                parts = []
-                expected = prediction_of(name, predictions[cells[cell].index], corner)
-                parts.append("-" if expected is None else form.format(expected))
-                for source in (bench, extracted):
-                    values = source.get((cell, corner))
-                    parts.append(form.format(values[name]) if isinstance(values, dict) else "-")
-                row.append(" / ".join(parts))
-            rows.append(row)
-        rows.append(["bench, schematic / extracted"] + [
-            " / ".join("read" if isinstance(source.get(key), dict) else str(source.get(key, "not run"))
-                       for source in (bench, extracted)) for key in keys])
-        lines += list_table(header, rows) + [""]
-
-    lines += ["The input nodes are measured with adcgen.nodecap at tt, with the input 1 % either side of",
-              "Iref / 2, as the imaginary part of the node's admittance while every other node of the cell is",
-              "held at AC ground. Stage 1 counts the 100 fF source capacitance at IIN. The prediction is the",
-              "sizing's five unit gates at ss_hot and the pedestal current, the settling condition, so it",
-              "lies below a figure taken at the carry.", ""]
-    schematic, layout = capacitances
-    rows = []
-    for cell, node, total, budget, met in nodecap.held(plans, layout):
-        plan = cells[cell]
-        source = nodecap.SOURCE_FF if plan.index == 1 and node == "IN" else 0.0
-        predicted = predictions[plan.index]["input_cap_ff"] if node == ("IN" if plan.input_kind == "passive"
-                                                                       else "G") else None
-        measured = schematic.get(cell, {}).get(f"{node.lower()}_ff")
-        rows.append([f"{cell} {node}", "-" if predicted is None else f"{predicted:.0f}",
-                     "-" if measured is None else f"{measured + source:.0f}", f"{total:.0f}", f"{budget:.0f}",
-                     "met" if met else "missed"])
-    lines += list_table(["node", "predicted (fF)", "schematic (fF)", "extracted (fF)", "budget (fF)", "budget"],
-                        rows) + [""]
-    return lines
+        for cell in stagecell.stage_cells(plan):
+            if cell.name not in written:
+                written.add(cell.name)
+                paths.append(netlist.write(cell, folder))
+    return paths
 
 
-def report(plans, predictions, bench, sections, command="make sizing", slices=None, extracted_lines=None):
+def print_predictions(plans, tables):
     distinct = {}
     for plan in plans:
         distinct.setdefault(plan.cell, plan)
-    cells = list(distinct.values())
-    lines = [
-        f".. Generated by adcgen.sizing; do not edit. Remake it with: {command}",
-        "",
-        "Sizing of the bit cells",
-        "=======================",
-        "",
-        "adcgen.sizing sizes every stage of the chain from the gm/ID tables at tt and 27 C. The input",
-        "units meet the matching targets at the carry, the Iref copies are whole fingers of one device",
-        "so that every ratio is a finger count, and the cascode gates hold each unit at V* at the",
-        "largest residue. Stages 7 and 8 use the cells of stages 5 and 6.",
-        "",
-        "Predictions",
-        "-----------",
-        "",
-    ]
-    header = ["figure"] + [f"{plan.cell} (stage {plan.index})" for plan in cells]
-    rows = [[name] + [render(plan, predictions[plan.index]) for plan in cells] for name, render in ROWS]
-    lines += list_table(header, rows)
-    settle = sum(predictions[plan.index]["settle_ns"] for plan in plans)
-    lines += ["", f"The settling lines of all {len(plans)} stages add up to {settle:.0f} ns against the 170 ns "
-              "design target, before the comparators.", ""]
-    supply = sum(predictions[plan.index]["supply_ua"] for plan in plans)
-    lines += [f"Their supply predictions add up to {supply:.0f} uA with every stage at 1.3 Iref, the bench's "
-              "largest input,", "before the bias cell.", ""]
-    lines += ["Stage bench", "-----------", ""]
-    if bench:
-        lines += bench_section(bench, slices or {}, command)
-    lines += extracted_lines or []
-    for section in sections:
-        lines += [section, ""]
-    return "\n".join(lines).rstrip() + "\n"
+    for plan in distinct.values():
+        figures = predict(plan, plans, tables)
+        print(f"{plan.cell} (stage {plan.index})")
+        for label, render in ROWS:
+            print(f"  {label} = {render(plan, figures)}")
 
 
 def main(argv=None):
-    from . import mismatch, stagebench
-
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--tables", default="build/tables")
+    common.add_argument("--stages", type=int, default=8)
+    common.add_argument("--full-scale", type=float, default=FULL_SCALE)
     parser = argparse.ArgumentParser(prog="adcgen sizing")
-    parser.add_argument("--tables", default="build/tables")
-    parser.add_argument("--report", default="doc/sizing.rst")
-    parser.add_argument("--rundir", default="build/sizing")
-    parser.add_argument("--stages", type=int, default=8)
-    parser.add_argument("--full-scale", type=float, default=FULL_SCALE)
-    parser.add_argument("--bench", action="append", help="cells the stage bench measures, or all")
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--extracted", help="folder of extracted tiles, such as build/extracted, to bench as well")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("predictions", parents=[common], help="print the predicted figures of every cell")
+    cells = commands.add_parser("cells", parents=[common],
+                                help="write the netlists of the bit cells and trim slices")
+    cells.add_argument("--out", default="build/spice")
     args = parser.parse_args(argv)
     try:
         tables = Tables(args.tables)
         plans = plan_chain(args.stages, args.full_scale, tables)
-        predictions = {plan.index: predict(plan, plans, tables) for plan in plans}
+        if args.command == "cells":
+            for path in write_cells(plans, args.out):
+                print(path)
+        else:
+            print_predictions(plans, tables)
     except (SizingError, gmid.TableError) as error:
         print(f"adcgen sizing: {error}", file=sys.stderr)
         return 2
-
-    bench = {}
-    if args.bench:
-        cells = None if args.bench == ["all"] else tuple(args.bench)
-        bench = stagebench.run(plans, Path(args.rundir) / "stage", cells=cells, jobs=args.jobs, strict=False)
-    slices = {}
-    for plan in plans:
-        if plan.trimmed and bench:
-            for corner in BENCH_CORNERS:
-                levels = stagebench.slice_levels(plan, Path(args.rundir) / "slice" / corner, corner)
-                slices[(plan.cell, corner)] = stagebench.trim_figures(plan, levels)
-    rows = frontend.study(Path(args.rundir) / "frontend", jobs=min(args.jobs, 3),
-                          sizes=frontend.stage_sizes(plans=plans), folder=args.tables)
-    sections = [frontend.report_section(rows, command="make frontend"), mismatch.report_section()]
-    extracted_lines = []
-    if args.extracted:
-        from . import nodecap
-
-        cells = None if not args.bench or args.bench == ["all"] else tuple(args.bench)
-        extracted = stagebench.run(plans, Path(args.rundir) / "extracted", cells=cells, jobs=args.jobs,
-                                   strict=False, netlists=args.extracted)
-        capacitances = (nodecap.run(plans, Path(args.rundir) / "nodecap" / "schematic", cells=cells,
-                                    jobs=min(args.jobs, 3)),
-                        nodecap.run(plans, Path(args.rundir) / "nodecap" / "extracted", cells=cells,
-                                    netlists=args.extracted, jobs=min(args.jobs, 3)))
-        extracted_lines = extracted_section(plans, predictions, bench, extracted, capacitances, "make sizing")
-    text = report(plans, predictions, bench, sections, slices=slices, extracted_lines=extracted_lines)
-    Path(args.report).write_text(text)
-    print(text)
     return 0
 
 

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
 from adcgen.kit import KIT, check_kit, corner_library, spiceinit_lines
 
@@ -138,6 +139,21 @@ def run(deck, rundir, figures=(), name="deck"):
         if figure not in results:
             raise SpiceError(f"{path}: figure {figure} is garbled: '{values[figure]}'")
     return results
+
+
+def read_columns(path, columns):
+    """The rows of a wrdata file, which must have the given number of columns and ten rows or more."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"waveform {path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"waveform {path} is garbled ({error})") from None
+    if data.shape[1] != columns or len(data) < 10:
+        raise SpiceError(f"waveform {path} has {data.shape[1]} columns and {len(data)} rows, "
+                         f"expected {columns} columns")
+    return data
 
 
 def run_many(jobs, workers=None, keep_failures=False):

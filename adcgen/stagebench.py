@@ -87,19 +87,10 @@ def write_netlist(plans, path, given=None):
 # Netlists given in place of the schematic
 
 def joined_lines(text):
-    """Lines of a SPICE file with continuations joined, comments and blank lines left out."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise BenchError("the file begins with a continuation line")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
+    try:
+        return netlist.joined_lines(text)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def defined(lines):
@@ -299,15 +290,10 @@ def sampled(timing, time, residue, bit, supply):
 
 def read_waveform(path):
     """Time, residue, bit and supply from the bench's wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"waveform {path} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"waveform {path} is garbled ({error})") from None
-    if data.shape[1] != 6 or len(data) < 10:
-        raise BenchError(f"waveform {path} has {data.shape[1]} columns and {len(data)} rows, expected 6")
+        data = spice.read_columns(path, 6)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
     return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 

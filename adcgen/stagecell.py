@@ -1,5 +1,6 @@
 """Device lists of the bit cells and trim slices, from the sizing plan of each stage."""
 
+from . import frontend
 from .cells import Cell, Device
 
 OTHER = {"nmos": "pmos", "pmos": "nmos"}
@@ -55,7 +56,6 @@ SHARED = {"IN": "IN", "G": "G", "CAS": "CAS", "PG": "IREF", "NG": "IREF", "PCAS"
 
 def input_block(b, plan):
     """The input block of stages 1 and 2, its inner nets renamed apart from the stage's."""
-    from . import frontend
 
     def net(name):
         return SHARED.get(name, f"i{name.lower()}")
@@ -197,22 +197,6 @@ def trim_slice(plan):
     return Cell(plan.slice_cell, slice_ports(plan), tuple(b.devices), plan.polarity, rail_p)
 
 
-def main(argv=None):
-    import argparse
-
-    from . import netlist, sizing
-
-    parser = argparse.ArgumentParser(prog="adcgen stagecells")
-    parser.add_argument("--out", default="build/spice")
-    parser.add_argument("--tables", default="build/tables")
-    args = parser.parse_args(argv)
-    written = set()
-    for plan in sizing.plan_chain(tables=args.tables):
-        for cell in [stage(plan)] + ([trim_slice(plan)] if plan.trimmed else []):
-            if cell.name not in written:
-                written.add(cell.name)
-                print(netlist.write(cell, args.out))
-
-
-if __name__ == "__main__":
-    main()
+def stage_cells(plan):
+    """The bit cell of a stage, and its trim slice when it has one."""
+    return [stage(plan)] + ([trim_slice(plan)] if plan.trimmed else [])

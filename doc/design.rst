@@ -2,8 +2,8 @@ Design notes
 ============
 
 These notes cover what this release of adc8 holds: the two x2 mirror arrays of the bit cell,
-the gm/ID tables they were sized from, the bit cells and trim slices with their layouts, and the
-studies run so far. The converter itself is
+the gm/ID tables they were sized from, the bit cells and trim slices with their layouts, adc_bias
+and the chains of 4 to 8 stages on the schematic with the chain bench, and the studies run so far. The converter itself is
 described in the adc8 architecture, and the findings of the design review with their status are
 in the design review page of this folder.
 
@@ -532,6 +532,375 @@ the tiles and of the mirror row in mirror_n and mirror_p, and sign-off's faults 
 layout check failing on all of them.
 
 
+The chain
+---------
+
+The chain is the unit of design, so before any chain is laid out we put the stage cells in series
+on the schematic and measure the whole converter. ``adcgen compile --stages N`` (adcgen.chain)
+writes build/spice/adcN.spice for N from 4 to 8. It reads the sized stage cells and trim slices
+from build/spice, checks that each file defines its cell with the ports the sizing gives, and adds
+adc_bias and a top cell with the ports of the adc8 architecture, section Ports (B[N-1:0] for N
+stages, TRIM1 to TRIM4 on the first four stages). A length outside 4 to 8 or a missing cell stops
+the compiler with a message that names it. Stages 5 to 8 reuse stage_n and stage_p, so every
+chain holds each cell once. The last residue flows into a diode of the other polarity, drawn in
+the top cell at the size the stage bench uses for its load. The bias cell is adc_bias in adc8
+and adc_biasN in a chain of N stages, as it has one feed per stage.
+
+adc_bias
+~~~~~~~~
+
+IREF is sunk, so the master is an NMOS diode. We stack two diodes on it, the mirror unit below
+and its cascode above, so that IREF itself is the cascode gate of every NMOS output. Each output
+unit then sits at the master unit's drain voltage, and the master comes up with IREF alone, with
+no bias branch that would need starting. The price is the voltage at IREF, 1.97 to 2.20 V over
+the corners, which leaves the reference that will drive it about 0.8 V at 3.0 V. The NMOS outputs
+feed the odd stages, the PMOS master, one finger for the offset and four uncascoded fingers for
+the PMOS cascode gate. The PMOS master is a low-voltage cascode diode whose cascode gate comes
+from a long diode, and its outputs feed the even stages. The half-LSB offset is one NMOS finger
+(400 nA) into eight PMOS fingers, one of which pushes 50 nA into IIN.
+
+Every finger carries Iref/64 at gm/ID = 4, like the stages' local Iref fingers, and a feed is a
+count of them: 64 for stages 1 and 2 and 16 for the others. The PMOS master takes all of Iref.
+Fed with Iref/4 it would need about 260 um2 of gate per finger group to keep stage 2's feed
+within its target, against 86 um2 at full Iref. The sizing picks the shortest finger whose feeds
+keep the threshold part of R(k) within the stage's target (adcgen.bias). At gm/ID = 4 that sigma
+depends on the length alone, and no length up to 10 um meets stage 1's 0.20 %, so the NMOS finger
+is 0.33/10 um and stage 1's feed misses its target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5 to 8
+   * - feed, fingers
+     - 64 NMOS
+     - 64 PMOS
+     - 16 NMOS
+     - 16 PMOS
+     - 16
+   * - threshold sigma of the feed (%)
+     - 0.27
+     - 0.33
+     - 0.43
+     - 0.40
+     - 0.43 / 0.40
+   * - target of R(k), threshold part (%)
+     - 0.20
+     - 0.34
+     - 0.68
+     - 1.36
+     - 2.8 / 5.6
+
+adc_bias alone (``chainbench.feed_currents``, tests/test_chain.py) gives every feed within
+0.02 % of its nominal current at all five corners, 50.2 nA of offset and 72.5 uA from VDD, the
+figure its finger count predicts (bias.supply). Its table from ``make chain`` is below.
+
+Chain bench
+~~~~~~~~~~~
+
+``make chain`` (adcgen.chainbench, written up by adcgen.report) runs adc8's schematic at the five
+corners with the middle trim codes, bench sources for IIN and IREF that return to ground, and
+100 fF at IIN. Every run is one transient from all nodes at zero with the supply ramped in 1 us.
+
+The levels come first. For each level a run holds the input at the start of a window of 0.5 uA
+about the level's nominal place, ramps it up across the window at 0.1 nA/ns, holds it, ramps it
+down and holds it again. A transition on the way up lies where the code was below it for the last
+time, and on the way down where it was at or above it for the last time, so the glitches that
+follow a carry do not count. The mean of the two readings takes out the comparators' lag. Each
+singleton sits at the centre of its code as measured, full scale half an LSB above the transition
+to 255, and 0 at zero input. The two levels of each carry sit 50 nA either side of the transition
+into 64, 128 or 192. A level nearer than 0.4 LSB to a measured transition is marked close and kept
+where it is.
+
+The step list is the step bench's: every pair of singletons, 0 and full scale to every other
+level, and the two levels of each carry to each other, each in both directions, 86 steps. They
+form one closed walk, which four runs per corner take in pieces, holding each level for 1 us.
+A bit has settled at its last crossing of VDD/2 after the step, a step has settled when its last
+bit has, and a step fails when the code at the end of its hold is not the one the ramps measured
+at its level. The decision time of a carry is the settling of the deciding stage's bit (stage 1
+for 127/128, stage 2 for 63/64 and 191/192). The supply runs at tt as a staircase from 0 to 30 uA.
+
+At sf_cold four of the eight runs of ``make chain`` stalled with a timestep too small on IREF at
+a largest step of 10 ns, and so did the first run of the bench. A run that fails runs once more at
+a largest step of 5 ns in a folder of its own, and the tables name it. A probe at sf_cold showed
+that a 20/20 um MOS capacitor on IREF also lets the run finish, but we did not add 400 um2 of
+gate to adc_bias for the simulator's sake.
+
+.. begin of the chain tables, generated by adcgen.report chain
+
+These tables come from ``make chain`` on build/spice/adc8.spice.
+
+Levels, as input (uA) / expected code / distance to the nearest measured transition (LSB):
+
+===========  =========================  ===================  =========================  =========================  =========================
+level        tt                         ss_hot               ff_cold                    sf_cold                    fs_hot
+===========  =========================  ===================  =========================  =========================  =========================
+0            0.000 / 0 / 0.29 close     0.000 / 0 / 0.46     0.000 / 0 / 0.21 close     0.000 / 0 / 0.35 close     0.000 / 0 / 0.26 close
+code 10      0.984 / 10 / 0.50          1.002 / 10 / 0.50    0.975 / 10 / 0.50          0.989 / 10 / 0.50          0.979 / 10 / 0.49
+code 35      3.487 / 35 / 0.50          3.505 / 35 / 0.50    3.480 / 35 / 0.50          3.491 / 35 / 0.50          3.484 / 35 / 0.50
+code 70      6.997 / 70 / 0.49          7.013 / 70 / 0.50    6.990 / 70 / 0.49          7.000 / 70 / 0.50          6.993 / 70 / 0.49
+code 105     10.500 / 105 / 0.51        10.517 / 105 / 0.51  10.494 / 105 / 0.50        10.503 / 105 / 0.50        10.499 / 105 / 0.51
+code 175     17.504 / 175 / 0.52        17.519 / 175 / 0.51  17.505 / 175 / 0.53        17.506 / 175 / 0.52        17.505 / 175 / 0.52
+code 210     21.015 / 210 / 0.49        21.028 / 210 / 0.50  21.015 / 210 / 0.49        21.015 / 210 / 0.50        21.015 / 210 / 0.49
+full scale   25.518 / 255 / 0.50        25.533 / 255 / 0.50  25.521 / 255 / 0.50        25.519 / 255 / 0.50        25.519 / 255 / 0.50
+63 (carry)   6.303 / 63 / 0.50          6.318 / 63 / 0.50    6.300 / 63 / 0.50          6.305 / 63 / 0.50          6.302 / 63 / 0.50
+64 (carry)   6.403 / 64 / 0.42          6.418 / 64 / 0.43    6.400 / 64 / 0.39 close    6.405 / 64 / 0.44          6.402 / 64 / 0.40 close
+127 (carry)  12.718 / 127 / 0.50        12.714 / 127 / 0.45  12.724 / 127 / 0.50        12.713 / 127 / 0.50        12.724 / 127 / 0.50
+128 (carry)  12.818 / 128 / 0.29 close  12.814 / 128 / 0.46  12.824 / 128 / 0.22 close  12.813 / 128 / 0.38 close  12.824 / 128 / 0.20 close
+191 (carry)  19.118 / 191 / 0.50        19.129 / 191 / 0.50  19.122 / 191 / 0.50        19.118 / 191 / 0.50        19.120 / 191 / 0.50
+192 (carry)  19.218 / 192 / 0.42        19.229 / 192 / 0.43  19.222 / 192 / 0.39 close  19.218 / 192 / 0.44        19.220 / 192 / 0.40 close
+===========  =========================  ===================  =========================  =========================  =========================
+
+Worst step, the longest settling of each bit over all steps (ns), the steps in which a bit
+crossed VDD/2 more than once, and the steps whose code was wrong at the end of the hold:
+
+=======  ==========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
+corner   worst step  ns   B7   B6   B5   B4   B3   B2   B1   B0   chatter  failed
+=======  ==========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
+tt       0 to 128c   599  287  307  316  313  377  420  480  599  70       0
+ss_hot   0 to 128c   675  323  346  357  356  431  485  557  675  72       0
+ff_cold  0 to 128c   558  259  276  284  314  312  380  436  558  70       0
+sf_cold  0 to 128c   516  249  267  274  277  330  370  422  516  70       0
+fs_hot   0 to 128c   738  326  348  357  353  434  487  567  738  70       0
+=======  ==========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
+
+Decision time of the deciding stage's bit on each carry step (ns):
+
+============  ===  ======  =======  =======  ======
+step          tt   ss_hot  ff_cold  sf_cold  fs_hot
+============  ===  ======  =======  =======  ======
+63c to 64c    98   121     83       94       105
+64c to 63c    119  138     105      113      128
+127c to 128c  210  228     191      185      227
+128c to 127c  117  142     100      117      122
+191c to 192c  93   115     79       89       99
+192c to 191c  114  132     101      108      122
+============  ===  ======  =======  =======  ======
+
+Settling of every step (ns), with the most crossings of any one bit in brackets:
+
+============  =======  ========  =======  =======  =======
+step          tt       ss_hot    ff_cold  sf_cold  fs_hot
+============  =======  ========  =======  =======  =======
+10 to 35      158 (2)  202 (3)   167 (4)  147 (4)  242 (5)
+10 to 70      246 (6)  306 (6)   209 (5)  226 (6)  289 (6)
+10 to 105     204 (4)  268 (5)   169 (2)  185 (4)  242 (4)
+10 to 175     203 (3)  266 (5)   230 (5)  181 (4)  241 (3)
+10 to 210     244 (4)  298 (6)   233 (4)  222 (4)  281 (4)
+35 to 10      195 (5)  230 (5)   162 (4)  176 (5)  232 (5)
+35 to 70      237 (5)  298 (5)   205 (5)  219 (5)  276 (5)
+35 to 105     165 (4)  236 (4)   172 (3)  157 (4)  208 (4)
+35 to 175     186 (5)  250 (5)   201 (5)  166 (5)  245 (5)
+35 to 210     232 (4)  287 (4)   219 (4)  211 (4)  269 (4)
+70 to 10      155 (4)  200 (4)   133 (4)  139 (4)  184 (4)
+70 to 35      165 (4)  217 (4)   171 (6)  150 (4)  194 (4)
+70 to 105     161 (3)  223 (5)   131 (3)  148 (3)  192 (5)
+70 to 175     244 (5)  230 (5)   166 (3)  156 (5)  200 (5)
+70 to 210     217 (4)  280 (6)   203 (4)  201 (4)  253 (4)
+105 to 10     187 (5)  229 (5)   165 (5)  169 (5)  235 (5)
+105 to 35     160 (3)  212 (4)   163 (3)  144 (3)  189 (3)
+105 to 70     195 (5)  243 (5)   170 (5)  179 (5)  230 (5)
+105 to 175    229 (4)  214 (5)   83 (2)   143 (4)  180 (4)
+105 to 210    193 (3)  251 (5)   181 (3)  177 (3)  225 (3)
+175 to 10     200 (6)  241 (7)   172 (6)  180 (6)  237 (6)
+175 to 35     183 (5)  248 (6)   155 (6)  165 (6)  220 (5)
+175 to 70     268 (7)  336 (7)   233 (5)  247 (7)  313 (7)
+175 to 105    220 (5)  301 (6)   193 (4)  210 (5)  271 (4)
+175 to 210    180 (4)  234 (5)   166 (4)  163 (4)  210 (4)
+210 to 10     180 (4)  197 (4)   165 (6)  163 (4)  215 (4)
+210 to 35     190 (6)  207 (4)   146 (4)  166 (6)  227 (6)
+210 to 70     267 (6)  336 (6)   225 (6)  245 (6)  312 (6)
+210 to 105    222 (5)  306 (5)   193 (3)  212 (5)  273 (4)
+210 to 175    215 (4)  187 (4)   185 (3)  189 (4)  163 (4)
+0 to 10       208 (4)  274 (4)   185 (3)  189 (4)  255 (4)
+10 to 0       320 (6)  370 (6)   304 (8)  274 (6)  426 (6)
+0 to 35       218 (5)  225 (3)   179 (5)  191 (5)  261 (5)
+35 to 0       344 (9)  399 (9)   326 (7)  296 (9)  455 (9)
+0 to 70       257 (6)  319 (6)   221 (5)  235 (6)  301 (6)
+70 to 0       337 (6)  390 (6)   321 (8)  290 (6)  446 (8)
+0 to 105      280 (5)  363 (7)   230 (3)  254 (5)  326 (5)
+105 to 0      346 (9)  396 (9)   329 (6)  298 (9)  451 (7)
+0 to 175      212 (5)  269 (5)   238 (5)  190 (5)  252 (5)
+175 to 0      349 (7)  401 (9)   332 (7)  301 (7)  458 (7)
+0 to 210      248 (4)  304 (6)   240 (5)  228 (4)  289 (4)
+210 to 0      340 (8)  389 (8)   327 (7)  294 (8)  448 (8)
+0 to 255      78 (1)   98 (1)    67 (1)   69 (1)   94 (1)
+255 to 0      335 (7)  383 (9)   326 (7)  294 (7)  435 (7)
+0 to 63c      299 (5)  242 (5)   169 (5)  175 (5)  336 (5)
+63c to 0      351 (9)  406 (9)   333 (7)  303 (9)  461 (9)
+0 to 64c      344 (6)  430 (10)  309 (6)  306 (8)  434 (8)
+64c to 0      330 (6)  379 (6)   314 (8)  283 (6)  436 (6)
+0 to 127c     139 (3)  185 (3)   111 (3)  125 (3)  164 (3)
+127c to 0     344 (9)  398 (9)   330 (7)  300 (9)  451 (7)
+0 to 128c     599 (8)  675 (12)  558 (6)  516 (8)  738 (8)
+128c to 0     325 (6)  361 (4)   316 (6)  280 (4)  431 (6)
+0 to 191c     166 (3)  206 (3)   240 (7)  149 (3)  193 (3)
+191c to 0     350 (9)  402 (9)   333 (7)  302 (9)  459 (9)
+0 to 192c     467 (8)  588 (10)  380 (6)  430 (8)  556 (8)
+192c to 0     333 (6)  376 (6)   321 (6)  286 (6)  438 (8)
+255 to 10     189 (6)  209 (5)   168 (6)  173 (6)  226 (6)
+10 to 255     67 (1)   85 (1)    57 (1)   60 (1)   81 (1)
+255 to 35     185 (6)  200 (4)   144 (4)  164 (6)  219 (6)
+35 to 255     55 (1)   70 (1)    46 (1)   48 (1)   66 (1)
+255 to 70     267 (7)  337 (7)   230 (5)  246 (7)  312 (7)
+70 to 255     60 (1)   77 (1)    51 (1)   54 (1)   72 (1)
+255 to 105    222 (5)  304 (6)   193 (4)  211 (5)  273 (5)
+105 to 255    47 (1)   62 (1)    40 (1)   42 (1)   58 (1)
+255 to 175    210 (4)  182 (4)   178 (4)  183 (4)  160 (4)
+175 to 255    35 (1)   46 (1)    30 (1)   32 (1)   41 (1)
+255 to 210    153 (4)  200 (5)   146 (5)  139 (4)  181 (4)
+210 to 255    52 (1)   69 (1)    43 (1)   46 (1)   63 (1)
+255 to 63c    298 (6)  251 (6)   168 (6)  179 (6)  341 (6)
+63c to 255    45 (1)   60 (1)    37 (1)   40 (1)   54 (1)
+255 to 64c    355 (9)  449 (11)  316 (7)  317 (9)  446 (9)
+64c to 255    67 (1)   176 (3)   57 (1)   60 (1)   80 (1)
+255 to 127c   131 (4)  164 (4)   118 (4)  136 (4)  144 (4)
+127c to 255   30 (1)   41 (1)    23 (1)   26 (1)   35 (1)
+255 to 128c   311 (9)  348 (9)   314 (7)  276 (9)  415 (9)
+128c to 255   74 (1)   94 (1)    63 (1)   66 (1)   89 (1)
+255 to 191c   132 (4)  159 (4)   122 (6)  133 (6)  262 (4)
+191c to 255   28 (1)   37 (1)    23 (1)   25 (1)   32 (1)
+255 to 192c   295 (7)  365 (7)   265 (7)  260 (7)  375 (7)
+192c to 255   65 (1)   180 (3)   55 (1)   59 (1)   78 (1)
+63c to 64c    373 (7)  468 (7)   331 (7)  338 (7)  458 (7)
+64c to 63c    162 (1)  198 (1)   139 (1)  151 (1)  181 (1)
+127c to 128c  519 (7)  584 (9)   490 (7)  452 (9)  643 (7)
+128c to 127c  182 (1)  224 (1)   155 (1)  174 (1)  199 (1)
+191c to 192c  367 (7)  461 (7)   325 (7)  334 (7)  452 (7)
+192c to 191c  156 (1)  192 (1)   135 (1)  146 (1)  175 (1)
+============  =======  ========  =======  =======  =======
+
+Supply current at tt, adc_bias and every feed included, read at the end of each
+400 ns step of a staircase in 250 nA steps, beside the sum of the stage bench's
+cells at their residues and adc_bias's own current:
+
+=================  ==========  ===================
+input (uA)         chain (uA)  from the cells (uA)
+=================  ==========  ===================
+0.0                630         620
+5.0                813         -
+10.0               816         -
+15.0               862         -
+20.0               797         -
+25.0               1011        -
+25.5               1150        1163
+30.0               1211        -
+largest, at 30.00  1211        -
+=================  ==========  ===================
+
+adc_bias alone, its odd feeds held at VDD - 1.2 V, its even feeds at 1.2 V and its offset at 1.0 V:
+
+=======  ====================  ===========  ===============  ========
+corner   worst feed error (%)  offset (nA)  own supply (uA)  IREF (V)
+=======  ====================  ===========  ===============  ========
+tt       +0.004                50.2         72.5             2.11
+ss_hot   -0.009                50.2         72.4             2.16
+ff_cold  +0.016                50.2         72.5             2.02
+sf_cold  -0.012                50.2         72.5             2.20
+fs_hot   +0.014                50.2         72.5             1.97
+=======  ====================  ===========  ===============  ========
+
+Misses and runs of note:
+
+* sf_cold: sf_cold_ramp0 stalled and ran again at a largest step of 5n in sf_cold_ramp0_retry
+* sf_cold: sf_cold_step0 stalled and ran again at a largest step of 5n in sf_cold_step0_retry
+* sf_cold: sf_cold_step2 stalled and ran again at a largest step of 5n in sf_cold_step2_retry
+* sf_cold: sf_cold_step3 stalled and ran again at a largest step of 5n in sf_cold_step3_retry
+
+.. end of the chain tables
+
+What the chain shows
+~~~~~~~~~~~~~~~~~~~~
+
+Every level was placed and every step ended on its expected code at all five corners. The chain
+misses its settling and supply lines by far, which is what the next steps of the sizing work on.
+
+* The worst step is the same at every corner, from 0 to the level just above the 127/128 carry,
+  and takes 516 ns (sf_cold) to 738 ns (fs_hot), 675 ns at ss_hot, against 200 ns. Stage 1's bit
+  alone takes 249 to 326 ns of it, and the later bits follow up to 120 ns apart.
+* The 127/128 carry takes stage 1 185 to 228 ns to decide with 100 nA of net current at its
+  comparison node, against the 40 ns line, and 100 to 142 ns the other way. The same current
+  decided in 280 ns in the chain probe of the adc8 architecture, section Chain dynamics, whose
+  levels sat at the code centres. Stage 2 decides its carries, with twice the net current, in 79
+  to 138 ns.
+* In 70 to 72 of the 86 steps some bit crosses VDD/2 more than once, up to 12 times. Most of it
+  is the later bits following their inputs while the stages before them settle, but stage 1's bit
+  also crosses twice or three times on the steps from 0 to codes 105, 127 and 128, and stage 2's on
+  16 steps. Copy B is steered, not turned down, in these cells, so this is not the kick of design
+  review C1, and the comparator study will have to find its cause.
+* The level at 0 lies 0.21 to 0.46 LSB below the measured transition into code 1, since the
+  transitions near zero lie about 0.2 LSB below their ideal places with the middle trim codes.
+  The level above 127/128 falls within 0.4 LSB of the transition to 129 at four corners, since
+  code 128 is only 70 to 96 nA wide. Both are printed and kept.
+* The supply at tt is 630 uA with no input and rises to 1211 uA at 30 uA, against the 1.0 mA of
+  the specification. adc_bias draws 72.5 uA of it, with the PMOS master at full Iref.
+
+We checked two figures of the bench once by other means. The supply at 0 and 25.5 uA, summed from
+the stage bench's cells at the residues an ideal chain gives them plus adc_bias's own 72.5 uA
+(``chainbench.supply_estimate`` in ``make chain``), comes to 620 and 1163 uA against the chain's
+630 and 1150 uA, within 2 %. The settling of the worst step at tt we read off the waveform of
+build/chain/tt_step3, listed row by row around the step's end. B0 is at 1.757 V at 598.54 ns
+after the step and at 1.635 V at 598.75 ns, so it crosses 1.65 V at about 598.7 ns and stays
+below 0.1 V after 603 ns. The bench reports 598.8 ns, the first sample after the crossing.
+
+The smoke test of tests/test_chain.py holds adc8 at tt with the middle trim codes at each rule
+singleton and at 25.6 and 30 uA for 1 us each. It read codes 10, 35, 70, 105, 175, 210, 255 and
+255, all exactly the ideal ones. The start-up test ramps VDD in 1 us from all nodes at zero at
+ss_hot and ff_cold with 0 and 10.5 uA at IIN. The code reached 0 and 105 and never moved again
+after 1.17 to 1.74 us from the start of the ramp, within the 2 us of the test.
+
+Timing of one sample
+~~~~~~~~~~~~~~~~~~~~
+
+The linearity bench may spend 12 CPU-seconds on one mismatch sample, calibration included. We
+timed the transitions of one sample on adc8's schematic at tt with the middle trim codes, in one
+ngspice session of one thread, with ``python3 -m adcgen.sampletime``: both sides of one carry of
+every stage 1 to 7 (126/127 and 127/128 down to 0/1 and 1/2) and 250/251 to 254/255, 19
+transitions in all. adc8 has 503 MOS devices, counted through all its subcircuits, and ngspice
+solves 3851 equations for it. One Newton iteration costs 2.4 to 2.9 ms, depending on the load of
+the machine.
+
+The warm-started sweep of the adc8 architecture, section Benches, does not work on this netlist. ngspice starts every
+analysis from zero, a nodeset taken from a solved state helps only at that very code, and a DC
+sweep fails at the first point past a transition, even in steps of 0.1 nA. The comparator's dead
+band has no DC path, and a carry moves a whole Iref into the next stage at once. Each code on
+either side of a transition therefore gets its own cold start. The bench pulls every steering
+gate (B and BN of each stage) to the code's bits through 100 ohm, dynamic gmin stepping finds the
+operating point, and the pull is weakened in three steps and removed. The deciding stage's
+comparison current, its follower's current less its dump's, is linear across both codes, so we
+interpolate its zero between the two code centres.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - transitions found, with the expected code read on each side
+     - 19 of 19, none by the bisection fallback
+   * - largest distance from the ideal error model
+     - 0.21 LSB (0/1)
+   * - code sweeps (26 codes) and operating points
+     - 26 and 104, 8 operating points per transition
+   * - Newton iterations
+     - 123429, 3400 to 6200 for each cold start
+   * - CPU time of the session
+     - 293 s
+   * - a whole sample with the trim search and the IREF scaling, estimated
+     - about 114 code sweeps, 1300 s
+
+One sample's transitions alone take 24 times the 12 s that a whole sample may take, and a whole
+sample about a hundred times. Nearly all of it is the cold start: a warm point costs 2 to 5
+iterations, a cold one thousands. The estimate counts 18 search steps and 4 IREF scaling steps of
+two transitions each, with fresh code sweeps on both sides, since the trims change between steps.
+This ngspice build prints wall-clock time in rusage, so adcgen.sampletime takes the CPU time from
+the operating system, and on an idle machine the two agreed within 0.1 %. The miss stands in the
+pending list until the linearity bench finds another way.
+
+
 Run times
 ---------
 
@@ -558,6 +927,15 @@ Measured on the 8-core machine this release was built on, from a clean build fol
    * - ``make sizing``, 4 jobs, with the extracted tiles
      - 15 min
      - 47 min
+   * - ``adcgen compile --stages N``, one chain
+     - 5 to 6 s
+     - 5.3 to 5.7 s, 4 s of it sizing the stages from the gm/ID tables
+   * - ``make chain``, 7 jobs (56 ngspice runs, 4 of them retries at sf_cold)
+     - 35 min
+     - about 167 min, the sum of the runs' wall times
+   * - ``python3 -m adcgen.sampletime`` (19 transitions, one session)
+     - 5 min
+     - 293 s
    * - ``.ci/run`` on a clean clone (install, ``make``, ``make check``)
      - 13 min
      - 25 min

@@ -80,8 +80,12 @@ Iref, which is 25.6 uA.
        schematic, and LVS of adc_bias in sign-off
      - Partly. ``make sizing`` runs the stage bench on each bit cell on the
        schematic at tt and ss_hot and prints R(k), and the stage bench test
-       holds R(k) of stage_n. adc_bias and the compiled chain are not
-       built yet (``work:bias``, ``work:prediction_check``).
+       holds R(k) of stage_n. adc_bias is netlisted with its PMOS master,
+       and tests/test_chain.py holds every feed, the even stages' pushed
+       ones included, within 0.2 % of its current at all five corners
+       (they came within 0.02 %). adc_bias has no layout and no LVS yet,
+       and R(k) is not measured in the compiled chain yet (``work:bias``,
+       ``work:prediction_check``).
    * - D4
      - At full scale the PMOS-input stages draw 3 r + Iref, 103 to 122 uA,
        against a 70 uA share. Above full scale the all-ones residue doubles
@@ -412,6 +416,10 @@ layout factor of the area budget, where only the gate area is known to fit.
 The tiles of this release answer the last one: every tile misses its share,
 and the tiles of one adc8 add up to 84900 um2 against the 30000 um2 of the
 specification (design notes, section Area, and ``adc:spec:area``).
+The start-up of adc_bias and the chain is now a test: from all nodes at zero,
+with VDD ramped in 1 us at ss_hot and ff_cold, adc8 reaches code 0 and code
+105 for 0 and 10.5 uA and holds it from 1.17 to 1.74 us on (tests/test_chain.py,
+design notes, section The chain).
 
 The third reading did not show the residue limit above full scale, the
 headroom of the cascoded branches, start-up or the area failing. The headroom

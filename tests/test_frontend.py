@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from adcgen import frontend, kit
+from adcgen import frontend, kit, sizing
 from adcgen.frontend import FrontendError
 from adcgen.gmid import Table, TableError
 
@@ -127,7 +127,7 @@ def test_follower_pedestal_matches_the_removal_in_fingers():
 
 def test_follower_names_stay_apart_from_the_stage_devices():
     # the stage builder adds the block's devices under their own names
-    from adcgen import sizing, stagecell
+    from adcgen import stagecell
 
     for plan in sizing.plan_chain(stages=4)[:2]:
         names = [device.name for device in stagecell.stage(plan).devices]
@@ -445,7 +445,7 @@ def test_follower_offset_has_the_terms_of_a_pedestal_of_its_size():
 
 @pytest.mark.parametrize("kind", sorted(STUDY_SETTLE_DOWN_NS))
 def test_looped_inputs_settle_as_the_study_found(kind, tmp_path):
-    sizes = frontend.stage_sizes()["nmos"]
+    sizes = sizing.stage_sizes(sizing.plan_chain())["nmos"]
     figures = frontend.spice.run(frontend.step_deck(kind, sizes=sizes), tmp_path,
                                  figures=frontend.step_figures(kind))
     assert figures["down_left_na"] < frontend.BAND_NA
@@ -454,7 +454,7 @@ def test_looped_inputs_settle_as_the_study_found(kind, tmp_path):
 
 def test_follower_pedestal_is_exact_without_mismatch(tmp_path):
     # the nominal offset comes only from drain voltages, so it stays far below the line
-    sizes = frontend.stage_sizes()["nmos"]
+    sizes = sizing.stage_sizes(sizing.plan_chain())["nmos"]
     figures = frontend.spice.run(frontend.step_deck("follower", sizes=sizes), tmp_path,
                                  figures=frontend.step_figures("follower"))
     assert abs(figures["pedestal_error_lsb"]) < 0.1 * frontend.OFFSET_LINE_LSB

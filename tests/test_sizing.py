@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from adcgen import sizing
+from adcgen import report, sizing
 
 
 def test_negative_full_scale():
@@ -55,7 +55,7 @@ def chain():
 
 
 def bench_figures(**changes):
-    values = {name: 0.0 for _, name, _ in sizing.BENCH_ROWS}
+    values = {name: 0.0 for _, name, _ in report.BENCH_ROWS}
     values.update(changes)
     return values
 
@@ -74,7 +74,38 @@ def test_extracted_section_shows_all_three(chain):
     bench = {("stage_n", "tt"): bench_figures(settle_ns=37.0)}
     extracted = {("stage_n", "tt"): bench_figures(settle_ns=48.0), ("stage_n", "ss_hot"): "simulation failed: x"}
     capacitance = ({"stage_n": {"in_ff": 390.0}}, {"stage_n": {"in_ff": 401.0}})
-    text = "\n".join(sizing.extracted_section(plans, predictions, bench, extracted, capacitance, "make sizing"))
+    text = "\n".join(report.extracted_section(plans, predictions, bench, extracted, capacitance, "make sizing"))
     assert "- / 37.0 / 48.0" in text
     assert "read / simulation failed: x" in text or "not run / simulation failed: x" in text
     assert "stage_n IN" in text and "401" in text and "missed" in text
+
+
+# command lines of the sizing and its page
+
+STAGE_CELLS = ("stage1", "trim1", "stage2", "trim2", "stage3", "trim3", "stage4", "trim4", "stage_n", "stage_p")
+
+
+def test_cells_command_writes_every_stage_cell_once(tmp_path, capsys):
+    assert sizing.main(["cells", "--out", str(tmp_path)]) == 0
+    assert sorted(path.stem for path in tmp_path.iterdir()) == sorted(STAGE_CELLS)
+    assert capsys.readouterr().out.split() == [str(tmp_path / f"{name}.spice") for name in STAGE_CELLS]
+
+
+def test_predictions_command_prints_every_distinct_cell(capsys):
+    assert sizing.main(["predictions", "--stages", "4"]) == 0
+    out = capsys.readouterr().out
+    assert "stage4 (stage 4)" in out and "stage_n" not in out
+    assert out.count("gate area (um2) = ") == 4
+
+
+def test_commands_without_tables_fail(tmp_path, capsys):
+    assert sizing.main(["cells", "--tables", str(tmp_path), "--out", str(tmp_path / "spice")]) == 2
+    assert report.main(["sizing", "--tables", str(tmp_path), "--report", str(tmp_path / "sizing.rst")]) == 2
+    assert "corner tt" in capsys.readouterr().err
+    assert not (tmp_path / "spice").exists() and not (tmp_path / "sizing.rst").exists()
+
+
+@pytest.mark.parametrize("argv", [[], ["nopage"]])
+def test_report_needs_a_known_page(argv):
+    with pytest.raises(SystemExit):
+        report.main(argv)

@@ -1,0 +1,139 @@
+"""The chain netlister, adc_bias, and adc8 on the schematic: smoke, start-up and a short chain bench."""
+
+from pathlib import Path
+
+import pytest
+
+from adcgen import bias, chain, chainbench, netlist, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "build" / "spice"
+CASES = Path(__file__).parent / "cases"
+SINGLETONS = {1.0: 10, 3.5: 35, 7.0: 70, 10.5: 105, 17.5: 175, 21.0: 210}
+START_UP_CORNERS = ("ss_hot", "ff_cold")
+START_UP_WITHIN = 2e-6
+
+
+def known_misses():
+    lines = (CASES / "chain_misses.txt").read_text().splitlines()
+    return {line.strip() for line in lines if line.strip() and not line.startswith("#")}
+
+
+# Netlister
+
+@pytest.mark.parametrize("stages", [3, 9, "8", True, 8.0])
+def test_a_chain_length_outside_4_to_8_stops_naming_it(stages):
+    with pytest.raises(chain.CompileError, match="--stages"):
+        chain.check_stages(stages)
+
+
+def test_a_stage_cell_missing_from_the_sizing_stops_naming_its_file(tmp_path):
+    with pytest.raises(chain.CompileError, match=r"stage1 is missing .*stage1\.spice"):
+        chain.compile_chain(4, cells=tmp_path, out=tmp_path / "out")
+
+
+def test_a_stage_cell_with_other_ports_stops(tmp_path):
+    for path in CELLS.glob("*.spice"):
+        (tmp_path / path.name).write_text(path.read_text())
+    text = (tmp_path / "stage3.spice").read_text().replace(".subckt stage3 IN OUT", ".subckt stage3 OUT IN")
+    (tmp_path / "stage3.spice").write_text(text)
+    with pytest.raises(chain.CompileError, match="stage3 has ports OUT IN"):
+        chain.compile_chain(4, cells=tmp_path, out=tmp_path / "out")
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("spice")
+    return {stages: chain.compile_chain(stages, cells=CELLS, out=folder)[0] for stages in range(4, 9)}
+
+
+def subcircuit_line(path, name):
+    lines = netlist.joined_lines(Path(path).read_text())
+    return next(line.split() for line in lines if line.lower().startswith(f".subckt {name} "))
+
+
+@pytest.mark.parametrize("stages", range(4, 9))
+def test_every_chain_has_the_ports_of_the_ports_table(compiled, stages):
+    ports = subcircuit_line(compiled[stages], f"adc{stages}")[2:]
+    bits = [f"B[{bit}]" for bit in reversed(range(stages))]
+    trims = [f"TRIM{stage}[{bit}]" for stage, count in ((1, 6), (2, 5), (3, 4), (4, 3))
+             for bit in reversed(range(count))]
+    assert ports == ["VDD", "VSS", "IIN", "IREF"] + bits + trims
+
+
+@pytest.mark.parametrize("stages", range(4, 9))
+def test_every_chain_holds_each_cell_once_and_a_bias_of_its_length(compiled, stages):
+    lines = netlist.joined_lines(Path(compiled[stages]).read_text())
+    names = [line.split()[1] for line in lines if line.lower().startswith(".subckt")]
+    assert len(names) == len(set(names))
+    assert bias.bias_name(stages) in names
+    feeds = subcircuit_line(compiled[stages], bias.bias_name(stages))[2:]
+    assert feeds == ["IREF", "OFS"] + [f"F{index}" for index in range(1, stages + 1)] + ["VDD", "VSS"]
+    instances = [line.split()[0] for line in lines if line.upper().startswith("XS")]
+    assert len(instances) == stages
+
+
+def test_the_last_residue_goes_into_a_diode_of_the_other_polarity(compiled):
+    text = Path(compiled[5]).read_text()
+    assert "XTERM R6 R6 VDD VDD sg13_hv_pmos" in text
+    assert "XTERM R9 R9 VSS VSS sg13_hv_nmos" in Path(compiled[8]).read_text()
+
+
+# adc_bias alone
+
+@pytest.mark.parametrize("corner", sizing.CORNERS)
+def test_adc_bias_feeds_every_stage_its_iref_and_iin_half_an_lsb(compiled, tmp_path, corner):
+    netlist = Path(compiled[8]).parent / "adc_bias.spice"
+    currents, supply, _ = chainbench.feed_currents(corner, netlist, tmp_path)
+    for index in range(1, 9):
+        nominal = sizing.IREF * (1.0 if index <= 2 else sizing.FEED)
+        assert currents[f"f{index}"] == pytest.approx(nominal, rel=2e-3), index
+    assert currents["ofs"] == pytest.approx(bias.OFFSET, rel=0.2)
+
+
+def test_adc_bias_supply_matches_its_count_of_fingers(compiled, tmp_path):
+    netlist = Path(compiled[8]).parent / "adc_bias.spice"
+    _, supply, _ = chainbench.feed_currents("tt", netlist, tmp_path)
+    tables = sizing.Tables()
+    plan = bias.plan_bias(sizing.plan_chain(tables=tables), tables)
+    assert supply == pytest.approx(bias.supply(plan), rel=0.02)
+
+
+# adc8 on the schematic
+
+def test_smoke_singletons_and_full_scale(compiled, tmp_path):
+    values = [level * 1e-6 for level in SINGLETONS] + [25.6e-6, 30e-6]
+    expected = list(SINGLETONS.values()) + [255, 255]
+    read, _ = chainbench.held_codes("tt", compiled[8], tmp_path, values, hold=1e-6, name="smoke")
+    found = {f"smoke {value * 1e6:g} uA" for value, want, got in zip(values, expected, read)
+             if abs(got - want) > (1 if want != 255 else 0)}
+    assert found <= known_misses(), (sorted(found - known_misses()), read)
+
+
+@pytest.mark.parametrize("corner", START_UP_CORNERS)
+@pytest.mark.parametrize("level, ideal", [(0.0, 0), (10.5e-6, 105)])
+def test_start_up_reaches_its_code_within_2_us(compiled, tmp_path, corner, level, ideal):
+    _, (time, code) = chainbench.held_codes(corner, compiled[8], tmp_path, [level], hold=0.0, settle=4e-6,
+                                            name="start")
+    final = int(code[-1])
+    late = code[time >= START_UP_WITHIN]
+    found = set()
+    if abs(final - ideal) > 1:
+        found.add(f"start-up {corner} {level * 1e6:g} uA code")
+    if (late != final).any():
+        found.add(f"start-up {corner} {level * 1e6:g} uA within 2 us")
+    assert found <= known_misses(), (sorted(found - known_misses()), final)
+
+
+def test_short_chain_bench_on_the_127_128_carry(compiled, tmp_path):
+    chosen = [window for window in chainbench.windows() if window[0] == "128c"]
+    steps = [("127c", "128c"), ("128c", "127c")]
+    results, _ = chainbench.run(compiled[8], tmp_path, ("tt",), jobs=2, supply=False, chosen_windows=chosen,
+                                steps=steps)
+    result = results["tt"]
+    assert not result.failures
+    assert set(result.levels) == {"127c", "128c"}
+    assert result.levels["128c"].value - result.levels["127c"].value == pytest.approx(100e-9, rel=1e-6)
+    assert [(step.start, step.end) for step in result.steps] == steps
+    found = {f"chain tt {step.start}->{step.end} fails" for step in result.steps if not step.settled}
+    assert found <= known_misses(), sorted(found - known_misses())

@@ -1,0 +1,306 @@
+"""The chain bench's own checks on made-up waveforms."""
+
+import numpy as np
+import pytest
+
+from adcgen import chainbench as cb
+
+VDD = 3.0
+
+
+def bit_levels(code_trace, bits=8):
+    """Bit voltages, MSB first, of a code per sample."""
+    code_trace = np.asarray(code_trace)
+    return np.stack([((code_trace >> bit) & 1) * VDD for bit in reversed(range(bits))], axis=1)
+
+
+# Steps and the walk
+
+def test_step_list_has_every_step_once_and_both_ways():
+    steps = cb.step_list()
+    assert len(steps) == 86
+    assert len(set(steps)) == len(steps)
+    assert all((b, a) in steps for a, b in steps)
+    assert ("127c", "128c") in steps and ("0", "255") in steps and ("10", "210") in steps
+    assert ("10", "127c") not in steps
+
+
+def test_walk_takes_every_step_once():
+    steps = cb.step_list()
+    path = cb.walk(steps)
+    assert sorted(zip(path, path[1:])) == sorted(steps)
+
+
+def test_walk_refuses_a_step_without_its_way_back():
+    with pytest.raises(cb.ChainError, match="different number"):
+        cb.walk([("0", "10"), ("10", "0"), ("0", "35")])
+
+
+def test_walk_refuses_two_separate_loops():
+    with pytest.raises(cb.ChainError, match="connected"):
+        cb.walk([("0", "10"), ("10", "0"), ("35", "70"), ("70", "35")])
+
+
+def test_segments_share_their_ends_and_cover_the_walk():
+    path = cb.walk(cb.step_list())
+    pieces = cb.segments(path, 4)
+    assert len(pieces) == 4
+    assert all(a[-1] == b[0] for a, b in zip(pieces, pieces[1:]))
+    assert sum(len(piece) - 1 for piece in pieces) == len(path) - 1
+
+
+# Codes and ramps
+
+def test_codes_weigh_the_first_bit_most():
+    levels = bit_levels([0, 1, 128, 255])
+    assert list(cb.codes(levels, VDD)) == [0, 1, 128, 255]
+
+
+def test_codes_read_a_level_just_under_half_supply_as_zero():
+    levels = np.full((1, 8), 0.0)
+    levels[0, 0] = VDD / 2 - 0.01
+    levels[0, 7] = VDD / 2 + 0.01
+    assert list(cb.codes(levels, VDD)) == [1]
+
+
+def ramp_case(up_lag, down_lag, glitch=False):
+    """A window from 12.6 to 12.9 uA with transitions at 12.65, 12.75 and 12.85 uA, ramped up in
+    one unit of time and down in another, each followed by a hold of 0.3, and read with a lag in
+    input on each ramp."""
+    time = np.linspace(0.0, 2.6, 2601)
+    rising = time <= 1.3
+    current = np.interp(time, [0.0, 1.0, 1.3, 2.3, 2.6], [12.6, 12.9, 12.9, 12.6, 12.6]) * 1e-6
+    edges = np.array([12.65, 12.75, 12.85]) * 1e-6
+    seen = np.where(rising, current - up_lag, current + down_lag)
+    code = 126 + np.searchsorted(edges, seen, side="right")
+    if glitch:
+        # the carry's lower bits flip back for a moment after the MSB went up
+        after = np.nonzero(rising & (code == 128))[0][:5]
+        code[after] = 127
+    return time, code, current
+
+
+UP, DOWN = (0.0, 1.3), (1.3, 2.6)
+
+
+def test_ramp_transitions_average_out_equal_lags():
+    time, code, current = ramp_case(20e-9, 20e-9)
+    found = cb.ramp_transitions(time, code, current, UP, DOWN, steady=0.2)
+    assert sorted(found) == [127, 128, 129]
+    assert found[128] == pytest.approx(12.75e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("lags", [(30e-9, 10e-9), (10e-9, 30e-9)])
+def test_ramp_transitions_split_unequal_lags(lags):
+    time, code, current = ramp_case(*lags)
+    found = cb.ramp_transitions(time, code, current, UP, DOWN, steady=0.2)
+    shift = (lags[0] - lags[1]) / 2
+    assert found[128] == pytest.approx(12.75e-6 + shift, abs=1e-9)
+
+
+def test_ramp_transitions_skip_a_glitch_after_the_carry():
+    time, code, current = ramp_case(0.0, 0.0, glitch=True)
+    found = cb.ramp_transitions(time, code, current, UP, DOWN, steady=0.2)
+    assert found[128] == pytest.approx(12.75e-6, abs=2e-9)
+
+
+def test_ramp_transitions_fail_on_an_empty_ramp():
+    time, code, current = ramp_case(0.0, 0.0)
+    with pytest.raises(cb.ChainError, match="no samples"):
+        cb.ramp_transitions(time, code, current, (5.0, 6.0), (1.0, 2.0))
+
+
+def test_ramp_transitions_fail_when_the_code_moves_at_the_end_of_a_ramp():
+    time, code, current = ramp_case(0.0, 0.0)
+    code = code.copy()
+    code[1250] = 126
+    with pytest.raises(cb.ChainError, match="never settled"):
+        cb.ramp_transitions(time, code, current, UP, DOWN, steady=0.2)
+
+
+def test_ramp_transitions_fail_on_a_transition_read_one_way_only():
+    time, code, current = ramp_case(0.0, 0.0)
+    code = np.where(time > 1.3, np.maximum(code, 127), code)
+    with pytest.raises(cb.ChainError, match="one ramp only"):
+        cb.ramp_transitions(time, code, current, UP, DOWN, steady=0.2)
+
+
+# Levels
+
+def window_128(shift=0.0):
+    return cb.Window("128c", 126, {127: 12.65e-6 + shift, 128: 12.75e-6 + shift, 129: 12.85e-6 + shift})
+
+
+def test_carry_levels_sit_50_na_from_the_transition_with_their_codes():
+    levels, misses = cb.place_levels({"128c": window_128()})
+    assert not misses
+    assert levels["127c"].value == pytest.approx(12.70e-6)
+    assert (levels["127c"].code, levels["128c"].code) == (127, 128)
+    assert levels["128c"].distance_lsb == pytest.approx(0.5)
+
+
+def test_a_level_just_inside_04_lsb_is_close_and_just_outside_is_not():
+    assert cb.Level("a", 0.0, 0, 0.399).close
+    assert not cb.Level("a", 0.0, 0, 0.401).close
+
+
+def test_a_narrow_code_puts_the_carry_level_close_and_in_the_next_code():
+    window = cb.Window("128c", 126, {127: 12.65e-6, 128: 12.75e-6, 129: 12.78e-6})
+    levels, _ = cb.place_levels({"128c": window})
+    assert levels["128c"].code == 129
+    assert levels["128c"].close
+
+
+def test_a_singleton_missing_an_edge_is_a_miss():
+    window = cb.Window("105", 103, {104: 10.35e-6, 105: 10.45e-6})
+    levels, misses = cb.place_levels({"105": window})
+    assert "105" not in levels
+    assert misses and "code 105" in misses[0]
+
+
+def test_singleton_level_is_the_centre_of_its_measured_code():
+    window = cb.Window("105", 103, {104: 10.35e-6, 105: 10.46e-6, 106: 10.54e-6, 107: 10.65e-6})
+    levels, _ = cb.place_levels({"105": window})
+    assert levels["105"].value == pytest.approx(10.50e-6)
+    assert levels["105"].code == 105
+
+
+# Steps
+
+def step_case(traces, at=10, hold=30):
+    time = np.arange(60, dtype=float)
+    return time, bit_levels(traces), at, hold
+
+
+def test_a_step_reads_each_bits_last_crossing_and_count():
+    trace = [127] * 12 + [255] * 3 + [128] * 4 + [129] * 2 + [128] * 39
+    time, levels, at, hold = step_case(trace)
+    final, settle, crossings = cb.measure_step(time, levels, VDD, at, hold)
+    assert final == 128
+    assert settle[0] == pytest.approx(2e9)
+    assert crossings[0] == 1
+    assert crossings[7] == 3
+    assert settle[7] == pytest.approx(11e9)
+
+
+def test_a_stale_bit_fails_the_step_even_though_nothing_moved():
+    time, levels, at, hold = step_case([1] * 60)
+    final, settle, crossings = cb.measure_step(time, levels, VDD, at, hold)
+    step = cb.Step("255", "0", 0, final, settle, crossings)
+    assert not step.settled
+    assert np.isnan(step.settle_ns)
+
+
+def test_a_step_without_samples_fails():
+    time, levels, _, _ = step_case([0] * 60)
+    with pytest.raises(cb.ChainError, match="no samples"):
+        cb.measure_step(time, levels, VDD, 100.0, 10.0)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_the_worst_step_is_the_slowest_whichever_comes_first(order):
+    result = cb.CornerResult("tt")
+    values = {1: 120.0, 2: 340.0}
+    for key in order:
+        result.steps.append(cb.Step("0", str(key), 0, 0, [values[key]] + [0.0] * 7, [1] * 8))
+    assert result.worst.settle_ns == 340.0
+
+
+def test_a_failed_step_is_not_the_worst_settled_one():
+    result = cb.CornerResult("tt")
+    result.steps.append(cb.Step("0", "255", 255, 254, [900.0] + [0.0] * 7, [1] * 8))
+    result.steps.append(cb.Step("255", "0", 0, 0, [100.0] + [0.0] * 7, [1] * 8))
+    assert result.worst.end == "0"
+
+
+def test_decision_time_is_the_deciding_stages_bit():
+    steps = [cb.Step("127c", "128c", 128, 128, [80.0, 200.0] + [0.0] * 6, [1] * 8),
+             cb.Step("63c", "64c", 64, 64, [0.0, 55.0, 300.0] + [0.0] * 5, [1] * 8),
+             cb.Step("0", "255", 255, 255, [10.0] * 8, [1] * 8)]
+    assert cb.decision_times(steps) == {("127c", "128c"): 80.0, ("63c", "64c"): 55.0}
+
+
+# Waveform files and supply readings
+
+def test_waveform_missing_fails(tmp_path):
+    with pytest.raises(cb.ChainError, match="missing"):
+        cb.read_waveform(tmp_path / "none.txt")
+
+
+def test_waveform_garbled_fails(tmp_path):
+    path = tmp_path / "chain.txt"
+    path.write_text("0 1 2\n0 x 2\n")
+    with pytest.raises(cb.ChainError, match="garbled"):
+        cb.read_waveform(path)
+
+
+def test_waveform_with_a_column_short_fails(tmp_path):
+    path = tmp_path / "chain.txt"
+    np.savetxt(path, np.zeros((20, 17)))
+    with pytest.raises(cb.ChainError, match="17 columns"):
+        cb.read_waveform(path)
+
+
+def test_waveform_columns_come_apart_in_order(tmp_path):
+    path = tmp_path / "chain.txt"
+    data = np.zeros((20, 18))
+    data[:, 0::2] = np.arange(20)[:, None]
+    data[:, 1] = 3.0
+    data[:, 15] = 1.0
+    data[:, 17] = 5e-4
+    np.savetxt(path, data)
+    time, bits, supply = cb.read_waveform(path)
+    assert bits.shape == (20, 8)
+    assert bits[0, 0] == 3.0 and bits[0, 7] == 1.0
+    assert supply[0] == 5e-4
+
+
+def test_supply_reads_the_end_of_each_hold():
+    time = np.linspace(0.0, 1e-6, 1001)
+    current = np.where(time < 0.5e-6, 1e-4, 2e-4)
+    readings = cb.supply_figures(time, current, [0.0, 0.5e-6], [0.0, 1e-6], hold=0.4e-6)
+    assert readings == pytest.approx([1e-4, 2e-4])
+
+
+def test_supply_without_samples_fails():
+    time = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(cb.ChainError, match="no supply sample"):
+        cb.supply_figures(time, np.zeros(11), [5e-6], [0.0])
+
+
+# Supply from the cells
+
+def test_residues_double_and_subtract_and_stop_at_the_limit():
+    values = cb.residues(12.8e-6, stages=3, iref=25.6e-6)
+    assert values[0] == pytest.approx(12.85e-6)
+    assert values[1] == pytest.approx(0.1e-6)
+    assert values[2] == pytest.approx(0.2e-6)
+    assert cb.residues(30e-6, stages=3)[1] == pytest.approx(1.15 * 25.6e-6)
+
+
+def test_cell_supply_stays_on_its_side_of_the_carry():
+    points = {0.4: 100.0, 0.6: 300.0, 0.9: 330.0}
+    assert cb.cell_supply(points, 0.45) == 100.0
+    assert cb.cell_supply(points, 0.75) == pytest.approx(315.0)
+
+
+def test_cell_supply_without_a_point_on_its_side_fails():
+    with pytest.raises(cb.ChainError, match="no stage bench point"):
+        cb.cell_supply({0.6: 1.0, 0.9: 2.0}, 0.2)
+
+
+def test_supply_estimate_adds_every_stage_and_the_bias():
+    flat = {0.0: 10.0, 0.4: 10.0, 0.6: 20.0, 1.3: 20.0}
+    points = {1: flat, 2: flat, 3: flat}
+    # 25.5 uA sets all three bits
+    assert cb.supply_estimate(points, 5.0, 25.5e-6) == pytest.approx(65.0)
+    assert cb.supply_estimate(points, 5.0, 0.0) == pytest.approx(35.0)
+
+
+def test_every_window_ends_on_code_centres_and_holds_its_level():
+    for name, start, stop in cb.windows():
+        for edge in (start, stop):
+            assert abs(edge / cb.LSB - round(edge / cb.LSB)) < 1e-9, (name, edge)
+    for code in cb.SINGLETONS:
+        name, start, stop = next(window for window in cb.windows() if window[0] == str(code))
+        assert start < cb.nominal_transition(code) and cb.nominal_transition(code + 1) < stop

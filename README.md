@@ -23,7 +23,7 @@ adc8 is the 8-bit current-mode algorithmic ADC of our fuzzy controller chip. It 
 | layout check for dummies and guard rings | built, runs on every array of every tile |
 | sizing module, bit cells and trim slices | netlisted, stage bench on every cell, misses listed in `signoff/pending` |
 | tiles of the bit cells and trim slices | built, DRC, LVS and extraction clean in sign-off, stage bench on the extracted netlists, every tile over its area share |
-| adc_bias, chains of 4 to 8 stages | not built yet |
+| adc_bias, chains of 4 to 8 stages | netlisted by `adcgen compile`, chain bench on adc8's schematic at five corners, no layout yet, settling and supply over their limits |
 | benches, calibration, views and datasheet | not built yet |
 
 Everything that is not built or not met yet stands in `signoff/pending`, one row per item. The doc folder holds the design notes, the characterisation reports and the findings of the design review with their status.
@@ -35,7 +35,9 @@ Two commands build and check everything:
     make          # installs adcgen if needed, then builds the tables, netlists, layouts and tiles under build/
     make check    # runs the tests and the sign-off
 
-`make sizing` remakes the sizing page of the doc folder, with the stage bench on the schematic and the extracted tiles, and `make pictures` the pictures of the tiles.
+`make sizing` remakes the sizing page of the doc folder, with the stage bench on the schematic and the extracted tiles, `make chain` runs the chain bench on adc8's schematic and remakes its tables in the design notes, and `make pictures` draws the pictures of the tiles.
+
+`adcgen compile --stages N` writes build/spice/adcN.spice for a chain of 4 to 8 stages, with every subcircuit it uses, from the sized cells in build/spice. make compiles all five.
 
 The flow needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.10 or newer, and `signoff`, the project's sign-off command. `make check` ends with `signoff run signoff/adc.toml`, whose last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -47,3 +49,7 @@ The flow needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit under `
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc | design notes and the design review table |
+
+### Layers
+
+The modules of adcgen are layered, and a module imports only modules of its own layer or below, in function bodies too. From the bottom up, the layers are kit, spice, the tables (gmid and drift), the design (cells, netlist, frontend, stagecell and sizing in that order, then bias and chain), the tiler (layout, tiles, layoutcheck and pictures), the benches and studies (stagebench, nodecap, mirrors, driftcell, mismatch, behaviour, chainbench and sampletime), report, which writes the pages that make writes, and cli on top. The table lives in tests/test_layers.py. It fails when a module imports one from a higher layer, when modules of one layer import each other in a circle, or when a module has no place in the table, so a new module gets its place there first.
