@@ -936,6 +936,6 @@ Measured on the 8-core machine this release was built on, from a clean build fol
    * - ``python3 -m adcgen.sampletime`` (19 transitions, one session)
      - 5 min
      - 293 s
-   * - ``.ci/run`` on a clean clone (install, ``make``, ``make check``)
-     - 13 min
-     - 25 min
+   * - ``.ci/run`` on a clean clone (install, ``make``, ``make check``, 591 tests)
+     - 19 min
+     - 32 min
