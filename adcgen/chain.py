@@ -72,31 +72,15 @@ def top(plans, bias_plan):
     return "\n".join(lines) + "\n"
 
 
-def stage_cells(plans):
-    """Each distinct schematic cell of the chain once, stage cells and trim slices."""
-    cells = {}
-    for plan in plans:
-        for cell in stagecell.stage_cells(plan):
-            cells.setdefault(cell.name, cell)
-    return list(cells.values())
-
-
 def read_cell(folder, cell):
     """A sized cell's subcircuit from its file, once its name and ports match the plan's."""
     path = Path(folder) / f"{cell.name}.spice"
     if not path.is_file():
         raise CompileError(f"stage cell {cell.name} is missing from the sizing: no {path}")
     try:
-        lines = netlist.joined_lines(path.read_text(errors="replace"))
-    except ValueError as error:
-        raise CompileError(f"{path} is garbled: {error}") from None
-    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    matching = [tokens for tokens in headers if tokens[1].lower() == cell.name.lower()]
-    if len(matching) != 1:
-        raise CompileError(f"{path} defines {cell.name} {len(matching)} times, not once")
-    if [port.upper() for port in matching[0][2:]] != [port.upper() for port in cell.ports]:
-        raise CompileError(f"{path}: {cell.name} has ports {' '.join(matching[0][2:])}, "
-                           f"the sizing gives {' '.join(cell.ports)}")
+        netlist.checked_lines(path, cell)
+    except netlist.NetlistError as error:
+        raise CompileError(str(error)) from None
     return path.read_text()
 
 
@@ -111,7 +95,7 @@ def compile_chain(stages, cells="build/spice", out="build/spice", tables="build/
         bias_plan = bias.plan_bias(plans, table_set)
     except sizing.SizingError as error:
         raise CompileError(str(error)) from None
-    texts = [read_cell(cells, cell) for cell in stage_cells(plans)]
+    texts = [read_cell(cells, cell) for cell in stagecell.distinct_cells(plans)]
     bias_cell = bias.cell(bias_plan)
     out = Path(out)
     bias_path = netlist.write(bias_cell, out)

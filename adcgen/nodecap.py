@@ -4,7 +4,7 @@ import argparse
 import math
 from pathlib import Path
 
-from . import frontend, netlist, sizing, spice, stagebench
+from . import frontend, netlist, sizing, spice, stagebench, stagecell
 
 # A test current source, idle at DC, drives the node in an AC run while every other node of the
 # cell has 1 F to ground, open at DC and a short in AC. The imaginary part of the node's
@@ -71,7 +71,7 @@ def prepared(text, cell, probes, grounds=True):
     if end is None:
         raise NodecapError(f"subcircuit {cell} has no .ends line")
     header = lines[start].split()
-    ports = stagebench.header_ports(header)
+    ports = netlist.header_ports(header)
     body = [line.split() for line in lines[start + 1:end] if not line.startswith(".")]
 
     # a resistor splits a net into pieces that the grounds would hold apart
@@ -202,7 +202,7 @@ def cell_texts(plan, netlists):
     """The bench's own cells as text, from the schematic or from the given netlists."""
     if netlists is not None:
         return stagebench.given_netlists(plan, netlists)
-    return {cell.name: netlist.subcircuit(cell) for cell in stagebench.plan_cells(plan)}
+    return {cell.name: netlist.subcircuit(cell) for cell in stagecell.stage_cells(plan)}
 
 
 def run(plans, rundir, cells=None, netlists=None, corner="tt", jobs=2):

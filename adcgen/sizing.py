@@ -630,14 +630,7 @@ def prediction_of(name, figures, corner):
 
 def write_cells(plans, folder):
     """One netlist for each distinct bit cell and trim slice of the chain."""
-    paths = []
-    written = set()
-    for plan in plans:
-        for cell in stagecell.stage_cells(plan):
-            if cell.name not in written:
-                written.add(cell.name)
-                paths.append(netlist.write(cell, folder))
-    return paths
+    return [netlist.write(cell, folder) for cell in stagecell.distinct_cells(plans)]
 
 
 def print_predictions(plans, tables):

@@ -55,27 +55,17 @@ def bench_pedestal(plan):
     return sizing.PEDESTAL * plan.iref / sizing.IREF if plan.index > 1 else 0.0
 
 
-def plan_cells(plan):
-    """The schematic cells of one stage: its bit cell, and its trim slice when it has one."""
-    return [stagecell.stage(plan)] + ([stagecell.trim_slice(plan)] if plan.trimmed else [])
-
-
 def write_netlist(plans, path, given=None):
     """Every cell of the plans from the schematic, except those that given maps to their text."""
     given = given or {}
-    text = []
-    written = set()
-    for plan in plans:
-        for cell in plan_cells(plan):
-            if cell.name in written:
-                continue
-            written.add(cell.name)
-            text.append(given[cell.name] if cell.name in given else netlist.subcircuit(cell))
+    cells = stagecell.distinct_cells(plans)
+    text = [given[cell.name] if cell.name in given else netlist.subcircuit(cell) for cell in cells]
+    written = {cell.name for cell in cells}
 
     # a second definition of a schematic cell would leave ngspice to pick one
     schematic = {name.lower() for name in written - set(given)}
     for name, lines in given.items():
-        for other in defined(lines.splitlines()):
+        for other in netlist.defined(lines.splitlines()):
             if other.lower() in schematic:
                 raise BenchError(f"the netlist given for {name} also defines {other}, a schematic cell of the bench")
     path = Path(path)
@@ -89,47 +79,17 @@ def write_netlist(plans, path, given=None):
 def joined_lines(text):
     try:
         return netlist.joined_lines(text)
-    except ValueError as error:
+    except netlist.NetlistError as error:
         raise BenchError(str(error)) from None
-
-
-def defined(lines):
-    return [line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1]
-
-
-def header_ports(tokens):
-    """Ports of a .subckt line split into tokens, up to its parameters."""
-    ports = []
-    for token in tokens[2:]:
-        if "=" in token or token.lower() == "params:":
-            break
-        ports.append(token)
-    return ports
 
 
 def given_subcircuit(path, cell):
     """The text of a cell's file, joined line by line, once its subcircuit's name and ports match
-    the schematic cell's. ngspice folds case, so names and ports compare without it."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"netlist {path} for {cell.name} is missing")
+    the schematic cell's."""
     try:
-        lines = joined_lines(path.read_text(errors="replace"))
-    except BenchError as error:
-        raise BenchError(f"netlist {path} is garbled: {error}") from None
-    names = defined(lines)
-    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    if len(names) != len(headers) or len(headers) != sum(line.lower().startswith(".ends") for line in lines):
-        raise BenchError(f"netlist {path} is garbled: its .subckt and .ends lines do not pair up")
-    matching = [tokens for tokens in headers if tokens[1].lower() == cell.name.lower()]
-    if not matching:
-        raise BenchError(f"netlist {path} defines no subcircuit {cell.name}, only {', '.join(names) or 'none'}")
-    if len(matching) > 1:
-        raise BenchError(f"netlist {path} defines {cell.name} {len(matching)} times")
-    ports = header_ports(matching[0])
-    if [port.upper() for port in ports] != [port.upper() for port in cell.ports]:
-        raise BenchError(f"netlist {path}: {cell.name} has ports {' '.join(ports)}, "
-                         f"the schematic cell {' '.join(cell.ports)}")
+        lines = netlist.checked_lines(path, cell)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
     return "\n".join([f"* {cell.name} from {path}"] + lines) + "\n"
 
 
@@ -138,13 +98,13 @@ def given_netlists(plan, netlists):
     of cell names to files."""
     if isinstance(netlists, (str, Path)):
         folder = Path(netlists)
-        paths = {cell.name: folder / f"{cell.name}.spice" for cell in plan_cells(plan)}
+        paths = {cell.name: folder / f"{cell.name}.spice" for cell in stagecell.stage_cells(plan)}
     else:
-        paths = {cell.name: netlists.get(cell.name) for cell in plan_cells(plan)}
+        paths = {cell.name: netlists.get(cell.name) for cell in stagecell.stage_cells(plan)}
     for name, path in paths.items():
         if path is None:
             raise BenchError(f"no netlist given for {name}")
-    return {cell.name: given_subcircuit(paths[cell.name], cell) for cell in plan_cells(plan)}
+    return {cell.name: given_subcircuit(paths[cell.name], cell) for cell in stagecell.stage_cells(plan)}
 
 
 class Schedule:

@@ -200,3 +200,12 @@ def trim_slice(plan):
 def stage_cells(plan):
     """The bit cell of a stage, and its trim slice when it has one."""
     return [stage(plan)] + ([trim_slice(plan)] if plan.trimmed else [])
+
+
+def distinct_cells(plans):
+    """Each bit cell and trim slice of a chain once, in chain order."""
+    cells = {}
+    for plan in plans:
+        for cell in stage_cells(plan):
+            cells.setdefault(cell.name, cell)
+    return list(cells.values())

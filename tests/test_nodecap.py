@@ -43,7 +43,7 @@ def extracted(chain, tmp_path_factory):
     wiring = {"stage_n": ["Cw0 IN VSS 4e-14", "Cw1 IN OUT 5e-15", "Cw2 OUT VSS 1e-14"],
               "stage1": ["Cw0 G VSS 6e-14", "Cw1 IN VSS 2e-14", "Cw2 TA VSS 1e-14"]}
     for plan in (plans[0], next(plan for plan in plans if plan.cell == "stage_n")):
-        for cell in stagebench.plan_cells(plan):
+        for cell in stagecell.stage_cells(plan):
             (folder / f"{cell.name}.spice").write_text(standin(netlist.subcircuit(cell), wiring.get(cell.name, [])))
     return nodecap.run(plans, tmp_path_factory.mktemp("nodecap_extracted"), cells=("stage_n", "stage1"),
                        netlists=folder, jobs=3)

@@ -343,7 +343,7 @@ def plans():
 
 def test_a_folder_gives_the_cell_and_its_slice(plans, tmp_path):
     plan = plans[0]
-    for cell in stagebench.plan_cells(plan):
+    for cell in stagecell.stage_cells(plan):
         write_standin(tmp_path, netlist.subcircuit(cell), cell.name)
     assert set(stagebench.given_netlists(plan, tmp_path)) == {"stage1", "trim1"}
 
@@ -360,7 +360,7 @@ def test_schematic_netlist_is_unchanged_without_given_cells(plans, tmp_path):
     names = []
     expected = []
     for plan in plans:
-        for cell in stagebench.plan_cells(plan):
+        for cell in stagecell.stage_cells(plan):
             if cell.name not in names:
                 names.append(cell.name)
                 expected.append(netlist.subcircuit(cell))
