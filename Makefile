@@ -12,7 +12,7 @@ SOURCES := $(wildcard adcgen/*.py adcgen/templates/*.j2)
 
 CHAINS := 4 5 6 7 8
 
-.PHONY: all install tables netlists stagecells chains layouts tiles extracted mirrors drift drift-cell mismatch frontend sizing chain sample-time check test signoff pictures check-layout clean
+.PHONY: all install tables netlists stagecells chains layouts tiles extracted mirrors drift drift-cell mismatch frontend sizing comparator chain sample-time check test signoff pictures check-layout clean
 
 all: install tables netlists stagecells chains layouts tiles
 
@@ -79,6 +79,10 @@ drift: tables
 # nodes and the input study, written to doc/sizing.rst
 sizing: tables extracted
 	$(PYTHON) -m adcgen.report sizing --bench all --extracted build/extracted --jobs $(JOBS)
+
+# every comparator candidate on stage 1 at tt and ss_hot, written to doc/design.rst, section The comparator
+comparator: tables
+	$(PYTHON) -m adcgen.report comparator --jobs $(JOBS)
 
 # adc8 on the schematic at every corner: levels from slow ramps, the step list, carry decisions and
 # the supply ramp at tt, written to doc/design.rst, section The chain

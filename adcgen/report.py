@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bias, chainbench, frontend, gmid, mismatch, nodecap, sizing, stagebench
+from . import bias, chainbench, decision, frontend, gmid, mismatch, nodecap, sizing, stagebench
 from .sizing import BENCH_CORNERS
 
 
@@ -114,9 +114,77 @@ def extracted_section(plans, predictions, bench, extracted, capacitances, comman
     return lines
 
 
+# Decision bench
+
+TOLERANCE = 0.25            # a prediction holds when the bench reads within this share of it
+
+
+def measured_decisions(plan, values):
+    """The bench's decision times after a small opposite current, in the order of sizing.DECISIONS."""
+    found = []
+    for fraction in (1.0, 0.5):
+        current = fraction * 100e-9 * decision.overdrive(plan)
+        for sense in (1, -1):
+            name = decision.Step(sense * current, -sense * current, plan.iref).name
+            seconds, _ = values["decisions"].get(name, (None, 0))
+            found.append(None if seconds is None else 1e9 * seconds)
+    return found
+
+
+def held(predicted, measured):
+    return measured is not None and abs(measured - predicted) <= TOLERANCE * predicted
+
+
+def decision_section(plans, predictions, results, command):
+    """Every cell's decision times at its carry current, predicted beside the bench, and the
+    crossings of VDD/2 in every step."""
+    cells = {}
+    for plan in plans:
+        cells.setdefault(plan.cell, plan)
+    lines = ["Decision bench", "--------------", "",
+             f"``{command}`` also runs the decision bench (adcgen.decision) on every cell at tt and ss_hot,",
+             "with the trim slice, the input block and the next stage attached. Two slow ramps find the",
+             "threshold, and a walk of input steps then puts net currents of the stage's carry current",
+             "(100 nA on stage 1, twice as much on each later stage) and half of it at the comparison node,",
+             "each reached from its own opposite and from zero or full scale. A decision time runs from",
+             "the input's step to the bit's last crossing of VDD/2 in the 1 us hold. Each entry gives the",
+             f"prediction of adcgen.comparator and the bench, marked held when they agree within "
+             f"{TOLERANCE:.0%} of the prediction.", ""]
+    names = ("rising", "falling", "rising at half", "falling at half")
+    rows, misses = [], []
+    for (cell, corner), values in results.items():
+        plan = cells[cell]
+        if not isinstance(values, dict):
+            rows.append([cell, corner] + ["-"] * 4 + [values])
+            continue
+        predicted = predictions[plan.index]["decision"].get(corner)
+        measured = measured_decisions(plan, values)
+        entries = []
+        for index, (value, name) in enumerate(zip(measured, names)):
+            shown = "undecided" if value is None else f"{value:.0f}"
+            if predicted is None:
+                entries.append(shown)
+                continue
+            mark = "held" if held(predicted[index], value) else "missed"
+            entries.append(f"{predicted[index]:.0f} / {shown}, {mark}")
+            if mark == "missed":
+                misses.append(f"{cell} at {corner}, {name}: predicted {predicted[index]:.0f} ns, bench {shown}")
+        large = [f"{seconds * 1e9:.0f}" if seconds is not None else "undecided"
+                 for name, (seconds, _) in values["decisions"].items() if name.endswith("large")]
+        crossings = max(count for _, count in values["decisions"].values())
+        rows.append([cell, corner] + entries + [f"{', '.join(large)}; most crossings {crossings}"])
+    lines += list_table(["cell", "corner", "rising (ns)", "falling (ns)", "rising at half (ns)",
+                         "falling at half (ns)", "after full scale or zero (ns); crossings"], rows) + [""]
+    if misses:
+        lines += ["These predictions missed the bench by more than the tolerance:", ""]
+        lines += [f"* {miss}" for miss in misses] + [""]
+    return lines
+
+
 # Sizing page
 
-def sizing_page(plans, predictions, bench, sections, command="make sizing", slices=None, extracted_lines=None):
+def sizing_page(plans, predictions, bench, sections, command="make sizing", slices=None, extracted_lines=None,
+                decision_lines=None):
     distinct = {}
     for plan in plans:
         distinct.setdefault(plan.cell, plan)
@@ -148,6 +216,7 @@ def sizing_page(plans, predictions, bench, sections, command="make sizing", slic
     lines += ["Stage bench", "-----------", ""]
     if bench:
         lines += bench_section(bench, slices or {}, command)
+    lines += decision_lines or []
     lines += extracted_lines or []
     for section in sections:
         lines += [section, ""]
@@ -167,6 +236,11 @@ def write_sizing(args):
     if args.bench:
         cells = None if args.bench == ["all"] else tuple(args.bench)
         bench = stagebench.run(plans, Path(args.rundir) / "stage", cells=cells, jobs=args.jobs, strict=False)
+    decision_lines = []
+    if args.bench:
+        cells = None if args.bench == ["all"] else tuple(args.bench)
+        results = decision.run(plans, Path(args.rundir) / "decision", BENCH_CORNERS, cells, args.jobs, strict=False)
+        decision_lines = decision_section(plans, predictions, results, "make sizing")
     slices = {}
     for plan in plans:
         if plan.trimmed and bench:
@@ -186,7 +260,8 @@ def write_sizing(args):
                         nodecap.run(plans, Path(args.rundir) / "nodecap" / "extracted", cells=cells,
                                     netlists=args.extracted, jobs=min(args.jobs, 3)))
         extracted_lines = extracted_section(plans, predictions, bench, extracted, capacitances, "make sizing")
-    text = sizing_page(plans, predictions, bench, sections, slices=slices, extracted_lines=extracted_lines)
+    text = sizing_page(plans, predictions, bench, sections, slices=slices, extracted_lines=extracted_lines,
+                       decision_lines=decision_lines)
     Path(args.report).write_text(text)
     print(text)
     return 0
@@ -339,25 +414,28 @@ def chain_section(results, supply, estimate, feeds, command):
     return lines + [CHAIN_END]
 
 
-def replace_section(text, lines):
-    """The page with the lines between the chain markers replaced."""
-    if text.count(CHAIN_BEGIN) != 1 or text.count(CHAIN_END) != 1:
-        raise ValueError("the page needs exactly one pair of chain table markers")
-    before, rest = text.split(CHAIN_BEGIN)
-    _, after = rest.split(CHAIN_END)
+def replace_section(text, lines, begin=None, end=None):
+    """The page with the lines between a pair of markers replaced, the chain's by default."""
+    begin, end = begin or CHAIN_BEGIN, end or CHAIN_END
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ValueError(f"the page needs exactly one pair of markers '{begin.strip()}'")
+    before, rest = text.split(begin)
+    _, after = rest.split(end)
     return before + "\n".join(lines) + after
 
 
 def write_chain(args):
     corners = tuple(args.corner or sizing.CORNERS)
-    results, supply = chainbench.run(args.netlist, args.rundir, corners, args.jobs, supply="tt" in corners)
+
+    # the cells' supply first, as its runs are short and the chain's are long
     estimate = {}
-    if supply:
+    if "tt" in corners:
         tables = sizing.Tables(args.tables)
         plans = sizing.plan_chain(tables=tables)
         points = chainbench.stage_supply_points(plans, Path(args.rundir) / "cells", args.jobs)
         own = bias.supply(bias.plan_bias(plans, tables))
         estimate = {round(value * 1e9): chainbench.supply_estimate(points, own, value) for value in ESTIMATE_INPUTS}
+    results, supply = chainbench.run(args.netlist, args.rundir, corners, args.jobs, supply="tt" in corners)
     feeds = {corner: chainbench.feed_currents(corner, Path(args.netlist).parent / "adc_bias.spice",
                                               Path(args.rundir) / "bias") for corner in corners}
     print("\n".join(chainbench.figure_lines(results, supply)))
@@ -366,6 +444,80 @@ def write_chain(args):
     page = Path(args.report)
     page.write_text(replace_section(page.read_text(), chain_section(results, supply, estimate, feeds, args.command)))
     return 1 if any(result.failures for result in results.values()) else 0
+
+
+# Comparator study
+
+STUDY_BEGIN = ".. begin of the comparator study, generated by adcgen.report comparator"
+STUDY_END = ".. end of the comparator study"
+STUDY_NAMES = {"traff": "first cell", "gain": "cascoded first inverter", "small": "smaller comparison node",
+               "common_gate": "common-gate input", "class_ab": "class-AB pair",
+               "class_ab_copy": "class-AB pair, standing current taken back", "shifted": "shifted pair (chosen)"}
+
+
+def decision_pair(values, current, after):
+    """Rising / falling decision times at a net current after a small or large opposite one."""
+    parts = []
+    for sense in ("rising", "falling"):
+        seconds, _ = values["decisions"].get(f"{current} nA {sense}, after {after}", (None, 0))
+        parts.append("undecided" if seconds is None else f"{seconds * 1e9:.0f}")
+    return " / ".join(parts)
+
+
+def comparator_section(results, headroom, command):
+    """The candidates' decision times and their static figures, with the run that made them."""
+    lines = [STUDY_BEGIN, "", f"These tables come from ``{command}``. Decision times are rising / falling "
+             "net current at the", "comparison node, in ns, with the most crossings of VDD/2 by the bit in "
+             "any step.", ""]
+    for corner in ("ss_hot", "tt"):
+        rows = []
+        for kind, result in results.items():
+            values = result["decision"].get(("stage1", corner))
+            if not isinstance(values, dict):
+                rows.append([STUDY_NAMES[kind]] + ["-"] * 4 + [values or "not run"])
+                continue
+            crossings = max(count for _, count in values["decisions"].values())
+            rows.append([STUDY_NAMES[kind], decision_pair(values, 100, "small"), decision_pair(values, 50, "small"),
+                         decision_pair(values, 100, "large"), decision_pair(values, 50, "large"), str(crossings)])
+        lines += [f"Stage 1 at {corner}:", ""]
+        lines += simple_table(["candidate", "100 nA", "50 nA", "100 nA after large", "50 nA after large",
+                               "crossings"], rows) + [""]
+
+    rows = []
+    for kind, result in results.items():
+        entries = []
+        for name, form in (("offset_na", "{:+.0f}"), ("toggle_na", "{:.0f}"), ("idd_ua", "{:.0f}")):
+            entries.append(" / ".join(form.format(result["stage"][("stage1", corner)][name])
+                                      if isinstance(result["stage"].get(("stage1", corner)), dict) else "-"
+                                      for corner in ("tt", "ss_hot")))
+        residue = []
+        for corner in ("tt", "ss_hot"):
+            values = result["decision"].get(("stage1", corner))
+            error = values["residues"].get("100 nA rising, after small") if isinstance(values, dict) else None
+            residue.append("-" if error is None else f"{error * 1e9:+.1f}")
+        rows.append([STUDY_NAMES[kind], entries[0], " / ".join(residue), entries[1], entries[2]])
+    lines += ["Static figures of stage 1, tt / ss_hot: the comparator offset from the stage bench (budget",
+              "25 nA), the residue at the end of the +100 nA hold less that net current, the band where the",
+              "bit toggles on the threshold ramps, and the stage's largest supply at 1.3 Iref:", ""]
+    lines += simple_table(["candidate", "offset (nA)", "residue less net (nA)", "toggle band (nA)", "supply (uA)"],
+                          rows) + [""]
+    held, lowest, highest, trip = headroom
+    lines += [f"Common-gate input at 3.0 V and ss_hot: the comparison node is held at {held:.2f} V, and S may "
+              f"lie from {lowest:.2f} V", f"(common-gate device in saturation) to {highest:.2f} V (its source in "
+              f"saturation), about the inverter's trip point at {trip:.2f} V.", "", STUDY_END]
+    return lines
+
+
+def write_comparator(args):
+    results = decision.study(args.rundir, args.jobs)
+    tables = sizing.Tables(args.tables)
+    plans = sizing.plan_chain(tables=tables, comparator="common_gate")
+    headroom = sizing.common_gate_headroom(plans[0], tables)
+    lines = comparator_section(results, headroom, args.command)
+    print("\n".join(lines))
+    page = Path(args.report)
+    page.write_text(replace_section(page.read_text(), lines, STUDY_BEGIN, STUDY_END))
+    return 0
 
 
 def main(argv=None):
@@ -398,6 +550,14 @@ def main(argv=None):
     bench.add_argument("--jobs", type=int, default=2)
     bench.add_argument("--command", default="make chain")
     bench.set_defaults(write=write_chain)
+
+    candidates = pages.add_parser("comparator", help="the comparator study in doc/design.rst")
+    candidates.add_argument("--rundir", default="build/comparator")
+    candidates.add_argument("--tables", default="build/tables")
+    candidates.add_argument("--report", default="doc/design.rst")
+    candidates.add_argument("--jobs", type=int, default=2)
+    candidates.add_argument("--command", default="make comparator")
+    candidates.set_defaults(write=write_comparator)
 
     args = parser.parse_args(argv)
     return args.write(args)

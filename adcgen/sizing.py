@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import drift, frontend, gmid, kit, netlist, stagecell
+from . import comparator, drift, frontend, gmid, kit, netlist, stagecell
 
 IREF = 25.6e-6
 FULL_SCALE = 25.6e-6
@@ -44,6 +44,18 @@ BIAS_CURRENT = IREF / 16    # each cascode bias branch and the least limiter rep
 # into triode below a fifth of Iref and c(k) read 0.3 % low at ss_hot
 VDS_MARGIN = 0.0
 INVERTER_CURRENT = 4e-6     # class-A current of the first comparator inverter at tt, 3.3 V
+COMPARATORS = ("traff", "gain", "small", "common_gate", "class_ab", "class_ab_copy", "shifted")
+SHIFTER = (0.3, 4.0)        # nmos follower that shifts the gate of the pair's pmos
+TRIM_SWITCH = (0.3, 0.45)   # one switch per trim bit, the smallest that carries its fingers
+DRIVER_N, DRIVER_P = (0.5, 0.5), (1.5, 0.5)     # bit drivers of the steering gates
+WEAK_NMOS = 4               # the bit's inverter copies the first with its nmos this many times longer
+LONGEST_UM = 10.0           # longest device the tables hold
+COMPARATOR = "shifted"
+STANDING = 25e-9            # standing current of stage 1's class-AB steering pair
+STANDING_MAX = 100e-9
+REPLICA_RATIO = 4           # class-AB replica diodes against the follower and the dump, in W
+HELD_LEVEL = 1.35           # comparison node of the common-gate input, from the input's rail
+SENSE_MARGIN = 0.45         # common-gate drain above its source at the inverter's trip
 DRAIN_VOLTAGE = 1.0         # drain voltage at which the tables are read for a mirror unit
 
 # Design targets, one sigma in % (reasons in the sizing report)
@@ -94,6 +106,7 @@ class StagePlan:
     slice_p_copy: int = 1
     slice_q_finger: tuple = (0.3, 2.0)
     trim_switch: tuple = (0.5, 0.5)
+    switch_per_finger: bool = True
     input_sizes: dict = field(default_factory=dict)
     bias_current: float = BIAS_CURRENT
     bias_unit: tuple = (0.5, 10.0)
@@ -104,10 +117,13 @@ class StagePlan:
     logic_p: tuple = (0.3, 4.0)
     follower: tuple = (4.0, 0.5)
     dump: tuple = (4.0, 0.5)
+    comparator: str = "traff"
+    comparator_sizes: dict = field(default_factory=dict)
     steer_n: tuple = (5.0, 0.5)
     steer_p: tuple = (10.0, 0.5)
     steer_dump: tuple = (4.0, 1.0)
     dump_cap: tuple = (4.0, 1.0)
+    dump_gate: tuple = ()
     pedestal_finger: tuple = (1.0, 2.0)
     pedestal_cascode: tuple = (0.3, 1.0)
     limit_finger: tuple = (0.5, 1.0)
@@ -208,6 +224,79 @@ def inverter(tables, trip, vdd=3.3, current=INVERTER_CURRENT, length=4.0):
     return (round(max(width_n, kit.WIDTH_MIN_UM), 2), length), (round(max(width_p, kit.WIDTH_MIN_UM), 2), length)
 
 
+def inverter_length(index):
+    """First inverter's length: stage k decides 2^(k-1) times stage 1's current, so it may be slower."""
+    return min(4.0, 0.5 * 2 ** (index - 1))
+
+
+def scaled_finger(finger, finger_current, current):
+    """A device copying a finger at another current: whole fingers above it, else narrower and longer."""
+    if current >= finger_current:
+        return finger, max(1, round(current / finger_current))
+    ratio = current / finger_current
+    width = max(kit.WIDTH_MIN_UM, finger[0] * ratio)
+    return (round(width, 3), round(finger[1] * width / (finger[0] * ratio), 2)), 1
+
+
+def comparator_sizes(plan, tables, standing=STANDING):
+    """Devices of the comparator kinds beyond the first inverter, follower and dump."""
+    kind = plan.comparator
+    finger_current = plan.iref / FINGERS
+    replica_current = plan.replica_fingers * finger_current
+    own = tables.get(plan.polarity)
+    if kind == "gain":
+        n_gate, p_gate = ("CAS", "QCAS") if plan.polarity == "nmos" else ("QCAS", "CAS")
+        return {"cascode_n": n_gate, "cascode_p": p_gate,
+                "inverter_cascode_n": (1.0, 1.0), "inverter_cascode_p": (2.0, 1.0)}
+    if kind == "common_gate":
+        gate = (2.0, 0.5)
+        level, _ = bias_diode(own, HELD_LEVEL, finger_current)
+        trip = HELD_LEVEL + SENSE_MARGIN
+        return {"gate": gate, "fingers": 2, "bias_gate": (1.0, 0.5), "level": level,
+                "trip": trip if plan.polarity == "nmos" else 3.3 - trip}
+    if kind == "shifted":
+        # the tables end at 10 um, so a long first inverter's bit inverter gets a wider pmos instead
+        weak = min(WEAK_NMOS, LONGEST_UM / inverter_length(plan.index))
+        return {"shifter": SHIFTER, "weak": weak, "strong": WEAK_NMOS / weak, "driver_n": DRIVER_N,
+                "driver_p": DRIVER_P}
+    if kind in ("class_ab", "class_ab_copy"):
+        current = min(standing * 2 ** (plan.index - 1), STANDING_MAX) * plan.iref / IREF
+        bias = REPLICA_RATIO * current
+        source_f, source_f_fingers = scaled_finger(plan.reference_finger, finger_current, bias)
+        source_u, source_u_fingers = scaled_finger(plan.pedestal_finger, replica_current, bias)
+        copy, copy_fingers = scaled_finger(plan.reference_finger, finger_current, current)
+        return {"standing": current, "bias": bias,
+                "replica_f": (REPLICA_RATIO * plan.follower[0], plan.follower[1]),
+                "replica_u": (REPLICA_RATIO * plan.dump[0], plan.dump[1]),
+                "source_f": source_f, "source_f_fingers": source_f_fingers,
+                "source_u": source_u, "source_u_fingers": source_u_fingers,
+                "copy": copy, "copy_fingers": copy_fingers}
+    return {}
+
+
+def take_comparator(plan, tables, comparator, standing=STANDING):
+    """Gives a sized stage the comparator of the given kind, with the sizes that kind changes."""
+    plan.comparator = comparator
+    plan.comparator_sizes = comparator_sizes(plan, tables, standing)
+    trip = plan.notes["trip_v"]
+    follower, dump = plan.follower, plan.dump
+    if comparator == "shifted":
+        # the cap's diode carries the pedestal replica current, so the cap passes DUMP_CAP Iref
+        ratio = DUMP_CAP * FINGERS / plan.replica_fingers
+        plan.dump_gate = (kit.WIDTH_MIN_UM, round(kit.WIDTH_MIN_UM * ratio * plan.dump_cap[1] / plan.dump_cap[0], 2))
+        plan.follower = (follower[0] / 4, follower[1])
+        plan.dump = (dump[0] / 4, dump[1])
+        plan.inverter_n, plan.inverter_p = inverter(tables, trip, length=inverter_length(plan.index))
+    if comparator in ("small", "shifted"):
+        plan.trim_switch, plan.switch_per_finger = TRIM_SWITCH, False
+    if comparator == "small":
+        plan.follower = (follower[0] / 2, follower[1])
+        plan.dump = (dump[0] / 2, dump[1])
+        plan.inverter_n, plan.inverter_p = inverter(tables, trip, length=1.0)
+    if comparator == "common_gate":
+        plan.inverter_n, plan.inverter_p = inverter(tables, plan.comparator_sizes["trip"])
+
+
 def check_request(stages, full_scale):
     if isinstance(stages, bool) or not isinstance(stages, int):
         raise SizingError(f"stages = {stages!r}: give a whole number from {STAGE_RANGE[0]} to {STAGE_RANGE[1]}")
@@ -226,9 +315,11 @@ def stage_targets(index, targets):
 
 
 def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, input_kind="follower",
-               corners=TABLE_CORNERS):
+               corners=TABLE_CORNERS, comparator=COMPARATOR, standing=STANDING):
     """Sizes every stage of a chain of the given length."""
     check_request(stages, full_scale)
+    if comparator not in COMPARATORS:
+        raise SizingError(f"comparator {comparator!r}: choose one of {', '.join(COMPARATORS)}")
     tables = tables if isinstance(tables, Tables) else Tables(tables or "build/tables")
     tables.check(corners)
     iref = full_scale
@@ -324,6 +415,7 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
             targets=dict(goal),
             notes={"cas_v": cas, "qcas_v": qcas, "trip_v": trip},
         )
+        take_comparator(plan, tables, comparator, standing)
         if plan.input_kind in frontend.LOOPED:
             plan.input_sizes = {"unit_w": unit[0], "unit_l": unit[1], "cascode_w": cascode[0],
                                 "cascode_l": cascode[1], "iref_w": reference[0] * IREF / iref,
@@ -437,17 +529,67 @@ def gm_at(table, size, current):
 
 def trip_point(tables, plan, vdd, corner, temp):
     """Input voltage at which the first inverter's two devices carry equal current."""
-    n, p = tables.get("nmos", corner, temp), tables.get("pmos", corner, temp)
-    (wn, ln), (wp, lp) = plan.inverter_n, plan.inverter_p
+    return comparator.trip(tables.get("nmos", corner, temp), tables.get("pmos", corner, temp),
+                           plan.inverter_n, plan.inverter_p, vdd)
 
-    def difference(v):
-        return n.look("id_w", ln, v, v) * wn - p.look("id_w", lp, vdd - v, vdd - v) * wp
 
-    low, high = 0.4, vdd - 0.4
-    for _ in range(40):
-        middle = (low + high) / 2
-        low, high = (middle, high) if difference(middle) < 0 else (low, middle)
-    return (low + high) / 2
+def comparator_supply(plan, tables, corner="tt"):
+    """Standing current of the comparator at a corner, or the first inverter's design current for
+    a comparator the model does not cover."""
+    if plan.comparator != "shifted":
+        return INVERTER_CURRENT
+    process, vdd, temp = CORNERS[corner]
+    return comparator.supply(plan, tables, process, temp, vdd, 100e-9 * 2 ** (plan.index - 1) * plan.iref / IREF)
+
+
+def common_gate_headroom(plan, tables, corner="ss_hot"):
+    """Where the common-gate input holds the comparison node, and the room its drain S has about
+    the inverter's trip point, at a corner: (held level, lowest S, highest S, trip), in V."""
+    process, vdd, temp = CORNERS[corner]
+    own, other = tables.get(plan.polarity, process, temp), tables.get(
+        "pmos" if plan.polarity == "nmos" else "nmos", process, temp)
+    sizes = plan.comparator_sizes
+    finger = plan.iref / FINGERS
+    level = diode_vgs(own, sizes["level"], finger)
+    held = level + diode_vgs(own, sizes["bias_gate"], finger) - diode_vgs(
+        own, sizes["gate"], sizes["fingers"] * finger)
+    saturation, _ = vstar(own, sizes["fingers"] * finger, sizes["gate"], vds=0.5)
+    source, _ = vstar(other, sizes["fingers"] * finger, (plan.reference_finger[0] * sizes["fingers"],
+                                                         plan.reference_finger[1]))
+    trip = trip_point(tables, plan, vdd, process, temp)
+    if plan.polarity == "pmos":
+        trip = vdd - trip
+    return held, held + saturation, vdd - source, trip
+
+
+def input_lag(plan, tables, process, temp):
+    """Time constant with which copy A follows a small step of the input at the carry.
+
+    A passive input charges its five unit gates from the diode's gm. The follower input's loop
+    integrates the error on the common-gate drain X, whose compensation device and the
+    follower's gate-drain capacitance the diode's gm discharges.
+    """
+    table = tables.get(plan.polarity, process, temp)
+    carry = plan.iref / 2 + plan.pedestal
+    gm = gm_at(table, plan.unit, carry)
+    if plan.input_kind == "passive":
+        return 5 * gate_capacitance(table, plan.unit, carry) / gm
+    load = 0.0
+    for device in frontend.devices(plan.input_kind, plan.polarity, plan.input_sizes):
+        if device.gate != "X":
+            continue
+        look = tables.get(device.polarity, process, temp)
+        name = "cgd_w" if device.source == "G" else "cgg_w"
+        load += look.look(name, device.l, 1.0, 1.0) * device.w
+    return load / gm
+
+
+def decision_ns(plan, tables, corner, fraction=1.0):
+    """Predicted decision times (rising, falling) in ns at the stage's carry current times fraction."""
+    process, vdd, temp = CORNERS[corner]
+    current = fraction * 100e-9 * 2 ** (plan.index - 1) * plan.iref / IREF
+    lag = input_lag(plan, tables, process, temp)
+    return tuple(1e9 * value for value in comparator.decision(plan, tables, process, temp, vdd, current, lag))
 
 
 def predict(plan, plans, tables):
@@ -487,11 +629,18 @@ def predict(plan, plans, tables):
         figures["settle_ns"] = 1e9 * tau * (1 + max(0.0, math.log(final / tolerance)))
     figures["input_cap_ff"] = 1e15 * capacitance
 
+    # comparator: decision after a small opposite current, at the carry current and at half of it
+    figures["decision"] = {}
+    if plan.comparator == "shifted":
+        for corner in BENCH_CORNERS:
+            figures["decision"][corner] = decision_ns(plan, tables, corner) + decision_ns(plan, tables, corner, 0.5)
+    figures["comparator_ua"] = 1e6 * comparator_supply(plan, tables)
+
     # supply from VDD at the bench's largest input, 1.3 Iref, with copy B in its capped dump
     finger = iref / FINGERS
     largest_input = 1.3 * iref + plan.pedestal
     dumped = min(2 * 1.3 * iref, DUMP_CAP * iref)
-    bias = 3 * plan.bias_fingers * finger + INVERTER_CURRENT
+    bias = 3 * plan.bias_fingers * finger + comparator_supply(plan, tables)
     if plan.polarity == "nmos":
         standing = ((plan.diode_fingers + plan.copy_fingers + 4 * plan.pedestal_fingers + plan.replica_fingers)
                     * finger + bias + dumped)
@@ -596,6 +745,11 @@ ROWS = (
         f"{figures['offset_na']:.0f} / {figures['offset_budget_na']:.0f}"),
     ("settling at ss_hot (ns)", lambda plan, figures: f"{figures['settle_ns']:.1f}"),
     ("input node (fF)", lambda plan, figures: f"{figures['input_cap_ff']:.0f}"),
+    ("decision at the carry current, ss_hot, rising / falling (ns)", lambda plan, figures:
+        decision_pair(figures, "ss_hot", 0)),
+    ("decision at half the carry current, ss_hot, rising / falling (ns)", lambda plan, figures:
+        decision_pair(figures, "ss_hot", 2)),
+    ("comparator standing current (uA)", lambda plan, figures: f"{figures['comparator_ua']:.1f}"),
     ("supply (uA)", lambda plan, figures: f"{figures['supply_ua']:.1f}"),
     ("gate area (um2)", lambda plan, figures: f"{figures['gate_area_um2']:.0f}"),
     ("Early voltage of the unit (V)", lambda plan, figures: f"{figures['early_v']:.0f}"),
@@ -609,6 +763,14 @@ ROWS = (
 )
 
 
+def decision_pair(figures, corner, first):
+    times = figures["decision"].get(corner)
+    return "-" if times is None else f"{times[first]:.0f} / {times[first + 1]:.0f}"
+
+
+DECISIONS = ("decide_rising_ns", "decide_falling_ns", "decide_rising_half_ns", "decide_falling_half_ns")
+
+
 def systematic_pair(figures, name):
     return " / ".join(f"{figures['systematic'][corner][name]:+.3f}" for corner in BENCH_CORNERS)
 
@@ -619,6 +781,9 @@ def prediction_of(name, figures, corner):
     known = {"a_err_pct": systematic["a"], "c_err_pct": systematic["c"], "r_err_pct": systematic["r"],
              "ca_err_pct": systematic["c"] - systematic["a"], "offset_na": figures["offset_na"],
              "toggle_na": figures["toggle_na"]}
+    for index, decision_name in enumerate(DECISIONS):
+        if corner in figures["decision"]:
+            known[decision_name] = figures["decision"][corner][index]
     if corner == "ss_hot":
         known["settle_ns"] = figures["settle_ns"]
     if corner == "tt":

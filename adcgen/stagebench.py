@@ -25,7 +25,9 @@ EDGE = 1e-9
 BIT_EDGE = 10e-9            # trim bits switch slower than the input; 1 ns edges stalled the solver
 STEP_HOLD = 1e-6
 STEP_WINDOW = 400e-9
-TIME_STEP = 2e-9
+# Largest step of 1 ns: at 2 ns stage 2 with the shifted comparator stalled on its input node
+# during the trim codes, however many Newton iterations it was given
+TIME_STEP = 1e-9
 LIMIT_RANGE = (1.05, 1.3)
 DUMP = {"nmos": (2.44, 1.0), "pmos": (4.21, 0.5)}
 WAVEFORM = "bench.txt"
@@ -193,9 +195,15 @@ def schedule(plan, vdd, span=RAMP_SPAN):
 def deck(plan, load, netlist_path, corner, seed=None, temp=None, span=RAMP_SPAN):
     """The bench deck at a sign-off corner, or at its process and supply with another temperature,
     with mismatch when a seed is given, and threshold ramps of the given span about Iref / 2."""
+    _, vdd, _ = sizing.CORNERS[corner]
+    timing = schedule(plan, vdd, span)
+    return render(plan, load, netlist_path, corner, timing, seed, temp), timing
+
+
+def render(plan, load, netlist_path, corner, timing, seed=None, temp=None, probes=()):
+    """The bench deck for a schedule, with the extra vectors in probes written after the supply."""
     process, vdd, corner_temp = sizing.CORNERS[corner]
     temp = corner_temp if temp is None else temp
-    timing = schedule(plan, vdd, span)
     ramp = [(0.0, 0.0), (POWER_UP, 1.0), (timing.time, 1.0)]
 
     def scaled(value):
@@ -212,8 +220,8 @@ def deck(plan, load, netlist_path, corner, seed=None, temp=None, span=RAMP_SPAN)
         trim_sources=[Schedule.pwl(points) for points in timing.bits],
         load=load.cell, dump=DUMP[load.polarity], load_slice=load.slice_cell,
         load_trim=[("vdl" if (2 ** (load.trim_bits - 1) >> bit) & 1 else "0") for bit in range(load.trim_bits)],
-        step=f"{TIME_STEP:g}", stop=f"{timing.time:.6g}", waveform=WAVEFORM,
-    ), timing
+        step=f"{TIME_STEP:g}", stop=f"{timing.time:.6g}", waveform=WAVEFORM, probes=" ".join(probes),
+    )
 
 
 def figure_names():

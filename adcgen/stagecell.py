@@ -110,19 +110,7 @@ def stage(plan):
     b.add("XBQB", "q", "CASX", "IREF", rail_q, finger, plan.bias_fingers)
     b.diode("XBPB", "p", "CASX", rail_p, plan.bias_unit)
 
-    # comparator: the first inverter holds the comparison node through the follower and the dump
-    b.add("XIN1", "nmos", "T", "A", "VSS", plan.inverter_n)
-    b.add("XIP1", "pmos", "T", "A", "VDD", plan.inverter_p)
-    b.add("XF", "p", "X", "T", "A", plan.follower)
-    b.add("XU", "q", rail_p, "T", "A", plan.dump)
-    first, second = ("BN", "B") if b.p == "nmos" else ("B", "BN")
-    # The second inverter copies the first, so it trips where the first holds the comparison node
-    # and both follower devices are off. A logic-sized one tripped 0.2 V higher, where the follower
-    # already passed 20 to 30 nA, which offset the comparator by as much.
-    b.add("XIN2", "nmos", first, "T", "VSS", plan.inverter_n)
-    b.add("XIP2", "pmos", first, "T", "VDD", plan.inverter_p)
-    b.add("XIN3", "nmos", second, first, "VSS", plan.logic_n)
-    b.add("XIP3", "pmos", second, first, "VDD", plan.logic_p)
+    comparator(b, plan)
 
     # Copy B is steered, never switched off: to OUT while the bit is 0, else into a dump diode at
     # about OUT's level. Switching its cascode off swung the units' drains over a volt, and the
@@ -136,7 +124,14 @@ def stage(plan):
         b.add(f"{name}N", "nmos", node, on_high, "BD", plan.steer_n)
         b.add(f"{name}P", "pmos", node, on_low, "BD", plan.steer_p)
     b.diode("XDM", "q", "DMP", "ndc", plan.steer_dump)
-    b.add("XDC", "q", "ndc", "IREF", rail_q, plan.dump_cap)
+    if plan.dump_gate:
+        # The cap of the dump has a gate of its own. On IREF its channel charge, which moves
+        # whenever copy B enters or leaves the dump, shifted every Iref copy of the stage.
+        b.add("XDC", "q", "ndc", "DG", rail_q, plan.dump_cap)
+        b.diode("XDG", "q", "DG", rail_q, plan.dump_gate)
+        b.add("XDS", "p", "DG", "np", rail_p, plan.pedestal_finger)
+    else:
+        b.add("XDC", "q", "ndc", "IREF", rail_q, plan.dump_cap)
 
     # Residue limit. A one-finger replica of the limiter hangs from OUT on a pedestal copy, so the
     # limiter passes at most its finger count times P. That copy is also the next stage's input
@@ -156,6 +151,112 @@ def stage(plan):
     if plan.trimmed:
         devices = [rename(device, "A", "TA") for device in devices]
     return Cell(plan.cell, stage_ports(plan), tuple(devices), plan.polarity, rail_p)
+
+
+def comparator(b, plan):
+    """The current comparator at the comparison node A, its bit on B and BN, and its steering pair.
+
+    The first inverter holds the comparison node through the follower, which passes the
+    difference to the next stage, and the dump, which takes it to the rail. plan.comparator picks
+    one of the candidates of the comparator study.
+    """
+    kind = plan.comparator
+    sense = common_gate_input(b, plan) if kind == "common_gate" else "A"
+    if kind == "gain":
+        cascoded_inverter(b, plan, "1", sense, "T")
+    else:
+        b.add("XIN1", "nmos", "T", sense, "VSS", plan.inverter_n)
+        b.add("XIP1", "pmos", "T", sense, "VDD", plan.inverter_p)
+    if kind == "shifted":
+        gate_f, gate_u = shifted_pair(b, plan)
+    elif kind in ("class_ab", "class_ab_copy"):
+        gate_f, gate_u = class_ab_pair(b, plan)
+    else:
+        bit_inverters(b, plan)
+        gate_f = gate_u = "T"
+    b.add("XF", "p", "X", gate_f, "A", plan.follower)
+    b.add("XU", "q", RAIL[b.p], gate_u, "A", plan.dump)
+
+
+def bit_outputs(b):
+    return ("BN", "B") if b.p == "nmos" else ("B", "BN")
+
+
+def bit_inverters(b, plan):
+    """The first cell's bit: a copy of the first inverter, so that both trip at the same point,
+    and a logic inverter."""
+    first, second = bit_outputs(b)
+    if plan.comparator == "gain":
+        cascoded_inverter(b, plan, "2", "T", first)
+    else:
+        b.add("XIN2", "nmos", first, "T", "VSS", plan.inverter_n)
+        b.add("XIP2", "pmos", first, "T", "VDD", plan.inverter_p)
+    b.add("XIN3", "nmos", second, first, "VSS", plan.logic_n)
+    b.add("XIP3", "pmos", second, first, "VDD", plan.logic_p)
+
+
+def cascoded_inverter(b, plan, name, gate, drain):
+    sizes = plan.comparator_sizes
+    b.add(f"XIN{name}", "nmos", f"nn{name}", gate, "VSS", plan.inverter_n)
+    b.add(f"XINC{name}", "nmos", drain, sizes["cascode_n"], f"nn{name}", sizes["inverter_cascode_n"])
+    b.add(f"XIP{name}", "pmos", f"np{name}", gate, "VDD", plan.inverter_p)
+    b.add(f"XIPC{name}", "pmos", drain, sizes["cascode_p"], f"np{name}", sizes["inverter_cascode_p"])
+
+
+def common_gate_input(b, plan):
+    """A common-gate device holds A at its bias less its VGS and passes the difference into S.
+    Its standing current is taken back at A by a copy of the limiter's replica current."""
+    sizes = plan.comparator_sizes
+    rail_p, rail_q = RAIL[b.p], RAIL[b.q]
+    b.add("XHG", "p", "S", "VBC", "A", sizes["gate"])
+    b.add("XHS", "q", "S", "IREF", rail_q, plan.reference_finger, sizes["fingers"])
+    b.add("XHK", "p", "nhk", "np", rail_p, plan.pedestal_finger)
+    b.add("XHKC", "p", "A", "np", "nhk", plan.pedestal_cascode)
+    b.add("XHB", "q", "VBC", "IREF", rail_q, plan.reference_finger)
+    b.diode("XHC", "p", "VBC", "nhc", sizes["bias_gate"])
+    b.diode("XHL", "p", "nhc", rail_p, sizes["level"])
+    return "S"
+
+
+def class_ab_pair(b, plan):
+    """Replica diodes of the follower and the dump carry a bias current either side of T, so that
+    both conduct a standing current when the difference is zero."""
+    sizes = plan.comparator_sizes
+    bit_inverters(b, plan)
+    b.add("XSF", "q", "TF", "IREF", RAIL[b.q], sizes["source_f"], sizes["source_f_fingers"])
+    b.diode("XRF", "p", "TF", "T", sizes["replica_f"])
+    b.diode("XRU", "q", "TU", "T", sizes["replica_u"])
+    b.add("XSU", "p", "TU", "np", RAIL[b.p], sizes["source_u"], sizes["source_u_fingers"])
+    if plan.comparator == "class_ab_copy":
+        b.add("XSC", "q", "X", "IREF", RAIL[b.q], sizes["copy"], sizes["copy_fingers"])
+    return "TF", "TU"
+
+
+def shifted_pair(b, plan):
+    """The pmos of the steering pair takes its gate TP from an nmos follower of T, which narrows
+    the pair's dead band and moves it into the first inverter's high-gain range.
+
+    The bit's inverter copies the first with a weaker nmos, so it trips inside that band, where
+    neither device of the pair conducts, and two drivers give B and BN.
+    """
+    sizes = plan.comparator_sizes
+    first, second = bit_outputs(b)
+    weak_n = (plan.inverter_n[0], plan.inverter_n[1] * sizes["weak"])
+    strong_p = (round(plan.inverter_p[0] * sizes["strong"], 3), plan.inverter_p[1])
+    b.add("XIN2", "nmos", "D", "T", "VSS", weak_n)
+    b.add("XIP2", "pmos", "D", "T", "VDD", strong_p)
+    b.add("XIN3", "nmos", second, "D", "VSS", sizes["driver_n"])
+    b.add("XIP3", "pmos", second, "D", "VDD", sizes["driver_p"])
+    b.add("XIN4", "nmos", first, second, "VSS", sizes["driver_n"])
+    b.add("XIP4", "pmos", first, second, "VDD", sizes["driver_p"])
+
+    # the shifter's sink carries the replica current, from np on an nmos stage and IREF otherwise
+    b.add("XSH", "nmos", "VDD", "T", "TP", sizes["shifter"])
+    if b.p == "nmos":
+        b.add("XSL", "p", "TP", "np", "VSS", plan.pedestal_finger)
+        return "T", "TP"
+    b.add("XSL", "q", "TP", "IREF", "VSS", plan.reference_finger, plan.replica_fingers)
+    return "TP", "T"
 
 
 def rename(device, old, new):
@@ -187,13 +288,14 @@ def trim_slice(plan):
     # off stalled the solver, and would take time to recharge.
     for bit in range(plan.trim_bits):
         node = f"nf{bit}"
+        switches = 2 ** bit if plan.switch_per_finger else 1
         b.add(f"XTF{bit}", "q", node, "nt2", rail_q, plan.slice_q_finger, 2 ** bit)
         if b.q == "pmos":
-            b.add(f"XTW{bit}", "nmos", node, f"TRIM{bit}", "TA", plan.trim_switch, 2 ** bit)
-            b.add(f"XTO{bit}", "pmos", "VSS", f"TRIM{bit}", node, plan.trim_switch, 2 ** bit)
+            b.add(f"XTW{bit}", "nmos", node, f"TRIM{bit}", "TA", plan.trim_switch, switches)
+            b.add(f"XTO{bit}", "pmos", "VSS", f"TRIM{bit}", node, plan.trim_switch, switches)
         else:
-            b.add(f"XTW{bit}", "nmos", "TA", f"TRIM{bit}", node, plan.trim_switch, 2 ** bit)
-            b.add(f"XTO{bit}", "pmos", node, f"TRIM{bit}", "VDD", plan.trim_switch, 2 ** bit)
+            b.add(f"XTW{bit}", "nmos", "TA", f"TRIM{bit}", node, plan.trim_switch, switches)
+            b.add(f"XTO{bit}", "pmos", node, f"TRIM{bit}", "VDD", plan.trim_switch, switches)
     return Cell(plan.slice_cell, slice_ports(plan), tuple(b.devices), plan.polarity, rail_p)
 
 

@@ -2,10 +2,10 @@ Design notes
 ============
 
 These notes cover what this release of adc8 holds: the two x2 mirror arrays of the bit cell,
-the gm/ID tables they were sized from, the bit cells and trim slices with their layouts, adc_bias
-and the chains of 4 to 8 stages on the schematic with the chain bench, and the studies run so far. The converter itself is
-described in the adc8 architecture, and the findings of the design review with their status are
-in the design review page of this folder.
+the gm/ID tables they were sized from, the bit cells and trim slices with their layouts, the
+comparator study, adc_bias and the chains of 4 to 8 stages on the schematic with the chain bench,
+and the studies run so far. The converter itself is described in the adc8 architecture, and the
+findings of the design review with their status are in the design review page of this folder.
 
 
 The x2 mirror arrays
@@ -245,19 +245,20 @@ found one more reason to keep it: the residue limit sits in that same path as a 
 stage's polarity whose source is the next diode, so a one-finger replica of it hanging from OUT on
 a pedestal copy sets the limit without knowing the next stage's size.
 
-The comparator is a current comparator of the Traff kind. Its first inverter holds the comparison
-node through the follower, which passes the difference to the next stage, and the dump, which
-takes it to the rail. The second inverter is a copy of the first, so it trips where the first holds
-the comparison node and both follower devices are off. With a logic-sized second inverter the trip
-sat 0.2 V higher, where the follower already passed 20 to 30 nA, and the comparator was offset by
-as much.
+The comparator is a current comparator of the Traff kind with a shifted steering pair (section The
+comparator). Its first inverter holds the comparison node through the follower, which passes the
+difference to the next stage, and the dump, which takes it to the rail. The PMOS of the pair takes
+its gate from an NMOS source follower of the inverter's output, and the bit comes from a copy of
+the first inverter with a weaker NMOS, which trips inside the pair's dead band.
 
 Copy B is never switched off. A pair of transmission gates steers it to OUT while the bit is 0 and
 into a dump diode otherwise. The dump diode takes Iref at about the voltage that the next stage's
 input has at Iref, so the drain of copy B hardly moves when the bit changes. Copy B passes by the
 limiter, as it never carries more than Iref while the bit is 0. The dump passes at most 1.5 Iref
-through a short Iref copy in series, which keeps the supply down at large inputs, far from the
-threshold, where copy B then leaves saturation.
+through a short device in series, which keeps the supply down at large inputs, far from the
+threshold, where copy B then leaves saturation. That device has a gate diode of its own on the
+replica current. In the first cell its gate was IREF, and the channel charge it gains when copy B
+enters the dump moved IREF and with it every Iref copy of the stage (section The comparator).
 
 Stages 1 and 2 take the follower input of the input study, a flipped voltage follower. A bias
 copy of 12 Iref fingers (4.8 uA) feeds the drain of a common-gate device at IN, and nothing else
@@ -337,6 +338,163 @@ trim codes of every trimmed stage drifted during the schedule. Four bits switchi
 between codes 39 and 40 stalled the solver, so the codes are now walked in Gray order, and the
 fingers of an off trim bit are steered to the rail instead of left floating.
 
+
+The comparator
+--------------
+
+Stage 1 must decide 100 nA of net current at its comparison node within 40 ns, and 50 nA within
+70 ns, at ss_hot (the adc8 architecture, section Bit cell). The first cell took about 210 ns on the
+chain at tt. The decision bench (adcgen.decision) measures a decision on one cell, with the trim
+slice, the input block and the next stage attached. Two slow ramps find the threshold, and a walk
+of input steps then sets the net current at the comparison node to plus and minus 100 nA and
+50 nA, each reached once from its own opposite and once from zero or full-scale input. A decision
+time runs from the input's step to the bit's last crossing of VDD/2 within a hold of 1 us. Stage k
+sees 2^(k-1) times stage 1's current at its carries, and the bench scales its levels likewise.
+
+We probed the first cell's stage 1 on the decision bench at tt with the node voltages written out.
+The first inverter's output T had to cross a dead band of 1.9 V. The follower conducted 100 nA at
+0.79 V above the comparison node, and the dump, a PMOS whose well sits at VDD, needed 1.15 V below
+it. On the dump side T rested at 0.31 V, where the inverter's NMOS is in triode and its gain is
+about 4, so the comparison node had to fall by 120 mV before the bit turned. An AC probe of that
+node, held at 1.40 V, found 176 fF, of which the trim slice with its 63 switch fingers brought
+84 fF. With one switch per trim bit the same probe finds 27 fF from the slice.
+
+The candidates, all on stage 1 with stage_p as the next stage:
+
+* first cell: the cell of the chain on the schematic.
+* cascoded first inverter: more gain ahead of the bit, with both devices cascoded on CAS and QCAS.
+* smaller comparison node: one switch of 0.3/0.45 um per trim bit instead of one per finger, the
+  follower and the dump at half width, and both inverters 1 um long.
+* common-gate input: a common-gate device holds the comparison node and passes the difference
+  into its drain S, which the first inverter reads. Its standing 800 nA is taken back at the
+  comparison node by a copy of the limiter's replica current.
+* class-AB pair: diodes four times as wide as the follower and the dump carry 100 nA either
+  side of T, so that both conduct about 25 nA when the difference is zero. A second version
+  pushes a copy of that standing current back into X.
+* shifted pair, the chosen one: the PMOS of the pair follows T through an NMOS source follower
+  of 0.3/4 um on 800 nA, which narrows the dead band to about 0.9 V and moves it to between
+  0.1 V below and 0.8 V above the comparison node, where the first inverter keeps its gain. The
+  bit comes from a copy of the first inverter whose NMOS is four times as long, which trips about
+  0.4 V above the comparison node, inside the band. Two drivers give B and BN. The cell also
+  takes the smaller node's trim switches, the follower and the dump at a quarter of their first
+  width, the first inverter at 0.5 um and a gate diode of its own for the dump's cap.
+
+.. begin of the comparator study, generated by adcgen.report comparator
+
+These tables come from ``make comparator``. Decision times are rising / falling net current at the
+comparison node, in ns, with the most crossings of VDD/2 by the bit in any step.
+
+Stage 1 at ss_hot:
+
+==========================================  =====================  =========  ==================  =====================  =========
+candidate                                   100 nA                 50 nA      100 nA after large  50 nA after large      crossings
+==========================================  =====================  =========  ==================  =====================  =========
+first cell                                  233 / 140              323 / 202  350 / 84            462 / 89               3
+cascoded first inverter                     268 / 154              368 / 221  396 / 89            518 / 93               3
+smaller comparison node                     126 / 65               185 / 99   72 / 52             162 / 55               3
+common-gate input                           undecided / undecided  987 / 972  undecided / 999     undecided / undecided  13
+class-AB pair                               119 / 15               147 / 68   956 / 57            undecided / 417        9
+class-AB pair, standing current taken back  119 / 17               147 / 68   957 / 56            undecided / 417        9
+shifted pair (chosen)                       35 / 38                46 / 52    130 / 36            165 / 37               3
+==========================================  =====================  =========  ==================  =====================  =========
+
+Stage 1 at tt:
+
+==========================================  ===============  ===============  ==================  =================  =========
+candidate                                   100 nA           50 nA            100 nA after large  50 nA after large  crossings
+==========================================  ===============  ===============  ==================  =================  =========
+first cell                                  215 / 116        311 / 179        307 / 70            424 / 76           3
+cascoded first inverter                     285 / 140        398 / 217        395 / 81            540 / 86           3
+smaller comparison node                     119 / 56         185 / 140        56 / 39             56 / 93            3
+common-gate input                           undecided / 989  undecided / 971  undecided / 920     undecided / 951    18
+class-AB pair                               99 / 253         135 / undecided  987 / 381           undecided / 380    15
+class-AB pair, standing current taken back  99 / 252         135 / undecided  985 / 381           undecided / 380    15
+shifted pair (chosen)                       36 / 32          52 / 46          104 / 28            141 / 28           3
+==========================================  ===============  ===============  ==================  =================  =========
+
+Static figures of stage 1, tt / ss_hot: the comparator offset (budget 25 nA), the residue
+error at +100 nA, the band where the bit toggles on the threshold ramps, and the stage's
+largest supply at 1.3 Iref:
+
+==========================================  ==============  ===================  ================  ===========
+candidate                                   offset (nA)     residue error (nA)   toggle band (nA)  supply (uA)
+==========================================  ==============  ===================  ================  ===========
+first cell                                  +23 / +16       +26.7 / +19.4        0 / 0             216 / 213
+cascoded first inverter                     +29 / +19       +32.9 / +22.4        0 / 0             216 / 213
+smaller comparison node                     +20 / +14       +23.3 / +16.7        3 / 3             216 / 213
+common-gate input                           +14769 / +1463  +26050.5 / +25761.4  248 / 255         218 / 214
+class-AB pair                               +33 / +16       +44.9 / +27.8        18 / 7            217 / 213
+class-AB pair, standing current taken back  +5 / -10        +17.3 / +1.5         18 / 7            217 / 213
+shifted pair (chosen)                       +12 / +4        +14.0 / +4.5         0 / 0             228 / 219
+==========================================  ==============  ===================  ================  ===========
+
+Common-gate input at 3.0 V and ss_hot: the comparison node is held at 1.18 V, and S may lie from 1.31 V
+(common-gate device in saturation) to 2.38 V (its source in saturation), about the inverter's trip point at 1.59 V.
+
+.. end of the comparator study
+
+The decision bench sets each net current from the threshold it measured, so the residue at the
+end of a hold of +100 nA carries the comparator offset as well as any current the pair leaves in
+it. The first cell's pair leaves none, and there the residue less the net current, 26.7 nA at tt,
+agrees with the stage bench's offset of 23 nA from its own ramps.
+
+We chose the shifted pair. It is the only candidate that meets both lines at ss_hot, and it keeps
+the first cell's offset, residue and toggle band or improves them, for 12 uA more supply on stage 1.
+The others fail for these reasons:
+
+* The cascoded inverter is slower than the first cell. On the dump side T rests at 0.3 V, below
+  the range in which the cascoded NMOS has any gain, and the cascodes add capacitance to T.
+* The smaller comparison node halves the decision times, but T still crosses 1.9 V.
+* The common-gate input oscillates. Its drain S integrates the difference, which puts a third
+  pole into the loop that the follower closes, and the bit toggled in every step. The comparison
+  node is held at only 1.18 V at ss_hot, where the dump needs most of that voltage to conduct.
+* The class-AB pair decides 100 nA quickly from the near side, but its replica diodes, four times
+  the width of the pair, are charged by the 100 nA that sets the standing current, so T follows
+  slowly in large steps and the bit chattered 9 to 15 times. A faster bias needs a proportionally
+  larger standing current, as the two diodes and the pair form a translinear loop, and that
+  standing current adds to the residue about 12 nA at tt in this sizing. Taking it back with a
+  copy moves the offset but not the chatter.
+
+The chosen cell was reached in four probes of the decision bench on changed plans, at tt and
+ss_hot, of which the last is the cell of the tables:
+
+#. The shifter alone, with the inverters at 4 um and the bit's inverter sized for a trip point
+   0.45 V above the first one: 84 to 104 ns at 100 nA.
+#. With the smaller node and 1 um inverters: 37 to 54 ns at 100 nA, but the 50 nA steps toggled 9
+   to 13 times at ss_hot. At 3.0 V the sized trip point of the bit's inverter fell to the edge of
+   the band. A copy of the first inverter with a four times longer NMOS follows the first one's
+   trip point over supply and corner, and two drivers take the load of the steering gates off it.
+#. Then the 50 nA steps at tt still crossed VDD/2 three times. When the bit turned, IREF fell by
+   1.3 mV and recovered over some 20 ns. At gm/ID = 4 that adds 130 nA to the Iref copy at the
+   comparison node. The source was the dump's cap device, whose gate was IREF and whose channel charge
+   changes as copy B enters or leaves the dump. It now has a gate diode of its own.
+#. With the first inverter at 0.5 um: 35 to 38 ns at 100 nA and 46 to 52 ns at 50 nA at ss_hot,
+   with single crossings.
+
+The steps from zero input to the carry levels still cross VDD/2 three times on stage 1, and take
+104 to 165 ns.
+The input block's loop overshoots by about 140 mV at the mirror gate on a step from zero to the
+carry, copy A runs ahead, the follower takes the excess, and the comparison node returns from it
+at the 100 nA that remains. This is a matter of the input block (design review C1, below).
+
+Every stage takes the same cell, sized from the current it decides at its carries, 2^(k-1) x
+100 nA. The first inverter is 0.5 um long on stage 1 and twice as long on each later stage up to
+4 um, and its standing current falls with it. The tables end at 10 um, so where four times the
+first inverter's length would pass that, the bit's inverter gets a wider PMOS instead. The sizing
+page gives each cell's predicted decision time and standing current, and ``make sizing`` holds the
+decision times against the decision bench.
+
+adcgen.comparator predicts the decision time from the gm/ID tables. It takes the band's edges, the
+bit inverter's trip point, the capacitance of the comparison node and of T, the Miller coupling
+between them (the first inverter's gate-drain capacitance and the pair's gate-source
+capacitance), and the first inverter's gm and output conductance. It then integrates the two
+nodes as a linear pair while the copies follow the input with the input block's time constant,
+and adds the delays of the bit's inverters. For stage 1 at ss_hot the model gives 46 fF at the
+comparison node, 5.1 fF of Miller coupling, 4.3 fF at T, 43 uS of gm, a band from 1.21 to 2.06 V,
+a trip point at 1.57 V and 6.1 ns of input lag. By hand, T's 0.36 V from the lower edge to the trip
+point take 0.36 V x 5.1 fF / 100 nA = 18.4 ns once the Miller coupling limits the slope, plus
+C_T (C_A + C_m) / (gm C_m) = 1.0 ns to reach that slope, plus 1.6 ns of logic, 21 ns in all. The
+model's integration gives 24 ns without the input lag and 33 ns with it, against 35 ns on the bench.
 
 Stage tiles and trim slices
 ---------------------------

@@ -406,6 +406,55 @@ current.
        (``adc:spec:singleton_codes``).
 
 
+Fourth reading, C1 and C6
+-------------------------
+
+A chain probe of the first stage cells in series found the worst steps at 383 to 399 ns and stage
+1's decision at 100 nA alone at 280 ns, and the plan was revised to budget the chain as a whole. One
+reviewer read the revision with the measured figures and worked cases by hand. The adc8 design
+review (section Round 4: the chain) names the findings C1 to C6. This release takes C1 and C6, which bear on the comparator.
+C2 to C5 concern the tails, the supply, the trim slices and the area, and are open items of
+``work:review_chain``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - Turning copy B down instead of dumping it drives a device on the
+       shared gate into triode. Its channel charge, about 106 fC for the
+       stage-1 units, puts 79 mV on the 1.34 pF gate node or 14 uA on copy
+       A, and the kick opposes every bit change, so the bit chatters at a
+       carry of 100 nA.
+     - serious
+     - Copy B stays in saturation on every stage, and the supply is cut by
+       scaling instead. The chain bench counts how often each bit crosses
+       VDD/2 in each step.
+     - the chain bench's crossing count per bit and step at every corner
+       (``make chain``), and the decision bench's crossings on every cell
+       (``make sizing``, tests/test_decision.py)
+     - STATUS_C1
+   * - C6
+     - Untrimmed, three ratio errors of 0.12 % move the 127/128 transition
+       by 0.46 LSB, so levels at the code centres put 54 and 146 nA at the
+       comparison node, and a comparator of 40 ns at 100 nA takes 74 ns on
+       one step and 27 on the other.
+     - moderate
+     - The chain bench places the two levels of each carry 50 nA either side
+       of the transition it measured. The step bench keeps its levels at the
+       trimmed code centres, and the comparator has a second line of 70 ns
+       at 50 nA for a code half an LSB wide.
+     - the chain bench's carry levels and their printed distance to the
+       transition, and the decision bench at 50 nA
+     - STATUS_C6
+
+
 Not reached by the reviewers
 ----------------------------
 

@@ -17,10 +17,12 @@ LAYERS = (
     ("netlist",),
     ("frontend",),
     ("stagecell",),
+    ("comparator",),
     ("sizing",),
     ("bias", "chain"),
     ("layout", "tiles", "layoutcheck", "pictures"),
     ("stagebench", "nodecap", "mirrors", "driftcell", "mismatch", "behaviour", "chainbench", "sampletime"),
+    ("decision",),
     ("report",),
     ("cli",),
 )

@@ -41,3 +41,41 @@ def test_simple_table_pads_to_the_widest_cell():
     lines = report.simple_table(["a", "bb"], [["ccc", "d"]])
     assert lines[0] == "===  =="
     assert lines[3] == "ccc  d"
+
+
+# Decision bench section
+
+def decision_case(measured_ns):
+    from types import SimpleNamespace
+    from adcgen import decision
+    plan = SimpleNamespace(index=1, iref=25.6e-6, cell="stage1")
+    names = [decision.Step(sense * current, -sense * current, plan.iref).name
+             for current in (100e-9, 50e-9) for sense in (1, -1)]
+    values = {"decisions": {name: (None if value is None else value * 1e-9, 1)
+                            for name, value in zip(names, measured_ns)}}
+    values["decisions"]["100 nA rising, after large"] = (80e-9, 3)
+    return plan, values
+
+
+def test_decisions_just_inside_the_tolerance_hold_and_just_past_it_miss():
+    plan, values = decision_case([37.4, 49.9, 62.4, 99.9])
+    predictions = {1: {"decision": {"tt": (30.0, 40.0, 50.0, 80.0)}}}
+    lines = report.decision_section([plan], predictions, {("stage1", "tt"): values}, "make sizing")
+    text = "\n".join(lines)
+    assert "30 / 37, held" in text and "40 / 50, held" in text
+    assert "50 / 62, held" in text and "80 / 100, held" in text
+    plan, values = decision_case([37.6, 29.9, None, 100.1])
+    lines = report.decision_section([plan], predictions, {("stage1", "tt"): values}, "make sizing")
+    text = "\n".join(lines)
+    assert "30 / 38, missed" in text and "40 / 30, missed" in text and "50 / undecided, missed" in text
+    assert "80 / 100, missed" in text
+    assert "stage1 at tt, rising: predicted 30 ns, bench 38" in text
+    assert "most crossings 3" in text
+
+
+def test_a_cell_the_decision_bench_could_not_read_shows_its_reason():
+    from types import SimpleNamespace
+    plan = SimpleNamespace(index=1, iref=25.6e-6, cell="stage1")
+    lines = report.decision_section([plan], {1: {"decision": {}}}, {("stage1", "tt"): "simulation failed: x"},
+                                    "make sizing")
+    assert any("simulation failed: x" in line for line in lines)

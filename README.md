@@ -35,7 +35,7 @@ Two commands build and check everything:
     make          # installs adcgen if needed, then builds the tables, netlists, layouts and tiles under build/
     make check    # runs the tests and the sign-off
 
-`make sizing` remakes the sizing page of the doc folder, with the stage bench on the schematic and the extracted tiles, `make chain` runs the chain bench on adc8's schematic and remakes its tables in the design notes, and `make pictures` draws the pictures of the tiles.
+`make sizing` remakes the sizing page of the doc folder, with the stage bench and the decision bench on the schematic and the stage bench on the extracted tiles, `make comparator` runs the comparator study on stage 1 and remakes its tables in the design notes, `make chain` runs the chain bench on adc8's schematic and remakes its tables in the design notes, and `make pictures` draws the pictures of the tiles.
 
 `adcgen compile --stages N` writes build/spice/adcN.spice for a chain of 4 to 8 stages, with every subcircuit it uses, from the sized cells in build/spice. make compiles all five.
 
@@ -52,4 +52,4 @@ The flow needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit under `
 
 ### Layers
 
-The modules of adcgen are layered, and a module imports only modules of its own layer or below, in function bodies too. From the bottom up, the layers are kit, spice, the tables (gmid and drift), the design (cells, netlist, frontend, stagecell and sizing in that order, then bias and chain), the tiler (layout, tiles, layoutcheck and pictures), the benches and studies (stagebench, nodecap, mirrors, driftcell, mismatch, behaviour, chainbench and sampletime), report, which writes the pages that make writes, and cli on top. The table lives in tests/test_layers.py. It fails when a module imports one from a higher layer, when modules of one layer import each other in a circle, or when a module has no place in the table, so a new module gets its place there first.
+The modules of adcgen are layered, and a module imports only modules of its own layer or below, in function bodies too. From the bottom up, the layers are kit, spice, the tables (gmid and drift), the design (cells, netlist, frontend, stagecell, comparator and sizing in that order, then bias and chain), the tiler (layout, tiles, layoutcheck and pictures), the benches and studies (stagebench, nodecap, mirrors, driftcell, mismatch, behaviour, chainbench and sampletime, then decision, which runs the stage bench's cells), report, which writes the pages that make writes, and cli on top. The table lives in tests/test_layers.py. It fails when a module imports one from a higher layer, when modules of one layer import each other in a circle, or when a module has no place in the table, so a new module gets its place there first.
