@@ -38,8 +38,10 @@ TIME_STEP = "2n"
 # A longer largest step stalled the solver on IREF twice at tt; 10 ns keeps 3 to 10 samples per
 # ns where the bits switch.
 MAX_STEP = "10n"
-# A run that stalls anyway is run once more at this largest step, in a folder of its own
-RETRY_STEP = "5n"
+# A run that stalls anyway is run again at each of these largest steps in turn, each time in a
+# folder of its own. On the shifted-pair cells three runs stalled at the same instant at 10 and
+# 5 ns, and a probe of one of them passed that instant at 1 ns.
+RETRY_STEPS = ("5n", "1n")
 SUPPLY_STEP = 250e-9
 SUPPLY_TOP = 30e-6
 SUPPLY_HOLD = 400e-9
@@ -430,7 +432,7 @@ def finished(job, outcome, result):
     if isinstance(outcome, spice.SpiceError):
         result.failures.append(str(outcome))
         return None
-    if Path(job["rundir"]).name.endswith("_retry"):
+    if "_retry_" in Path(job["rundir"]).name:
         result.retried.append(Path(job["rundir"]).name)
     return read_waveform(Path(job["rundir"]) / WAVEFORM)
 
@@ -488,21 +490,38 @@ def read_supply(job, starts, values):
     return list(zip(values, supply_figures(time, current, starts, values)))
 
 
+def retry_folder(rundir, step):
+    return Path(f"{rundir}_retry_{step}")
+
+
+def retried_step(folder):
+    """The largest step of a retry folder's run, from its name."""
+    name = Path(folder).name
+    if "_retry_" not in name:
+        raise ChainError(f"{name} is not a retry folder")
+    step = name.rsplit("_retry_", 1)[1]
+    if step not in RETRY_STEPS:
+        raise ChainError(f"{name} names no largest step of the retries")
+    return step
+
+
 def run_jobs(work, jobs):
-    """Outcomes of the runs, each failed one run once more with a shorter largest step. A run
-    that passes on its second try is read from its second folder."""
+    """Outcomes of the runs, each failed one run again at each shorter largest step in turn until
+    it passes. A run that passes on a retry is read from that retry's folder."""
     outcomes = spice.run_many(work, workers=jobs, keep_failures=True)
-    again = [index for index, outcome in enumerate(outcomes) if isinstance(outcome, spice.SpiceError)]
-    retries = []
-    for index in again:
-        job = dict(work[index])
-        job["deck"] = job["deck"].replace(f" 0 {MAX_STEP} uic", f" 0 {RETRY_STEP} uic")
-        job["rundir"] = Path(f"{job['rundir']}_retry")
-        retries.append(job)
-    for index, job, outcome in zip(again, retries, spice.run_many(retries, workers=jobs, keep_failures=True)):
-        if not isinstance(outcome, spice.SpiceError):
-            work[index]["rundir"] = job["rundir"]
-            outcomes[index] = outcome
+    first = {index: Path(job["rundir"]) for index, job in enumerate(work)}
+    for step in RETRY_STEPS:
+        again = [index for index, outcome in enumerate(outcomes) if isinstance(outcome, spice.SpiceError)]
+        retries = []
+        for index in again:
+            job = dict(work[index])
+            job["deck"] = job["deck"].replace(f" 0 {MAX_STEP} uic", f" 0 {step} uic")
+            job["rundir"] = retry_folder(first[index], step)
+            retries.append(job)
+        for index, job, outcome in zip(again, retries, spice.run_many(retries, workers=jobs, keep_failures=True)):
+            if not isinstance(outcome, spice.SpiceError):
+                work[index]["rundir"] = job["rundir"]
+                outcomes[index] = outcome
     return outcomes
 
 
@@ -655,7 +674,7 @@ def figure_lines(results, supply=None):
         for miss in result.misses + result.failures:
             lines.append(f"chain.{corner}.miss = {miss}")
         for folder in result.retried:
-            lines.append(f"chain.{corner}.retried = {folder}, at a largest step of {RETRY_STEP}")
+            lines.append(f"chain.{corner}.retried = {folder}, at a largest step of {retried_step(folder)}")
     for value, current in supply or []:
         lines.append(f"chain.tt.supply.{value * 1e6:.2f}uA_ua = {current * 1e6:.1f}")
     if supply:

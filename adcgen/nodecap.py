@@ -205,10 +205,11 @@ def cell_texts(plan, netlists):
     return {cell.name: netlist.subcircuit(cell) for cell in stagecell.stage_cells(plan)}
 
 
-def run(plans, rundir, cells=None, netlists=None, corner="tt", jobs=2):
+def run(plans, rundir, cells=None, netlists=None, corner="tt", jobs=2, strict=True):
     """Capacitance in fF of IN, and of G where the stage has one, for every stage cell or the named
     ones. netlists, a folder such as build/extracted or a mapping of cell names to files, gives the
-    cell and its trim slice in place of the schematic. The 100 fF source at IIN is not included."""
+    cell and its trim slice in place of the schematic. The 100 fF source at IIN is not included.
+    Unless strict, a cell that cannot be measured gets the reason in place of its figures."""
     rundir = Path(rundir)
     chosen = [plan for plan in stagebench.distinct_plans(plans) if cells is None or plan.cell in cells]
     if not chosen:
@@ -250,7 +251,9 @@ def run(plans, rundir, cells=None, netlists=None, corner="tt", jobs=2):
                     sides.append(values)
             figures[plan.cell] = {f"{node}_ff": 1e15 * capacitance(sides, node) for node in measured_nodes(plan)}
         except NodecapError as error:
-            raise NodecapError(f"{plan.cell}: {error}") from None
+            if strict:
+                raise NodecapError(f"{plan.cell}: {error}") from None
+            figures[plan.cell] = str(error)
     return figures
 
 
@@ -261,10 +264,11 @@ SOURCE_FF = 100.0
 
 
 def held(plans, figures):
-    """Each measured node of each cell against its budget: (cell, node, total fF, budget fF, met)."""
+    """Each measured node of each cell against its budget: (cell, node, total fF, budget fF, met).
+    A cell whose figures are a reason instead is left out."""
     rows = []
     for plan in stagebench.distinct_plans(plans):
-        if plan.cell not in figures:
+        if not isinstance(figures.get(plan.cell), dict):
             continue
         budget = BUDGET_FF.get(plan.index, LATER_BUDGET_FF)
         for node in measured_nodes(plan):

@@ -105,13 +105,20 @@ def extracted_section(plans, predictions, bench, extracted, capacitances, comman
         source = nodecap.SOURCE_FF if plan.index == 1 and node == "IN" else 0.0
         predicted = predictions[plan.index]["input_cap_ff"] if node == ("IN" if plan.input_kind == "passive"
                                                                        else "G") else None
-        measured = schematic.get(cell, {}).get(f"{node.lower()}_ff")
+        measured = schematic.get(cell, {}).get(f"{node.lower()}_ff") if isinstance(schematic.get(cell), dict) else None
         rows.append([f"{cell} {node}", "-" if predicted is None else f"{predicted:.0f}",
                      "-" if measured is None else f"{measured + source:.0f}", f"{total:.0f}", f"{budget:.0f}",
                      "met" if met else "missed"])
+    for cell, reason in sorted({**unmeasured(schematic), **unmeasured(layout)}.items()):
+        rows.append([cell, "-", "-", f"not measured: {reason}", "-", "not measured"])
     lines += list_table(["node", "predicted (fF)", "schematic (fF)", "extracted (fF)", "budget (fF)", "budget"],
                         rows) + [""]
     return lines
+
+
+def unmeasured(figures):
+    """Cells whose node capacitances could not be measured, with the reason."""
+    return {cell: value for cell, value in figures.items() if isinstance(value, str)}
 
 
 # Decision bench
@@ -138,9 +145,7 @@ def held(predicted, measured):
 def decision_section(plans, predictions, results, command):
     """Every cell's decision times at its carry current, predicted beside the bench, and the
     crossings of VDD/2 in every step."""
-    cells = {}
-    for plan in plans:
-        cells.setdefault(plan.cell, plan)
+    cells = {plan.cell: plan for plan in stagebench.distinct_plans(plans)}
     lines = ["Decision bench", "--------------", "",
              f"``{command}`` also runs the decision bench (adcgen.decision) on every cell at tt and ss_hot,",
              "with the trim slice, the input block and the next stage attached. Two slow ramps find the",
@@ -256,9 +261,9 @@ def write_sizing(args):
         extracted = stagebench.run(plans, Path(args.rundir) / "extracted", cells=cells, jobs=args.jobs,
                                    strict=False, netlists=args.extracted)
         capacitances = (nodecap.run(plans, Path(args.rundir) / "nodecap" / "schematic", cells=cells,
-                                    jobs=min(args.jobs, 3)),
+                                    jobs=min(args.jobs, 3), strict=False),
                         nodecap.run(plans, Path(args.rundir) / "nodecap" / "extracted", cells=cells,
-                                    netlists=args.extracted, jobs=min(args.jobs, 3)))
+                                    netlists=args.extracted, jobs=min(args.jobs, 3), strict=False))
         extracted_lines = extracted_section(plans, predictions, bench, extracted, capacitances, "make sizing")
     text = sizing_page(plans, predictions, bench, sections, slices=slices, extracted_lines=extracted_lines,
                        decision_lines=decision_lines)
@@ -407,8 +412,8 @@ def chain_section(results, supply, estimate, feeds, command):
     for corner in corners:
         result = results[corner]
         notes += [f"{corner}: {text}" for text in result.misses + result.failures]
-        notes += [f"{corner}: {folder.removesuffix('_retry')} stalled and ran again at a largest step of "
-                  f"{chainbench.RETRY_STEP} in {folder}" for folder in result.retried]
+        notes += [f"{corner}: {folder.rsplit('_retry_', 1)[0]} stalled and ran again at a largest step of "
+                  f"{chainbench.retried_step(folder)} in {folder}" for folder in result.retried]
     if notes:
         lines += ["Misses and runs of note:", ""] + [f"* {note}" for note in notes] + [""]
     return lines + [CHAIN_END]

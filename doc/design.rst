@@ -304,15 +304,15 @@ Copy B's steering switches were single PMOS devices at first. Near the residue l
 ss, X falls to 1.4 V, a PMOS with its body at VDD no longer conducts, and copy B's drain collapsed.
 Both switches are transmission gates now.
 
-``make sizing`` reads every cell at tt and ss_hot. The band where the bit toggles is now 0 to 40 nA,
+``make sizing`` reads every cell at tt and ss_hot. With the shifted pair the bit no longer toggles on any cell,
 and a(k), c(k) and R(k) of every cell lie within 0.12 % of ideal, R(k) at the middle trim code.
-Copy B's offset is at most 0.11 LSB of the stage's output. The comparator offset is 9 to 23 nA,
-within the budget of every stage, but it depends on how fast the threshold ramps run: ramps five
+Copy B's offset is at most 0.11 LSB of the stage's output. The comparator offset is 3 to 32 nA,
+within the budget of every stage (2^(k-1) x 25 nA), but it depends on how fast the threshold ramps run: ramps five
 times as fast read stage 1 at 41 nA. Part of it is therefore the comparator's lag, which differs
 between rising and falling inputs.
 
-Settling misses its lines. Stage 1 takes 84 ns at ss_hot against 90 ns, but stage 2 takes 112 ns
-against 35 ns and stage 3 197 ns, where stages 3 to 8 together have 30 ns. Stage 3's units are
+Settling misses its lines. Stage 1 takes 93 ns at ss_hot against 90 ns, and stage 2 takes 111 ns
+against 35 ns and stage 3 195 ns, where stages 3 to 8 together have 30 ns. Stage 3's units are
 sized for matching at a pedestal of 800 nA. We tried two changes in stage bench runs on a changed
 plan, neither kept in the tool. A pedestal of Iref/8 on stages 3 and 4 brought
 stage 3 to 118 ns at tt and 141 ns at ss_hot only, as the units grew with the carry current, so
@@ -386,47 +386,47 @@ comparison node, in ns, with the most crossings of VDD/2 by the bit in any step.
 
 Stage 1 at ss_hot:
 
-==========================================  =====================  =========  ==================  =====================  =========
-candidate                                   100 nA                 50 nA      100 nA after large  50 nA after large      crossings
-==========================================  =====================  =========  ==================  =====================  =========
-first cell                                  233 / 140              323 / 202  350 / 84            462 / 89               3
-cascoded first inverter                     268 / 154              368 / 221  396 / 89            518 / 93               3
-smaller comparison node                     126 / 65               185 / 99   72 / 52             162 / 55               3
-common-gate input                           undecided / undecided  987 / 972  undecided / 999     undecided / undecided  13
-class-AB pair                               119 / 15               147 / 68   956 / 57            undecided / 417        9
-class-AB pair, standing current taken back  119 / 17               147 / 68   957 / 56            undecided / 417        9
-shifted pair (chosen)                       35 / 38                46 / 52    130 / 36            165 / 37               3
-==========================================  =====================  =========  ==================  =====================  =========
+==========================================  ===============  ===============  ==================  =================  =========
+candidate                                   100 nA           50 nA            100 nA after large  50 nA after large  crossings
+==========================================  ===============  ===============  ==================  =================  =========
+first cell                                  234 / 140        324 / 202        350 / 86            462 / 92           3
+cascoded first inverter                     268 / 154        368 / 221        396 / 92            519 / 95           3
+smaller comparison node                     126 / 66         185 / 99         72 / 53             162 / 57           3
+common-gate input                           undecided / 967  undecided / 996  undecided / 904     undecided / 870    12
+class-AB pair                               119 / 17         147 / 68         958 / 57            undecided / 417    9
+class-AB pair, standing current taken back  119 / 19         147 / 69         959 / 57            undecided / 417    9
+shifted pair (chosen)                       36 / 38          46 / 52          130 / 37            165 / 38           3
+==========================================  ===============  ===============  ==================  =================  =========
 
 Stage 1 at tt:
 
 ==========================================  ===============  ===============  ==================  =================  =========
 candidate                                   100 nA           50 nA            100 nA after large  50 nA after large  crossings
 ==========================================  ===============  ===============  ==================  =================  =========
-first cell                                  215 / 116        311 / 179        307 / 70            424 / 76           3
-cascoded first inverter                     285 / 140        398 / 217        395 / 81            540 / 86           3
-smaller comparison node                     119 / 56         185 / 140        56 / 39             56 / 93            3
-common-gate input                           undecided / 989  undecided / 971  undecided / 920     undecided / 951    18
-class-AB pair                               99 / 253         135 / undecided  987 / 381           undecided / 380    15
-class-AB pair, standing current taken back  99 / 252         135 / undecided  985 / 381           undecided / 380    15
+first cell                                  215 / 116        311 / 179        307 / 71            424 / 77           3
+cascoded first inverter                     285 / 140        398 / 217        395 / 82            540 / 89           3
+smaller comparison node                     119 / 57         185 / 140        56 / 40             56 / 93            3
+common-gate input                           undecided / 993  undecided / 982  undecided / 935     undecided / 894    18
+class-AB pair                               99 / 256         135 / undecided  994 / 380           undecided / 379    15
+class-AB pair, standing current taken back  99 / 255         135 / undecided  992 / 379           undecided / 378    15
 shifted pair (chosen)                       36 / 32          52 / 46          104 / 28            141 / 28           3
 ==========================================  ===============  ===============  ==================  =================  =========
 
-Static figures of stage 1, tt / ss_hot: the comparator offset (budget 25 nA), the residue
-error at +100 nA, the band where the bit toggles on the threshold ramps, and the stage's
-largest supply at 1.3 Iref:
+Static figures of stage 1, tt / ss_hot: the comparator offset from the stage bench (budget
+25 nA), the residue at the end of the +100 nA hold less that net current, the band where the
+bit toggles on the threshold ramps, and the stage's largest supply at 1.3 Iref:
 
-==========================================  ==============  ===================  ================  ===========
-candidate                                   offset (nA)     residue error (nA)   toggle band (nA)  supply (uA)
-==========================================  ==============  ===================  ================  ===========
-first cell                                  +23 / +16       +26.7 / +19.4        0 / 0             216 / 213
-cascoded first inverter                     +29 / +19       +32.9 / +22.4        0 / 0             216 / 213
-smaller comparison node                     +20 / +14       +23.3 / +16.7        3 / 3             216 / 213
-common-gate input                           +14769 / +1463  +26050.5 / +25761.4  248 / 255         218 / 214
-class-AB pair                               +33 / +16       +44.9 / +27.8        18 / 7            217 / 213
-class-AB pair, standing current taken back  +5 / -10        +17.3 / +1.5         18 / 7            217 / 213
-shifted pair (chosen)                       +12 / +4        +14.0 / +4.5         0 / 0             228 / 219
-==========================================  ==============  ===================  ================  ===========
+==========================================  =============  =====================  ================  ===========
+candidate                                   offset (nA)    residue less net (nA)  toggle band (nA)  supply (uA)
+==========================================  =============  =====================  ================  ===========
+first cell                                  +23 / +16      +26.7 / +19.4          0 / 0             216 / 213
+cascoded first inverter                     +29 / +19      +32.9 / +22.4          0 / 0             216 / 213
+smaller comparison node                     +20 / +14      +23.3 / +16.7          3 / 3             216 / 213
+common-gate input                           +8244 / +1234  +25872.0 / +25754.7    248 / 248         218 / 214
+class-AB pair                               +33 / +16      +45.1 / +27.8          18 / 7            217 / 213
+class-AB pair, standing current taken back  +5 / -10       +17.3 / +1.5           18 / 7            217 / 213
+shifted pair (chosen)                       +12 / +4       +14.0 / +4.5           0 / 0             228 / 219
+==========================================  =============  =====================  ================  ===========
 
 Common-gate input at 3.0 V and ss_hot: the comparison node is held at 1.18 V, and S may lie from 1.31 V
 (common-gate device in saturation) to 2.38 V (its source in saturation), about the inverter's trip point at 1.59 V.
@@ -468,7 +468,7 @@ ss_hot, of which the last is the cell of the tables:
    1.3 mV and recovered over some 20 ns. At gm/ID = 4 that adds 130 nA to the Iref copy at the
    comparison node. The source was the dump's cap device, whose gate was IREF and whose channel charge
    changes as copy B enters or leaves the dump. It now has a gate diode of its own.
-#. With the first inverter at 0.5 um: 35 to 38 ns at 100 nA and 46 to 52 ns at 50 nA at ss_hot,
+#. With the first inverter at 0.5 um: 36 to 38 ns at 100 nA and 46 to 52 ns at 50 nA at ss_hot,
    with single crossings.
 
 The steps from zero input to the carry levels still cross VDD/2 three times on stage 1, and take
@@ -494,7 +494,28 @@ comparison node, 5.1 fF of Miller coupling, 4.3 fF at T, 43 uS of gm, a band fro
 a trip point at 1.57 V and 6.1 ns of input lag. By hand, T's 0.36 V from the lower edge to the trip
 point take 0.36 V x 5.1 fF / 100 nA = 18.4 ns once the Miller coupling limits the slope, plus
 C_T (C_A + C_m) / (gm C_m) = 1.0 ns to reach that slope, plus 1.6 ns of logic, 21 ns in all. The
-model's integration gives 24 ns without the input lag and 33 ns with it, against 35 ns on the bench.
+model's integration gives 24 ns without the input lag and 33 ns with it, against 36 ns on the bench.
+
+On the chain
+~~~~~~~~~~~~
+
+On the decision bench stage 1 meets both lines at ss_hot. On the chain (section The chain) it
+decides 100 nA at the 127/128 carry in 29 to 46 ns from below and in 64 to 75 ns from above at
+tt, ff_cold, sf_cold and fs_hot, but at ss_hot it takes 116 ns from below, and the steps from full
+scale and from zero into the level above the carry do not settle. We wrote out the nodes of stages
+1 and 2 on a deck of the chain bench at ss_hot that steps from full scale to that level, and on
+one that powers up with the input already there. Powered up there, the bit comes up 1 and stays,
+at 3.0 V and at 3.3 V. From
+full scale the residue first falls to zero, and stage 2's flipped voltage follower moves its gate
+to the zero-current state, 2.04 V. Stage 1's bit then overshoots to 0, as it did after large steps
+on the decision bench, and copy B brings its 25.5 uA onto stage 2's input faster than that gate
+can follow. Stage 2's input falls to 0.2 V within 12 ns, copy B and its cascode leave saturation,
+and stage 1's mirror gate G rises by 5 mV, which is about 1 uA more on copy A. The bit returns to
+1, copy B recovers, G falls back, and the bit falls again. This repeats every 50 ns for the whole
+hold, which is the kick of design review C1, reached through the next stage's input rather than
+through turning copy B down. Stage 2's input block, which the next release rebuilds as an x1
+cell, has to hold its input above about 1 V for a step of Iref, or stage 1's bit must not
+overshoot after a large step. Neither is done here, and the line stays open.
 
 Stage tiles and trim slices
 ---------------------------
@@ -794,143 +815,143 @@ These tables come from ``make chain`` on build/spice/adc8.spice.
 
 Levels, as input (uA) / expected code / distance to the nearest measured transition (LSB):
 
-===========  =========================  ===================  =========================  =========================  =========================
-level        tt                         ss_hot               ff_cold                    sf_cold                    fs_hot
-===========  =========================  ===================  =========================  =========================  =========================
-0            0.000 / 0 / 0.29 close     0.000 / 0 / 0.46     0.000 / 0 / 0.21 close     0.000 / 0 / 0.35 close     0.000 / 0 / 0.26 close
-code 10      0.984 / 10 / 0.50          1.002 / 10 / 0.50    0.975 / 10 / 0.50          0.989 / 10 / 0.50          0.979 / 10 / 0.49
-code 35      3.487 / 35 / 0.50          3.505 / 35 / 0.50    3.480 / 35 / 0.50          3.491 / 35 / 0.50          3.484 / 35 / 0.50
-code 70      6.997 / 70 / 0.49          7.013 / 70 / 0.50    6.990 / 70 / 0.49          7.000 / 70 / 0.50          6.993 / 70 / 0.49
-code 105     10.500 / 105 / 0.51        10.517 / 105 / 0.51  10.494 / 105 / 0.50        10.503 / 105 / 0.50        10.499 / 105 / 0.51
-code 175     17.504 / 175 / 0.52        17.519 / 175 / 0.51  17.505 / 175 / 0.53        17.506 / 175 / 0.52        17.505 / 175 / 0.52
-code 210     21.015 / 210 / 0.49        21.028 / 210 / 0.50  21.015 / 210 / 0.49        21.015 / 210 / 0.50        21.015 / 210 / 0.49
-full scale   25.518 / 255 / 0.50        25.533 / 255 / 0.50  25.521 / 255 / 0.50        25.519 / 255 / 0.50        25.519 / 255 / 0.50
-63 (carry)   6.303 / 63 / 0.50          6.318 / 63 / 0.50    6.300 / 63 / 0.50          6.305 / 63 / 0.50          6.302 / 63 / 0.50
-64 (carry)   6.403 / 64 / 0.42          6.418 / 64 / 0.43    6.400 / 64 / 0.39 close    6.405 / 64 / 0.44          6.402 / 64 / 0.40 close
-127 (carry)  12.718 / 127 / 0.50        12.714 / 127 / 0.45  12.724 / 127 / 0.50        12.713 / 127 / 0.50        12.724 / 127 / 0.50
-128 (carry)  12.818 / 128 / 0.29 close  12.814 / 128 / 0.46  12.824 / 128 / 0.22 close  12.813 / 128 / 0.38 close  12.824 / 128 / 0.20 close
-191 (carry)  19.118 / 191 / 0.50        19.129 / 191 / 0.50  19.122 / 191 / 0.50        19.118 / 191 / 0.50        19.120 / 191 / 0.50
-192 (carry)  19.218 / 192 / 0.42        19.229 / 192 / 0.43  19.222 / 192 / 0.39 close  19.218 / 192 / 0.44        19.220 / 192 / 0.40 close
-===========  =========================  ===================  =========================  =========================  =========================
+===========  =========================  =========================  =========================  =========================  =========================
+level        tt                         ss_hot                     ff_cold                    sf_cold                    fs_hot
+===========  =========================  =========================  =========================  =========================  =========================
+0            0.000 / 0 / 0.30 close     0.000 / 0 / 0.47           0.000 / 0 / 0.21 close     0.000 / 0 / 0.36 close     0.000 / 0 / 0.25 close
+code 10      0.984 / 10 / 0.50          1.002 / 10 / 0.51          0.975 / 10 / 0.50          0.989 / 10 / 0.50          0.979 / 10 / 0.50
+code 35      3.488 / 35 / 0.50          3.507 / 35 / 0.51          3.480 / 35 / 0.50          3.492 / 35 / 0.50          3.484 / 35 / 0.51
+code 70      6.992 / 70 / 0.50          7.009 / 70 / 0.51          6.985 / 70 / 0.50          6.996 / 70 / 0.50          6.988 / 70 / 0.50
+code 105     10.497 / 105 / 0.50        10.515 / 105 / 0.50        10.490 / 105 / 0.50        10.501 / 105 / 0.50        10.496 / 105 / 0.50
+code 175     17.507 / 175 / 0.53        17.523 / 175 / 0.53        17.507 / 175 / 0.53        17.509 / 175 / 0.52        17.508 / 175 / 0.53
+code 210     21.012 / 210 / 0.50        21.027 / 210 / 0.51        21.011 / 210 / 0.50        21.013 / 210 / 0.50        21.013 / 210 / 0.50
+full scale   25.519 / 255 / 0.50        25.539 / 255 / 0.50        25.519 / 255 / 0.50        25.520 / 255 / 0.50        25.520 / 255 / 0.50
+63 (carry)   6.302 / 63 / 0.50          6.318 / 63 / 0.50          6.297 / 63 / 0.50          6.306 / 63 / 0.50          6.299 / 63 / 0.50
+64 (carry)   6.402 / 64 / 0.40 close    6.418 / 64 / 0.40 close    6.397 / 64 / 0.38 close    6.406 / 64 / 0.40 close    6.399 / 64 / 0.39 close
+127 (carry)  12.709 / 127 / 0.50        12.661 / 127 / 0.06 close  12.717 / 127 / 0.50        12.704 / 127 / 0.49        12.717 / 127 / 0.50
+128 (carry)  12.809 / 128 / 0.40 close  12.761 / 128 / 0.10 close  12.817 / 128 / 0.30 close  12.804 / 128 / 0.48        12.817 / 128 / 0.30 close
+191 (carry)  19.119 / 191 / 0.50        19.132 / 191 / 0.50        19.120 / 191 / 0.50        19.120 / 191 / 0.50        19.119 / 191 / 0.50
+192 (carry)  19.219 / 192 / 0.40 close  19.232 / 192 / 0.40        19.220 / 192 / 0.38 close  19.220 / 192 / 0.40 close  19.219 / 192 / 0.39 close
+===========  =========================  =========================  =========================  =========================  =========================
 
 Worst step, the longest settling of each bit over all steps (ns), the steps in which a bit
 crossed VDD/2 more than once, and the steps whose code was wrong at the end of the hold:
 
-=======  ==========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
-corner   worst step  ns   B7   B6   B5   B4   B3   B2   B1   B0   chatter  failed
-=======  ==========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
-tt       0 to 128c   599  287  307  316  313  377  420  480  599  70       0
-ss_hot   0 to 128c   675  323  346  357  356  431  485  557  675  72       0
-ff_cold  0 to 128c   558  259  276  284  314  312  380  436  558  70       0
-sf_cold  0 to 128c   516  249  267  274  277  330  370  422  516  70       0
-fs_hot   0 to 128c   738  326  348  357  353  434  487  567  738  70       0
-=======  ==========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
+=======  ===========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
+corner   worst step   ns   B7   B6   B5   B4   B3   B2   B1   B0   chatter  failed
+=======  ===========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
+tt       0 to 128c    465  169  185  208  210  264  308  365  465  83       0
+ss_hot   0 to 192c    509  116  184  204  213  267  316  390  509  84       5
+ff_cold  255 to 128c  382  121  143  157  182  191  239  290  382  82       0
+sf_cold  0 to 192c    378  115  144  160  170  207  243  294  378  84       1
+fs_hot   0 to 128c    595  198  218  242  220  311  368  445  595  82       0
+=======  ===========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
 
 Decision time of the deciding stage's bit on each carry step (ns):
 
-============  ===  ======  =======  =======  ======
-step          tt   ss_hot  ff_cold  sf_cold  fs_hot
-============  ===  ======  =======  =======  ======
-63c to 64c    98   121     83       94       105
-64c to 63c    119  138     105      113      128
-127c to 128c  210  228     191      185      227
-128c to 127c  117  142     100      117      122
-191c to 192c  93   115     79       89       99
-192c to 191c  114  132     101      108      122
-============  ===  ======  =======  =======  ======
+============  ==  ======  =======  =======  ======
+step          tt  ss_hot  ff_cold  sf_cold  fs_hot
+============  ==  ======  =======  =======  ======
+63c to 64c    45  55      39       43       49
+64c to 63c    43  50      41       38       52
+127c to 128c  36  116     37       29       46
+128c to 127c  70  nan     64       69       75
+191c to 192c  39  48      33       37       41
+192c to 191c  38  44      36       32       45
+============  ==  ======  =======  =======  ======
 
 Settling of every step (ns), with the most crossings of any one bit in brackets:
 
-============  =======  ========  =======  =======  =======
-step          tt       ss_hot    ff_cold  sf_cold  fs_hot
-============  =======  ========  =======  =======  =======
-10 to 35      158 (2)  202 (3)   167 (4)  147 (4)  242 (5)
-10 to 70      246 (6)  306 (6)   209 (5)  226 (6)  289 (6)
-10 to 105     204 (4)  268 (5)   169 (2)  185 (4)  242 (4)
-10 to 175     203 (3)  266 (5)   230 (5)  181 (4)  241 (3)
-10 to 210     244 (4)  298 (6)   233 (4)  222 (4)  281 (4)
-35 to 10      195 (5)  230 (5)   162 (4)  176 (5)  232 (5)
-35 to 70      237 (5)  298 (5)   205 (5)  219 (5)  276 (5)
-35 to 105     165 (4)  236 (4)   172 (3)  157 (4)  208 (4)
-35 to 175     186 (5)  250 (5)   201 (5)  166 (5)  245 (5)
-35 to 210     232 (4)  287 (4)   219 (4)  211 (4)  269 (4)
-70 to 10      155 (4)  200 (4)   133 (4)  139 (4)  184 (4)
-70 to 35      165 (4)  217 (4)   171 (6)  150 (4)  194 (4)
-70 to 105     161 (3)  223 (5)   131 (3)  148 (3)  192 (5)
-70 to 175     244 (5)  230 (5)   166 (3)  156 (5)  200 (5)
-70 to 210     217 (4)  280 (6)   203 (4)  201 (4)  253 (4)
-105 to 10     187 (5)  229 (5)   165 (5)  169 (5)  235 (5)
-105 to 35     160 (3)  212 (4)   163 (3)  144 (3)  189 (3)
-105 to 70     195 (5)  243 (5)   170 (5)  179 (5)  230 (5)
-105 to 175    229 (4)  214 (5)   83 (2)   143 (4)  180 (4)
-105 to 210    193 (3)  251 (5)   181 (3)  177 (3)  225 (3)
-175 to 10     200 (6)  241 (7)   172 (6)  180 (6)  237 (6)
-175 to 35     183 (5)  248 (6)   155 (6)  165 (6)  220 (5)
-175 to 70     268 (7)  336 (7)   233 (5)  247 (7)  313 (7)
-175 to 105    220 (5)  301 (6)   193 (4)  210 (5)  271 (4)
-175 to 210    180 (4)  234 (5)   166 (4)  163 (4)  210 (4)
-210 to 10     180 (4)  197 (4)   165 (6)  163 (4)  215 (4)
-210 to 35     190 (6)  207 (4)   146 (4)  166 (6)  227 (6)
-210 to 70     267 (6)  336 (6)   225 (6)  245 (6)  312 (6)
-210 to 105    222 (5)  306 (5)   193 (3)  212 (5)  273 (4)
-210 to 175    215 (4)  187 (4)   185 (3)  189 (4)  163 (4)
-0 to 10       208 (4)  274 (4)   185 (3)  189 (4)  255 (4)
-10 to 0       320 (6)  370 (6)   304 (8)  274 (6)  426 (6)
-0 to 35       218 (5)  225 (3)   179 (5)  191 (5)  261 (5)
-35 to 0       344 (9)  399 (9)   326 (7)  296 (9)  455 (9)
-0 to 70       257 (6)  319 (6)   221 (5)  235 (6)  301 (6)
-70 to 0       337 (6)  390 (6)   321 (8)  290 (6)  446 (8)
-0 to 105      280 (5)  363 (7)   230 (3)  254 (5)  326 (5)
-105 to 0      346 (9)  396 (9)   329 (6)  298 (9)  451 (7)
-0 to 175      212 (5)  269 (5)   238 (5)  190 (5)  252 (5)
-175 to 0      349 (7)  401 (9)   332 (7)  301 (7)  458 (7)
-0 to 210      248 (4)  304 (6)   240 (5)  228 (4)  289 (4)
-210 to 0      340 (8)  389 (8)   327 (7)  294 (8)  448 (8)
-0 to 255      78 (1)   98 (1)    67 (1)   69 (1)   94 (1)
-255 to 0      335 (7)  383 (9)   326 (7)  294 (7)  435 (7)
-0 to 63c      299 (5)  242 (5)   169 (5)  175 (5)  336 (5)
-63c to 0      351 (9)  406 (9)   333 (7)  303 (9)  461 (9)
-0 to 64c      344 (6)  430 (10)  309 (6)  306 (8)  434 (8)
-64c to 0      330 (6)  379 (6)   314 (8)  283 (6)  436 (6)
-0 to 127c     139 (3)  185 (3)   111 (3)  125 (3)  164 (3)
-127c to 0     344 (9)  398 (9)   330 (7)  300 (9)  451 (7)
-0 to 128c     599 (8)  675 (12)  558 (6)  516 (8)  738 (8)
-128c to 0     325 (6)  361 (4)   316 (6)  280 (4)  431 (6)
-0 to 191c     166 (3)  206 (3)   240 (7)  149 (3)  193 (3)
-191c to 0     350 (9)  402 (9)   333 (7)  302 (9)  459 (9)
-0 to 192c     467 (8)  588 (10)  380 (6)  430 (8)  556 (8)
-192c to 0     333 (6)  376 (6)   321 (6)  286 (6)  438 (8)
-255 to 10     189 (6)  209 (5)   168 (6)  173 (6)  226 (6)
-10 to 255     67 (1)   85 (1)    57 (1)   60 (1)   81 (1)
-255 to 35     185 (6)  200 (4)   144 (4)  164 (6)  219 (6)
-35 to 255     55 (1)   70 (1)    46 (1)   48 (1)   66 (1)
-255 to 70     267 (7)  337 (7)   230 (5)  246 (7)  312 (7)
-70 to 255     60 (1)   77 (1)    51 (1)   54 (1)   72 (1)
-255 to 105    222 (5)  304 (6)   193 (4)  211 (5)  273 (5)
-105 to 255    47 (1)   62 (1)    40 (1)   42 (1)   58 (1)
-255 to 175    210 (4)  182 (4)   178 (4)  183 (4)  160 (4)
-175 to 255    35 (1)   46 (1)    30 (1)   32 (1)   41 (1)
-255 to 210    153 (4)  200 (5)   146 (5)  139 (4)  181 (4)
-210 to 255    52 (1)   69 (1)    43 (1)   46 (1)   63 (1)
-255 to 63c    298 (6)  251 (6)   168 (6)  179 (6)  341 (6)
-63c to 255    45 (1)   60 (1)    37 (1)   40 (1)   54 (1)
-255 to 64c    355 (9)  449 (11)  316 (7)  317 (9)  446 (9)
-64c to 255    67 (1)   176 (3)   57 (1)   60 (1)   80 (1)
-255 to 127c   131 (4)  164 (4)   118 (4)  136 (4)  144 (4)
-127c to 255   30 (1)   41 (1)    23 (1)   26 (1)   35 (1)
-255 to 128c   311 (9)  348 (9)   314 (7)  276 (9)  415 (9)
-128c to 255   74 (1)   94 (1)    63 (1)   66 (1)   89 (1)
-255 to 191c   132 (4)  159 (4)   122 (6)  133 (6)  262 (4)
-191c to 255   28 (1)   37 (1)    23 (1)   25 (1)   32 (1)
-255 to 192c   295 (7)  365 (7)   265 (7)  260 (7)  375 (7)
-192c to 255   65 (1)   180 (3)   55 (1)   59 (1)   78 (1)
-63c to 64c    373 (7)  468 (7)   331 (7)  338 (7)  458 (7)
-64c to 63c    162 (1)  198 (1)   139 (1)  151 (1)  181 (1)
-127c to 128c  519 (7)  584 (9)   490 (7)  452 (9)  643 (7)
-128c to 127c  182 (1)  224 (1)   155 (1)  174 (1)  199 (1)
-191c to 192c  367 (7)  461 (7)   325 (7)  334 (7)  452 (7)
-192c to 191c  156 (1)  192 (1)   135 (1)  146 (1)  175 (1)
-============  =======  ========  =======  =======  =======
+============  ========  ===========  ========  =========  ========
+step          tt        ss_hot       ff_cold   sf_cold    fs_hot
+============  ========  ===========  ========  =========  ========
+10 to 35      122 (2)   166 (3)      134 (5)   112 (2)    145 (3)
+10 to 70      223 (5)   278 (5)      191 (6)   205 (5)    262 (7)
+10 to 105     203 (6)   255 (6)      153 (6)   189 (7)    225 (5)
+10 to 175     180 (5)   162 (4)      169 (6)   163 (5)    212 (6)
+10 to 210     224 (6)   271 (8)      209 (5)   203 (5)    263 (5)
+35 to 10      184 (5)   238 (5)      152 (4)   169 (5)    217 (5)
+35 to 70      205 (5)   262 (5)      175 (7)   191 (5)    239 (7)
+35 to 105     171 (6)   215 (4)      127 (6)   153 (6)    201 (6)
+35 to 175     136 (7)   179 (5)      113 (7)   123 (5)    165 (7)
+35 to 210     210 (6)   260 (6)      190 (6)   190 (6)    248 (6)
+70 to 10      186 (6)   239 (6)      154 (6)   170 (6)    219 (6)
+70 to 35      105 (2)   144 (3)      92 (2)    95 (2)     123 (3)
+70 to 105     155 (3)   211 (5)      132 (5)   142 (3)    179 (3)
+70 to 175     127 (3)   164 (5)      165 (3)   113 (3)    150 (3)
+70 to 210     189 (4)   239 (6)      180 (6)   171 (4)    224 (4)
+105 to 10     197 (6)   251 (6)      164 (5)   182 (7)    231 (6)
+105 to 35     154 (5)   188 (5)      138 (3)   141 (5)    186 (5)
+105 to 70     184 (5)   236 (5)      157 (5)   171 (5)    215 (5)
+105 to 175    115 (3)   150 (3)      96 (3)    110 (3)    134 (3)
+105 to 210    165 (5)   211 (7)      157 (5)   151 (5)    196 (3)
+175 to 10     198 (9)   253 (7)      164 (6)   182 (7)    232 (9)
+175 to 35     160 (6)   201 (6)      142 (6)   144 (6)    194 (6)
+175 to 70     212 (6)   268 (6)      180 (6)   196 (6)    247 (7)
+175 to 105    194 (7)   249 (6)      169 (7)   178 (7)    222 (7)
+175 to 210    145 (4)   186 (5)      138 (4)   134 (4)    170 (4)
+210 to 10     195 (6)   250 (8)      163 (6)   178 (6)    230 (6)
+210 to 35     105 (4)   189 (5)      93 (4)    105 (4)    185 (4)
+210 to 70     204 (4)   257 (6)      184 (7)   195 (5)    231 (6)
+210 to 105    186 (6)   245 (7)      141 (5)   177 (6)    210 (6)
+210 to 175    89 (4)    124 (4)      68 (3)    79 (3)     107 (4)
+0 to 10       208 (4)   272 (4)      178 (4)   190 (4)    251 (4)
+10 to 0       309 (6)   355 (6)      295 (8)   265 (6)    411 (6)
+0 to 35       141 (3)   189 (3)      146 (5)   129 (3)    166 (3)
+35 to 0       333 (5)   384 (5)      318 (5)   287 (5)    441 (5)
+0 to 70       236 (5)   295 (5)      205 (6)   217 (5)    278 (6)
+70 to 0       335 (8)   386 (8)      319 (8)   288 (8)    442 (8)
+0 to 105      217 (6)   289 (6)      166 (6)   200 (6)    252 (6)
+105 to 0      339 (7)   391 (8)      324 (6)   293 (7)    445 (7)
+0 to 175      194 (5)   162 (5)      192 (5)   184 (5)    226 (3)
+175 to 0      343 (9)   395 (9)      327 (7)   296 (9)    451 (9)
+0 to 210      230 (6)   277 (7)      215 (4)   208 (6)    269 (5)
+210 to 0      342 (8)   392 (10)     325 (6)   294 (8)    447 (6)
+0 to 255      100 (3)   135 (3)      72 (1)    90 (3)     98 (1)
+255 to 0      337 (9)   385 (11)     325 (7)   293 (9)    438 (9)
+0 to 63c      204 (5)   274 (3)      188 (7)   180 (5)    286 (5)
+63c to 0      339 (9)   391 (9)      323 (7)   293 (9)    446 (7)
+0 to 64c      328 (8)   469 (10)     297 (8)   292 (8)    415 (6)
+64c to 0      333 (8)   384 (8)      316 (6)   286 (8)    439 (8)
+0 to 127c     189 (7)   fails (126)  149 (6)   177 (9)    221 (5)
+127c to 0     340 (9)   392 (8)      325 (7)   296 (8)    445 (9)
+0 to 128c     465 (12)  fails (63)   349 (10)  301 (8)    595 (12)
+128c to 0     340 (6)   390 (9)      325 (6)   293 (8)    450 (6)
+0 to 191c     114 (3)   293 (5)      103 (2)   101 (3)    262 (3)
+191c to 0     343 (9)   395 (9)      327 (9)   298 (9)    450 (9)
+0 to 192c     418 (8)   509 (10)     380 (6)   378 (8)    509 (8)
+192c to 0     339 (8)   391 (8)      324 (8)   296 (8)    446 (8)
+255 to 10     198 (6)   229 (5)      168 (6)   184 (6)    230 (6)
+10 to 255     97 (3)    123 (3)      73 (3)    77 (3)     98 (3)
+255 to 35     139 (6)   166 (6)      145 (5)   125 (6)    177 (6)
+35 to 255     73 (3)    93 (3)       65 (3)    66 (3)     89 (3)
+255 to 70     206 (6)   256 (6)      183 (6)   196 (6)    235 (7)
+70 to 255     69 (1)    85 (1)       68 (2)    62 (1)     83 (1)
+255 to 105    183 (7)   239 (7)      172 (5)   167 (7)    205 (7)
+105 to 255    60 (2)    75 (3)       53 (2)    54 (2)     72 (2)
+255 to 175    141 (4)   142 (4)      140 (6)   140 (4)    144 (4)
+175 to 255    63 (3)    83 (3)       54 (3)    57 (3)     74 (3)
+255 to 210    137 (4)   178 (5)      117 (4)   125 (4)    160 (4)
+210 to 255    155 (3)   59 (1)       139 (5)   120 (3)    193 (3)
+255 to 63c    168 (6)   227 (4)      184 (4)   153 (6)    231 (4)
+63c to 255    68 (2)    86 (2)       61 (2)    61 (2)     82 (2)
+255 to 64c    305 (9)   435 (9)      281 (7)   324 (11)   435 (9)
+64c to 255    72 (1)    173 (3)      64 (1)    65 (1)     86 (1)
+255 to 127c   138 (6)   fails (126)  115 (6)   fails (1)  155 (8)
+127c to 255   55 (2)    74 (2)       48 (2)    50 (2)     67 (2)
+255 to 128c   404 (15)  fails (7)    382 (9)   350 (11)   572 (15)
+128c to 255   94 (3)    134 (3)      66 (1)    85 (3)     91 (1)
+255 to 191c   55 (2)    202 (4)      42 (2)    48 (2)     199 (4)
+191c to 255   53 (2)    76 (2)       46 (2)    49 (2)     64 (2)
+255 to 192c   342 (9)   400 (9)      308 (7)   311 (9)    423 (9)
+192c to 255   57 (1)    146 (3)      49 (1)    118 (3)    137 (3)
+63c to 64c    310 (9)   388 (9)      279 (7)   280 (9)    387 (9)
+64c to 63c    164 (3)   227 (3)      149 (3)   140 (3)    233 (3)
+127c to 128c  331 (9)   435 (10)     318 (7)   283 (9)    440 (9)
+128c to 127c  131 (3)   fails (126)  87 (5)    127 (3)    142 (3)
+191c to 192c  304 (9)   381 (9)      274 (7)   274 (9)    380 (9)
+192c to 191c  158 (3)   221 (3)      144 (3)   134 (3)    226 (3)
+============  ========  ===========  ========  =========  ========
 
 Supply current at tt, adc_bias and every feed included, read at the end of each
 400 ns step of a staircase in 250 nA steps, beside the sum of the stage bench's
@@ -939,15 +960,15 @@ cells at their residues and adc_bias's own current:
 =================  ==========  ===================
 input (uA)         chain (uA)  from the cells (uA)
 =================  ==========  ===================
-0.0                630         620
-5.0                813         -
-10.0               816         -
-15.0               862         -
-20.0               797         -
-25.0               1011        -
-25.5               1150        1163
-30.0               1211        -
-largest, at 30.00  1211        -
+0.0                655         644
+5.0                852         -
+10.0               847         -
+15.0               898         -
+20.0               834         -
+25.0               1042        -
+25.5               1186        1195
+30.0               1216        -
+largest, at 26.00  1229        -
 =================  ==========  ===================
 
 adc_bias alone, its odd feeds held at VDD - 1.2 V, its even feeds at 1.2 V and its offset at 1.0 V:
@@ -964,43 +985,61 @@ fs_hot   +0.014                50.2         72.5             1.97
 
 Misses and runs of note:
 
-* sf_cold: sf_cold_ramp0 stalled and ran again at a largest step of 5n in sf_cold_ramp0_retry
-* sf_cold: sf_cold_step0 stalled and ran again at a largest step of 5n in sf_cold_step0_retry
-* sf_cold: sf_cold_step2 stalled and ran again at a largest step of 5n in sf_cold_step2_retry
-* sf_cold: sf_cold_step3 stalled and ran again at a largest step of 5n in sf_cold_step3_retry
+* tt: tt_ramp0 stalled and ran again at a largest step of 5n in tt_ramp0_retry_5n
+* tt: tt_ramp1 stalled and ran again at a largest step of 5n in tt_ramp1_retry_5n
+* ff_cold: ff_cold_ramp0 stalled and ran again at a largest step of 5n in ff_cold_ramp0_retry_5n
+* ff_cold: ff_cold_ramp1 stalled and ran again at a largest step of 5n in ff_cold_ramp1_retry_5n
+* ff_cold: ff_cold_ramp3 stalled and ran again at a largest step of 5n in ff_cold_ramp3_retry_5n
+* ff_cold: ff_cold_step0 stalled and ran again at a largest step of 5n in ff_cold_step0_retry_5n
+* ff_cold: ff_cold_step1 stalled and ran again at a largest step of 1n in ff_cold_step1_retry_1n
+* sf_cold: sf_cold_ramp1 stalled and ran again at a largest step of 5n in sf_cold_ramp1_retry_5n
+* sf_cold: sf_cold_ramp3 stalled and ran again at a largest step of 5n in sf_cold_ramp3_retry_5n
+* sf_cold: sf_cold_step3 stalled and ran again at a largest step of 1n in sf_cold_step3_retry_1n
+* fs_hot: fs_hot_ramp0 stalled and ran again at a largest step of 1n in fs_hot_ramp0_retry_1n
+* fs_hot: fs_hot_step3 stalled and ran again at a largest step of 5n in fs_hot_step3_retry_5n
 
 .. end of the chain tables
 
 What the chain shows
 ~~~~~~~~~~~~~~~~~~~~
 
-Every level was placed and every step ended on its expected code at all five corners. The chain
-misses its settling and supply lines by far, which is what the next steps of the sizing work on.
+These figures are from ``make chain`` on the cells with the shifted-pair comparator (section The
+comparator). Every level was placed at all five corners, and 80 of the 86 steps ended on their
+expected code at every corner. The chain still misses its settling and supply lines.
 
-* The worst step is the same at every corner, from 0 to the level just above the 127/128 carry,
-  and takes 516 ns (sf_cold) to 738 ns (fs_hot), 675 ns at ss_hot, against 200 ns. Stage 1's bit
-  alone takes 249 to 326 ns of it, and the later bits follow up to 120 ns apart.
-* The 127/128 carry takes stage 1 185 to 228 ns to decide with 100 nA of net current at its
-  comparison node, against the 40 ns line, and 100 to 142 ns the other way. The same current
-  decided in 280 ns in the chain probe of the adc8 architecture, section Chain dynamics, whose
-  levels sat at the code centres. Stage 2 decides its carries, with twice the net current, in 79
-  to 138 ns.
-* In 70 to 72 of the 86 steps some bit crosses VDD/2 more than once, up to 12 times. Most of it
-  is the later bits following their inputs while the stages before them settle, but stage 1's bit
-  also crosses twice or three times on the steps from 0 to codes 105, 127 and 128, and stage 2's on
-  16 steps. Copy B is steered, not turned down, in these cells, so this is not the kick of design
-  review C1, and the comparator study will have to find its cause.
-* The level at 0 lies 0.21 to 0.46 LSB below the measured transition into code 1, since the
-  transitions near zero lie about 0.2 LSB below their ideal places with the middle trim codes.
-  The level above 127/128 falls within 0.4 LSB of the transition to 129 at four corners, since
-  code 128 is only 70 to 96 nA wide. Both are printed and kept.
-* The supply at tt is 630 uA with no input and rises to 1211 uA at 30 uA, against the 1.0 mA of
-  the specification. adc_bias draws 72.5 uA of it, with the PMOS master at full Iref.
+* At ss_hot the steps from full scale and from zero into the level above the 127/128 carry do not
+  settle. The bits of stages 1 to 7 cross VDD/2 31 to 37 times in the hold, and the code ends at 7
+  and 63. The section The comparator, subsection On the chain, gives the cause, which is stage 2's
+  input falling to 0.2 V under copy B. At sf_cold the step from full scale to the level below the
+  carry fails the same way, with 43 crossings. The three other failures at ss_hot end one code
+  low, on code 126 instead of 127, as that level lies 0.06 LSB from the 126/127 transition.
+* Stage 1 decides the 127/128 carry at 100 nA in 29 to 46 ns at tt, ff_cold, sf_cold and fs_hot
+  from below, and in 64 to 75 ns from above, against 185 to 228 ns and 100 to 142 ns on the first
+  cells. At ss_hot it takes 116 ns from below and does not settle from above, against the 40 ns
+  line. Stage 2 decides its carries in 33 to 55 ns at every corner.
+* The worst step takes 378 ns (sf_cold) to 595 ns (fs_hot), 465 ns at tt and 509 ns at ss_hot,
+  against 516 to 738 ns on the first cells and 200 ns in the specification. The worst steps now
+  end at the carry levels from zero, and stage 1's bit takes 115 to 198 ns of them. The
+  bits of the later stages follow up to 150 ns apart, which are the tails of design review C2.
+* In 82 to 84 of the 86 steps some bit still crosses VDD/2 more than once. Among the steps that
+  settle, stage 1's bit crosses more than once in 2 to 7 steps per corner and at most 8 times
+  (fs_hot), mostly on the steps from zero to the carry levels, where the input block overshoots.
+  The later bits cross up to 15 times while the stages ahead of them settle.
+* The level at 0 lies 0.21 to 0.47 LSB below the measured transition into code 1, and the levels
+  above the carries fall within 0.4 LSB of the next transition at most corners, since those codes
+  are only 60 to 96 nA wide. Both are printed and kept.
+* The supply at tt is 655 uA with no input and peaks at 1229 uA near 26 uA, against the 1.0 mA of
+  the specification. The comparators draw 22 uA on stage 1 and 6 to 14 uA on the others (sizing
+  page), about 12 uA more than the first cells on stage 1.
+
+Three runs stalled at the same instant at largest steps of 10 and 5 ns (ff_cold, sf_cold and
+fs_hot). A probe of the ff_cold one passed that instant at 1 ns, so a run that stalls now runs
+again at 5 ns and then at 1 ns, and all three passed at 1 ns.
 
 We checked two figures of the bench once by other means. The supply at 0 and 25.5 uA, summed from
 the stage bench's cells at the residues an ideal chain gives them plus adc_bias's own 72.5 uA
-(``chainbench.supply_estimate`` in ``make chain``), comes to 620 and 1163 uA against the chain's
-630 and 1150 uA, within 2 %. The settling of the worst step at tt we read off the waveform of
+(``chainbench.supply_estimate`` in ``make chain``), comes to 644 and 1195 uA against the chain's
+655 and 1186 uA, within 2 %. On the first cells, the settling of the worst step at tt we read off the waveform of
 build/chain/tt_step3, listed row by row around the step's end. B0 is at 1.757 V at 598.54 ns
 after the step and at 1.635 V at 598.75 ns, so it crosses 1.65 V at about 598.7 ns and stays
 below 0.1 V after 603 ns. The bench reports 598.8 ns, the first sample after the crossing.
@@ -1010,6 +1049,8 @@ singleton and at 25.6 and 30 uA for 1 us each. It read codes 10, 35, 70, 105, 17
 255, all exactly the ideal ones. The start-up test ramps VDD in 1 us from all nodes at zero at
 ss_hot and ff_cold with 0 and 10.5 uA at IIN. The code reached 0 and 105 and never moved again
 after 1.17 to 1.74 us from the start of the ramp, within the 2 us of the test.
+Those times were read on the first cells. On the cells with the shifted pair both tests pass, in
+the pytest run of this release, and we did not read their times again.
 
 Timing of one sample
 ~~~~~~~~~~~~~~~~~~~~
@@ -1082,15 +1123,24 @@ Measured on the 8-core machine this release was built on, from a clean build fol
    * - ``signoff run signoff/adc.toml`` (twelve cells and the fault run)
      - 62 s
      - 79 s
-   * - ``make sizing``, 4 jobs, with the extracted tiles
+   * - ``make sizing``, 4 jobs, with the extracted tiles, first cells
      - 15 min
      - 47 min
+   * - ``make sizing``, 3 jobs beside ``make chain``, shifted-pair cells with the decision bench
+     - 47 min
+     - not measured
+   * - ``make comparator``, 2 jobs beside ``make chain`` and ``make sizing`` (seven candidates)
+     - 24 min
+     - not measured
    * - ``adcgen compile --stages N``, one chain
      - 5 to 6 s
      - 5.3 to 5.7 s, 4 s of it sizing the stages from the gm/ID tables
-   * - ``make chain``, 7 jobs (56 ngspice runs, 4 of them retries at sf_cold)
+   * - ``make chain``, 7 jobs, first cells (56 ngspice runs, 4 of them retries at sf_cold)
      - 35 min
      - about 167 min, the sum of the runs' wall times
+   * - ``make chain``, 5 jobs beside ``make sizing``, shifted-pair cells (56 runs and 15 retries)
+     - 67 min
+     - not measured
    * - ``python3 -m adcgen.sampletime`` (19 transitions, one session)
      - 5 min
      - 293 s

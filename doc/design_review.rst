@@ -439,7 +439,14 @@ C2 to C5 concern the tails, the supply, the trim slices and the area, and are op
      - the chain bench's crossing count per bit and step at every corner
        (``make chain``), and the decision bench's crossings on every cell
        (``make sizing``, tests/test_decision.py)
-     - STATUS_C1
+     - Not met. Copy B is steered into a dump and never turned down. On the
+       new cells ``make chain`` counts the crossings of every bit in every
+       step, and stage 1's bit crosses once or not at all in all but 2 to 7
+       of the settled steps per corner. At ss_hot, and once at sf_cold, the
+       steps into a level beside the 127/128 carry chatter 31 to 43 times,
+       as stage 2's input falls to 0.2 V under copy B and puts copy B into
+       triode (design notes, section The comparator, subsection On the
+       chain). Open in ``work:review_chain``.
    * - C6
      - Untrimmed, three ratio errors of 0.12 % move the 127/128 transition
        by 0.46 LSB, so levels at the code centres put 54 and 146 nA at the
@@ -452,7 +459,13 @@ C2 to C5 concern the tails, the supply, the trim slices and the area, and are op
        at 50 nA for a code half an LSB wide.
      - the chain bench's carry levels and their printed distance to the
        transition, and the decision bench at 50 nA
-     - STATUS_C6
+     - Built, and the 50 nA line is met on the decision bench only. The
+       chain bench places each carry's levels 50 nA either side of the
+       transition it measured and prints their distance to the nearest
+       transition (``make chain``). Stage 1 decides 50 nA in 46 and 52 ns
+       at ss_hot on the decision bench (``make sizing``). On the chain the
+       127/128 carry misses at ss_hot (116 ns, and one step undecided).
+       Open in ``work:review_chain``.
 
 
 Not reached by the reviewers

@@ -69,8 +69,19 @@ def test_every_chain_holds_each_cell_once_and_a_bias_of_its_length(compiled, sta
     assert bias.bias_name(stages) in names
     feeds = subcircuit_line(compiled[stages], bias.bias_name(stages))[2:]
     assert feeds == ["IREF", "OFS"] + [f"F{index}" for index in range(1, stages + 1)] + ["VDD", "VSS"]
-    instances = [line.split()[0] for line in lines if line.upper().startswith("XS")]
-    assert len(instances) == stages
+    assert len(stage_instances(lines, names)) == stages
+
+
+def stage_instances(lines, subcircuits):
+    stages = {name.lower() for name in subcircuits if name.lower().startswith("stage")}
+    return [line.split()[0] for line in lines
+            if line.upper().startswith("X") and line.split()[-1].lower() in stages]
+
+
+def test_devices_inside_a_stage_are_not_counted_as_stages():
+    lines = [".subckt stage1 a b", "XSH a b c d sg13_hv_nmos w=1u l=1u", ".ends",
+             ".subckt adc2 a b", "XS1 IIN R2 stage1", "XS2 R2 R3 stage_n", ".ends"]
+    assert stage_instances(lines, ["stage1", "stage_n", "adc2"]) == ["XS1", "XS2"]
 
 
 def test_the_last_residue_goes_into_a_diode_of_the_other_polarity(compiled):

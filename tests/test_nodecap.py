@@ -294,8 +294,14 @@ def listed_misses():
 
 def test_extracted_input_nodes_hold_or_are_listed(chain, tmp_path):
     _, plans = chain
-    figures = nodecap.run(plans, tmp_path, netlists=EXTRACTED, jobs=3)
+    figures = nodecap.run(plans, tmp_path, netlists=EXTRACTED, jobs=3, strict=False)
     rows = nodecap.held(plans, figures)
-    assert {row[0] for row in rows} == {plan.cell for plan in stagebench.distinct_plans(plans)}
-    found = {(cell, node) for cell, node, _, _, met in rows if not met}
+    unmeasured = {cell for cell, value in figures.items() if isinstance(value, str)}
+    assert {row[0] for row in rows} | unmeasured == {plan.cell for plan in stagebench.distinct_plans(plans)}
+    found = {(cell, node) for cell, node, _, _, met in rows if not met} | {(cell, "unmeasured") for cell in unmeasured}
     assert found <= listed_misses(), sorted(found - listed_misses())
+
+
+def test_a_cell_given_as_a_reason_is_left_out_of_the_budgets(chain):
+    rows = budget_case(chain, {"stage1": "node in sits at 1.18 V", "stage_n": {"in_ff": 10.0}})
+    assert set(rows) == {"stage_n IN"}
