@@ -1059,8 +1059,9 @@ The linearity bench may spend 12 CPU-seconds on one mismatch sample, calibration
 timed the transitions of one sample on adc8's schematic at tt with the middle trim codes, in one
 ngspice session of one thread, with ``python3 -m adcgen.sampletime``: both sides of one carry of
 every stage 1 to 7 (126/127 and 127/128 down to 0/1 and 1/2) and 250/251 to 254/255, 19
-transitions in all. adc8 has 503 MOS devices, counted through all its subcircuits, and ngspice
-solves 3851 equations for it. One Newton iteration costs 2.4 to 2.9 ms, depending on the load of
+transitions in all. adc8 had 503 MOS devices, counted through all its subcircuits, and ngspice
+solved 3851 equations for it. With the shifted-pair comparator it has 551 devices and 4211 equations
+(tests/test_sampletime.py), and the timings below are those of the first cells. One Newton iteration costs 2.4 to 2.9 ms, depending on the load of
 the machine.
 
 The warm-started sweep of the adc8 architecture, section Benches, does not work on this netlist. ngspice starts every
@@ -1144,6 +1145,9 @@ Measured on the 8-core machine this release was built on, from a clean build fol
    * - ``python3 -m adcgen.sampletime`` (19 transitions, one session)
      - 5 min
      - 293 s
-   * - ``.ci/run`` on a clean clone (install, ``make``, ``make check``, 591 tests)
+   * - ``.ci/run`` on a clean clone (install, ``make``, ``make check``, 591 tests), first cells
      - 19 min
      - 32 min
+   * - ``.ci/run`` on a clean clone up to the end of pytest (install, ``make``, 639 tests), shifted-pair cells
+     - 30 min
+     - 52 min
