@@ -494,15 +494,15 @@ def retry_folder(rundir, step):
     return Path(f"{rundir}_retry_{step}")
 
 
-def retried_step(folder):
-    """The largest step of a retry folder's run, from its name."""
+def retried_run(folder):
+    """The first run's folder name and the largest step of a retry folder, from its name."""
     name = Path(folder).name
     if "_retry_" not in name:
         raise ChainError(f"{name} is not a retry folder")
-    step = name.rsplit("_retry_", 1)[1]
+    first, step = name.rsplit("_retry_", 1)
     if step not in RETRY_STEPS:
         raise ChainError(f"{name} names no largest step of the retries")
-    return step
+    return first, step
 
 
 def run_jobs(work, jobs):
@@ -674,7 +674,7 @@ def figure_lines(results, supply=None):
         for miss in result.misses + result.failures:
             lines.append(f"chain.{corner}.miss = {miss}")
         for folder in result.retried:
-            lines.append(f"chain.{corner}.retried = {folder}, at a largest step of {retried_step(folder)}")
+            lines.append(f"chain.{corner}.retried = {folder}, at a largest step of {retried_run(folder)[1]}")
     for value, current in supply or []:
         lines.append(f"chain.tt.supply.{value * 1e6:.2f}uA_ua = {current * 1e6:.1f}")
     if supply:

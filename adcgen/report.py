@@ -105,12 +105,14 @@ def extracted_section(plans, predictions, bench, extracted, capacitances, comman
         source = nodecap.SOURCE_FF if plan.index == 1 and node == "IN" else 0.0
         predicted = predictions[plan.index]["input_cap_ff"] if node == ("IN" if plan.input_kind == "passive"
                                                                        else "G") else None
-        measured = schematic.get(cell, {}).get(f"{node.lower()}_ff") if isinstance(schematic.get(cell), dict) else None
+        measured = schematic[cell].get(f"{node.lower()}_ff") if isinstance(schematic.get(cell), dict) else None
         rows.append([f"{cell} {node}", "-" if predicted is None else f"{predicted:.0f}",
                      "-" if measured is None else f"{measured + source:.0f}", f"{total:.0f}", f"{budget:.0f}",
                      "met" if met else "missed"])
-    for cell, reason in sorted({**unmeasured(schematic), **unmeasured(layout)}.items()):
-        rows.append([cell, "-", "-", f"not measured: {reason}", "-", "not measured"])
+    for cell in sorted(set(unmeasured(schematic)) | set(unmeasured(layout))):
+        reasons = [f"not measured: {figures[cell]}" if cell in unmeasured(figures) else "-"
+                   for figures in (schematic, layout)]
+        rows.append([cell, "-"] + reasons + ["-", "not measured"])
     lines += list_table(["node", "predicted (fF)", "schematic (fF)", "extracted (fF)", "budget (fF)", "budget"],
                         rows) + [""]
     return lines
@@ -412,8 +414,9 @@ def chain_section(results, supply, estimate, feeds, command):
     for corner in corners:
         result = results[corner]
         notes += [f"{corner}: {text}" for text in result.misses + result.failures]
-        notes += [f"{corner}: {folder.rsplit('_retry_', 1)[0]} stalled and ran again at a largest step of "
-                  f"{chainbench.retried_step(folder)} in {folder}" for folder in result.retried]
+        for folder in result.retried:
+            first, step = chainbench.retried_run(folder)
+            notes.append(f"{corner}: {first} stalled and ran again at a largest step of {step} in {folder}")
     if notes:
         lines += ["Misses and runs of note:", ""] + [f"* {note}" for note in notes] + [""]
     return lines + [CHAIN_END]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from adcgen import chainbench as cb
-from adcgen import chainbench, spice
+from adcgen import spice
 
 VDD = 3.0
 
@@ -314,30 +314,30 @@ def test_a_stalled_run_is_retried_at_each_shorter_step_until_it_passes(monkeypat
 
     def fake_run_many(work, workers, keep_failures):
         decks.extend(job["deck"] for job in work)
-        return [spice.SpiceError("stall") if f" 0 {chainbench.RETRY_STEPS[-1]} uic" not in job["deck"]
+        return [spice.SpiceError("stall") if f" 0 {cb.RETRY_STEPS[-1]} uic" not in job["deck"]
                 and "stalls" in job["deck"] else {"done": 1.0} for job in work]
 
-    monkeypatch.setattr(chainbench.spice, "run_many", fake_run_many)
-    work = [{"deck": f"stalls\ntran 2n 1u 0 {chainbench.MAX_STEP} uic", "rundir": tmp_path / "a"},
-            {"deck": f"passes\ntran 2n 1u 0 {chainbench.MAX_STEP} uic", "rundir": tmp_path / "b"}]
-    outcomes = chainbench.run_jobs(work, 1)
+    monkeypatch.setattr(cb.spice, "run_many", fake_run_many)
+    work = [{"deck": f"stalls\ntran 2n 1u 0 {cb.MAX_STEP} uic", "rundir": tmp_path / "a"},
+            {"deck": f"passes\ntran 2n 1u 0 {cb.MAX_STEP} uic", "rundir": tmp_path / "b"}]
+    outcomes = cb.run_jobs(work, 1)
     assert outcomes == [{"done": 1.0}, {"done": 1.0}]
-    assert work[0]["rundir"] == tmp_path / f"a_retry_{chainbench.RETRY_STEPS[-1]}"
+    assert work[0]["rundir"] == tmp_path / f"a_retry_{cb.RETRY_STEPS[-1]}"
     assert work[1]["rundir"] == tmp_path / "b"
-    assert len(decks) == 2 + len(chainbench.RETRY_STEPS)
+    assert len(decks) == 2 + len(cb.RETRY_STEPS)
 
 
 def test_a_run_that_stalls_at_every_step_stays_a_failure(monkeypatch, tmp_path):
-    monkeypatch.setattr(chainbench.spice, "run_many",
+    monkeypatch.setattr(cb.spice, "run_many",
                         lambda work, workers, keep_failures: [spice.SpiceError("stall") for _ in work])
-    work = [{"deck": f"tran 2n 1u 0 {chainbench.MAX_STEP} uic", "rundir": tmp_path / "a"}]
-    assert isinstance(chainbench.run_jobs(work, 1)[0], spice.SpiceError)
+    work = [{"deck": f"tran 2n 1u 0 {cb.MAX_STEP} uic", "rundir": tmp_path / "a"}]
+    assert isinstance(cb.run_jobs(work, 1)[0], spice.SpiceError)
     assert work[0]["rundir"] == tmp_path / "a"
 
 
-def test_the_step_of_a_retry_is_read_from_its_folder():
-    assert chainbench.retried_step("tt_ramp0_retry_1n") == "1n"
-    with pytest.raises(chainbench.ChainError):
-        chainbench.retried_step("tt_ramp0")
-    with pytest.raises(chainbench.ChainError):
-        chainbench.retried_step("tt_ramp0_retry_3n")
+def test_the_first_run_and_step_of_a_retry_are_read_from_its_folder():
+    assert cb.retried_run("tt_ramp0_retry_1n") == ("tt_ramp0", "1n")
+    with pytest.raises(cb.ChainError):
+        cb.retried_run("tt_ramp0")
+    with pytest.raises(cb.ChainError):
+        cb.retried_run("tt_ramp0_retry_3n")

@@ -37,6 +37,18 @@ def test_the_section_gives_levels_carries_and_failed_steps():
     assert "fails (126)" in text
 
 
+def test_a_retried_run_is_noted_with_its_first_run_and_step():
+    result = corner_result(210.0)
+    result.retried = ["tt_step1_retry_1n"]
+    text = "\n".join(report.chain_section({"tt": result}, None, {}, {}, "make chain"))
+    assert "tt: tt_step1 stalled and ran again at a largest step of 1n in tt_step1_retry_1n" in text
+
+
+def test_cells_given_as_a_reason_are_the_unmeasured_ones():
+    assert report.unmeasured({"stage1": "node in moved", "stage_n": {"in_ff": 10.0}}) == {"stage1": "node in moved"}
+    assert report.unmeasured({}) == {}
+
+
 def test_simple_table_pads_to_the_widest_cell():
     lines = report.simple_table(["a", "bb"], [["ccc", "d"]])
     assert lines[0] == "===  =="
