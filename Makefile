@@ -12,7 +12,7 @@ SOURCES := $(wildcard adcgen/*.py adcgen/templates/*.j2)
 
 CHAINS := 4 5 6 7 8
 
-.PHONY: all install tables netlists stagecells chains layouts tiles extracted mirrors drift drift-cell mismatch frontend sizing comparator chain sample-time check test signoff pictures check-layout clean
+.PHONY: all install tables netlists stagecells chains layouts tiles extracted mirrors drift drift-cell mismatch frontend sizing comparator chain tail-study sample-time check test signoff pictures check-layout clean
 
 all: install tables netlists stagecells chains layouts tiles
 
@@ -88,6 +88,10 @@ comparator: tables
 # the supply ramp at tt, written to doc/design.rst, section The chain
 chain: chains
 	$(PYTHON) -m adcgen.report chain --jobs $(JOBS)
+
+# the tail study: adc8 at ss_hot and tt on full scale, zero and the 63/64 and 127/128 carries
+tail-study: chains
+	$(PYTHON) -m adcgen.chainbench --study --corner ss_hot --corner tt --rundir build/tails --jobs $(JOBS)
 
 # the transitions of one mismatch sample on adc8's schematic, in one ngspice session, with its CPU time
 sample-time: chains

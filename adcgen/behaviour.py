@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .sizing import X1_STAGE
+
 IREF = 25.6e-6
 INPUT_OFFSET = 50e-9
 STAGES = 8
@@ -63,7 +65,20 @@ class Linearity:
 
 
 def ideal_chain(bits=STAGES, input_offset=INPUT_OFFSET, iref=IREF):
+    """The paper's chain, every stage x2."""
     return Chain(tuple(Stage() for _ in range(bits)), input_offset, iref)
+
+
+def design_chain(bits=STAGES, x1_stage=X1_STAGE, input_offset=INPUT_OFFSET, iref=IREF):
+    """adc8's chain: the x1 stage compares with Iref / 2 and passes r - b Iref / 2, and every stage
+    behind it works on half of Iref."""
+    stages = []
+    for index in range(1, bits + 1):
+        if index == x1_stage:
+            stages.append(Stage(copy_a=1.0, copy_b=1.0, reference=0.5))
+        else:
+            stages.append(Stage(reference=0.5 if index > x1_stage else 1.0))
+    return Chain(tuple(stages), input_offset, iref)
 
 
 def perturbed(chain, stage, **ratios):

@@ -65,7 +65,8 @@ def plan_bias(plans, tables):
     iref = plans[0].iref
     finger_current = iref / sizing.FINGERS
     nmos, pmos = tables.get("nmos"), tables.get("pmos")
-    feeds = {plan.index: round(sizing.FINGERS * plan.feed) for plan in plans}
+    # a stage behind the x1 stage runs on half of Iref, so its feed takes half the fingers
+    feeds = {plan.index: round(sizing.FINGERS * plan.feed * plan.iref / iref) for plan in plans}
     targets = {plan.index: plan.targets["r_vt"] / 100 for plan in plans}
     trial = BiasPlan(bias_name(stages), stages, feeds, (1.0, 1.0), (1.0, 1.0), (1.0, 1.0), (1.0, 1.0),
                      (1.0, 1.0), (1.0, 1.0))

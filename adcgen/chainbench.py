@@ -18,6 +18,12 @@ FULL = 255
 CARRIES = {64: 2, 128: 1, 192: 2}
 MIDDLE_TRIMS = {1: 32, 2: 16, 3: 8, 4: 4}
 TRIM_BITS = {1: 6, 2: 5, 3: 4, 4: 3}
+TAIL_STEPS = (("255", "0"), ("127c", "128c"))
+# The tail study's steps: full scale and zero, both sides of the 63/64 and 127/128 carries, and
+# zero to the levels beside them, one closed walk from full scale
+STUDY_WINDOWS = ("0", "64c", "128c", "255")
+STUDY_STEPS = (("255", "0"), ("0", "255"), ("127c", "128c"), ("128c", "127c"), ("63c", "64c"), ("64c", "63c"),
+               ("0", "128c"), ("128c", "0"), ("0", "63c"), ("63c", "0"))
 CARRY_DISTANCE = 50e-9
 CLOSE_LSB = 0.4
 SOURCE_CAP = "100f"
@@ -270,6 +276,12 @@ class Step:
     @property
     def settle_ns(self):
         return max(self.bits) if self.settled else float("nan")
+
+
+def stage_tails(step):
+    """Each later stage's tail in a step, in ns: the time from the previous stage's bit settling to
+    its own, so that the tails and stage 1's bit add up to the step's settling."""
+    return {index: step.bits[index - 1] - step.bits[index - 2] for index in range(2, len(step.bits) + 1)}
 
 
 def measure_step(time, levels, vdd, at, hold):
@@ -602,13 +614,18 @@ def feed_currents(corner, netlist, rundir, stages=STAGES, cell="adc_bias"):
 # Supply from the stage bench's cells
 
 def residues(current, stages=STAGES, iref=IREF):
-    """r(k) of an ideal chain, with the half-LSB offset and each residue limited to 1.15 Iref."""
+    """r(k) of an ideal chain and the full scale of each stage's input, as (residue, full scale)
+    pairs, with the half-LSB offset and each residue limited to 1.15 of its full scale. The x1
+    stage compares with half its full scale and halves the full scale behind it."""
     values = []
-    residue = current + bias.OFFSET
-    for _ in range(stages):
-        values.append(residue)
-        bit = 2 * residue > iref
-        residue = min(2 * residue - (iref if bit else 0.0), sizing.LIMIT * iref)
+    residue, scale = current + bias.OFFSET, iref
+    for index in range(1, stages + 1):
+        values.append((residue, scale))
+        gain = sizing.stage_gain(index)
+        reference = scale * gain / 2
+        bit = gain * residue > reference
+        residue = min(gain * residue - (reference if bit else 0.0), sizing.LIMIT * reference)
+        scale = reference
     return values
 
 
@@ -625,8 +642,8 @@ def cell_supply(points, fraction):
 def supply_estimate(stage_points, bias_supply, current, iref=IREF):
     """The chain's supply at an input from each stage's supply at its residue, plus adc_bias's own."""
     total = bias_supply
-    for index, residue in enumerate(residues(current, len(stage_points), iref), start=1):
-        total += cell_supply(stage_points[index], residue / iref)
+    for index, (residue, scale) in enumerate(residues(current, len(stage_points), iref), start=1):
+        total += cell_supply(stage_points[index], residue / scale)
     return total
 
 
@@ -663,6 +680,10 @@ def figure_lines(results, supply=None):
             lines.append(f"chain.{corner}.step.{step.start}->{step.end} = {state}; bits "
                          + " ".join(f"{value:.0f}" for value in step.bits) + "; crossings "
                          + " ".join(str(count) for count in step.crossings))
+        for step in result.steps:
+            if (step.start, step.end) in TAIL_STEPS and step.settled:
+                lines.append(f"chain.{corner}.tails.{step.start}->{step.end} = "
+                             + " ".join(f"{value:.1f}" for value in stage_tails(step).values()))
         for (start, end), value in decision_times(result.steps).items():
             lines.append(f"chain.{corner}.decision.{start}->{end}_ns = {value:.1f}")
         worst = result.worst
@@ -688,8 +709,14 @@ def main(argv=None):
     parser.add_argument("--rundir", default="build/chain")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--study", action="store_true", help="only the tail study's windows and steps, no supply")
     args = parser.parse_args(argv)
-    results, supply = run(args.netlist, args.rundir, tuple(args.corner or sizing.CORNERS), args.jobs)
+    if args.study:
+        chosen = [window for window in windows() if window[0] in STUDY_WINDOWS]
+        results, supply = run(args.netlist, args.rundir, tuple(args.corner or sizing.CORNERS), args.jobs,
+                              supply=False, chosen_windows=chosen, steps=list(STUDY_STEPS))
+    else:
+        results, supply = run(args.netlist, args.rundir, tuple(args.corner or sizing.CORNERS), args.jobs)
     print("\n".join(figure_lines(results, supply)))
     return 1 if any(result.failures for result in results.values()) else 0
 

@@ -84,7 +84,7 @@ def model(plan, tables, process, temp, vdd, current):
     pair_n, pair_p = (own["XF"], own["XU"]) if plan.polarity == "nmos" else (own["XU"], own["XF"])
     on_n = gate_voltage(n, (pair_n.w, pair_n.l), current, 1.0, level)
     on_p = gate_voltage(p, (pair_p.w, pair_p.l), current, 1.0, vdd - level)
-    sink = plan.replica_fingers * plan.iref / 64
+    sink = plan.shifter_current
     shifter = own["XSH"]
     shift = gate_voltage(n, (shifter.w, shifter.l), sink, 1.0, max(level - on_p, 0.0))
     weak, strong = own["XIN2"], own["XIP2"]
@@ -222,6 +222,5 @@ def supply(plan, tables, process, temp, vdd, current):
     level = trip(n, p, plan.inverter_n, plan.inverter_p, vdd)
     first = n.look("id_w", plan.inverter_n[1], level, level) * plan.inverter_n[0]
     bit = p.look("id_w", own["XIP2"].l, vdd - node.high_edge, vdd / 2) * own["XIP2"].w
-    replica = plan.replica_fingers * plan.iref / 64
-    return first + bit + replica * (2 if plan.dump_gate else 1)
+    return first + bit + plan.shifter_current * (2 if plan.dump_gate else 1)
 

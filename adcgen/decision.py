@@ -46,7 +46,7 @@ class Step:
 
 def overdrive(plan):
     """How much larger than stage 1's the net currents at this stage's carries are."""
-    return 2 ** (plan.index - 1) * plan.iref / sizing.IREF
+    return plan.carry_scale
 
 
 def levels(plan):
@@ -97,14 +97,14 @@ def step_schedule(plan, vdd, threshold):
     timing = stagebench.Schedule(plan, vdd)
     timing.set_bits(2 ** (plan.trim_bits - 1) if plan.trimmed else 0)
     walk = levels(plan)
-    first = input_for(walk[0], threshold, plan.iref) + pedestal
+    first = input_for(walk[0], threshold, plan.iref, plan.gain) + pedestal
     timing.input = [(0.0, 0.0), (POWER_UP, first)]
     timing.time = POWER_UP
     timing.hold_input(first, SETTLE)
     timing.changes = []
     for before, net in zip(walk, walk[1:]):
         timing.changes.append((timing.time, before, net))
-        timing.hold_input(input_for(net, threshold, plan.iref) + pedestal, HOLD)
+        timing.hold_input(input_for(net, threshold, plan.iref, plan.gain) + pedestal, HOLD)
     timing.end_bits()
     return timing
 

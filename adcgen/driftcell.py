@@ -58,6 +58,14 @@ def summarise(results):
     return rows
 
 
+def held(predicted, measured):
+    """Whether a Monte Carlo figure lies within the tolerance of its prediction; a figure that is
+    not a number never holds."""
+    if not (math.isfinite(predicted) and math.isfinite(measured)):
+        return False
+    return abs(measured - predicted) <= sizing.HELD * abs(predicted)
+
+
 def two_rms(rows, name):
     """Twice the root mean square: 2 sigma for a spread about zero, and with a common shift counted."""
     values = [row[name] for row in rows if name in row]
@@ -133,13 +141,16 @@ def section(rows, prediction, command):
         "   * - figure at 2 sigma (LSB)",
         "     - these samples",
         "     - sizing prediction",
+        f"     - held within {sizing.HELD:.0%}",
         "     - the plan's share",
     ]
-    for temp in TEMPERATURES[1:]:
-        lines += [f"   * - carry drift from 27 to {temp} C, as 2 x RMS", f"     - {two_rms(drift_rows, f'drift_{temp}'):.2f}",
-                  f"     - {prediction[f'drift_{temp}_lsb']:.2f}", f"     - {DRIFT_SHARE:g}"]
-    lines += ["   * - INL from c(1)/a(1) at 27 C, as 2 x RMS", f"     - {two_rms(rows, f'inl_{TRIM_TEMP}'):.2f}",
-              f"     - {prediction['inl_lsb']:.2f}", f"     - {INL_SHARE:g}"]
+    figures = [(f"carry drift from 27 to {temp} C, as 2 x RMS", two_rms(drift_rows, f"drift_{temp}"),
+                prediction[f"drift_{temp}_lsb"], DRIFT_SHARE) for temp in TEMPERATURES[1:]]
+    figures.append(("INL from c(1)/a(1) at 27 C, as 2 x RMS", two_rms(rows, f"inl_{TRIM_TEMP}"),
+                    prediction["inl_lsb"], INL_SHARE))
+    for name, measured, predicted, share in figures:
+        lines += [f"   * - {name}", f"     - {measured:.2f}", f"     - {predicted:.2f}",
+                  f"     - {'yes' if held(predicted, measured) else 'no'}", f"     - {share:g}"]
     misses = [row for row in rows if "miss" in row]
     lines += ["", f"{len(misses)} of {len(rows)} samples could not be read in full; they stay in the table."
               if misses else "Every sample was read in full.", ""]

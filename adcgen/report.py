@@ -125,7 +125,7 @@ def unmeasured(figures):
 
 # Decision bench
 
-TOLERANCE = 0.25            # a prediction holds when the bench reads within this share of it
+TOLERANCE = sizing.HELD
 
 
 def measured_decisions(plan, values):
@@ -190,8 +190,48 @@ def decision_section(plans, predictions, results, command):
 
 # Sizing page
 
+def supply_and_tails(plans, predictions, shares):
+    """Each stage's share of the chain's supply at 30 uA and its tail after a carry, predicted."""
+    lines = ["Supply and tails", "----------------", "",
+             f"At {sizing.SUPPLY_INPUT * 1e6:.0f} uA every residue sits at its limit and every bit is 1, so "
+             "copy B of every stage is in its dump.", "Each stage's share at tt, from its input there:", ""]
+    rows, total = [], 0.0
+    inputs = sizing.chain_inputs(plans, sizing.SUPPLY_INPUT)
+    for plan, value in zip(plans, inputs):
+        share = shares.get(plan.index)
+        total += share or 0.0
+        rows.append([str(plan.index), plan.cell, f"{value * 1e6:.2f}", f"{plan.pedestal * 1e6:.2f}",
+                     "-" if share is None else f"{share * 1e6:.0f}"])
+    if "bias" in shares:
+        total += shares["bias"]
+        rows.append(["", "adc_bias", "", "", f"{shares['bias'] * 1e6:.0f}"])
+    rows.append(["", "chain", "", "", f"{total * 1e6:.0f}"])
+    lines += list_table(["stage", "cell", "input (uA)", "pedestal (uA)", "share (uA)"], rows) + [""]
+    lines += [f"The target is {sizing.SUPPLY_TARGET * 1e3:.2f} mA, and the chain bench measures the same point "
+              "(design notes, section The chain).", ""]
+
+    rows = []
+    for plan in plans[1:]:
+        figures = predictions[plan.index]
+        rows.append([str(plan.index), plan.cell, f"{plan.pedestal * 1e6:.2f}", f"{figures['input_cap_ff']:.0f}",
+                     f"{figures['settle_ns']:.0f}", f"{sizing.TAIL_LINES_NS.get(plan.index, float('nan')):.0f}"])
+    tails = sum(predictions[plan.index]["settle_ns"] for plan in plans[1:])
+    rows.append(["", "stages 2 to 8", "", "", f"{tails:.0f}", f"{sum(sizing.TAIL_LINES_NS.values()):.0f}"])
+    lines += ["Each later stage's tail at ss_hot after a carry, (C / gm)(1 + ln(I / half an LSB)) at its",
+              "pedestal I, where the follower input of stage 2 takes its figure from the input study:", ""]
+    lines += list_table(["stage", "cell", "pedestal (uA)", "input node (fF)", "tail (ns)", "line (ns)"], rows) + [""]
+    return lines
+
+
+def predicted_shares(plans, tables):
+    """Each stage's predicted supply at 30 uA, and adc_bias's own, in A."""
+    shares = dict(zip((plan.index for plan in plans), sizing.chain_supply(plans, tables)))
+    shares["bias"] = bias.supply(bias.plan_bias(plans, tables))
+    return shares
+
+
 def sizing_page(plans, predictions, bench, sections, command="make sizing", slices=None, extracted_lines=None,
-                decision_lines=None):
+                decision_lines=None, shares=None):
     distinct = {}
     for plan in plans:
         distinct.setdefault(plan.cell, plan)
@@ -213,13 +253,8 @@ def sizing_page(plans, predictions, bench, sections, command="make sizing", slic
     ]
     header = ["figure"] + [f"{plan.cell} (stage {plan.index})" for plan in cells]
     rows = [[name] + [render(plan, predictions[plan.index]) for plan in cells] for name, render in sizing.ROWS]
-    lines += list_table(header, rows)
-    settle = sum(predictions[plan.index]["settle_ns"] for plan in plans)
-    lines += ["", f"The settling lines of all {len(plans)} stages add up to {settle:.0f} ns against the 170 ns "
-              "design target, before the comparators.", ""]
-    supply = sum(predictions[plan.index]["supply_ua"] for plan in plans)
-    lines += [f"Their supply predictions add up to {supply:.0f} uA with every stage at 1.3 Iref, the bench's "
-              "largest input,", "before the bias cell.", ""]
+    lines += list_table(header, rows) + [""]
+    lines += supply_and_tails(plans, predictions, shares or {})
     lines += ["Stage bench", "-----------", ""]
     if bench:
         lines += bench_section(bench, slices or {}, command)
@@ -268,7 +303,7 @@ def write_sizing(args):
                                     netlists=args.extracted, jobs=min(args.jobs, 3), strict=False))
         extracted_lines = extracted_section(plans, predictions, bench, extracted, capacitances, "make sizing")
     text = sizing_page(plans, predictions, bench, sections, slices=slices, extracted_lines=extracted_lines,
-                       decision_lines=decision_lines)
+                       decision_lines=decision_lines, shares=predicted_shares(plans, tables))
     Path(args.report).write_text(text)
     print(text)
     return 0
@@ -315,8 +350,30 @@ def level_label(name):
     return {"0": "0", "255": "full scale"}.get(name, f"code {name}")
 
 
-def chain_section(results, supply, estimate, feeds, command):
+def tail_rows(results, predicted):
+    """Each later stage's tail on the tail steps at every corner beside its prediction and line."""
+    rows, misses = [], []
+    for corner, result in results.items():
+        for start, end in chainbench.TAIL_STEPS:
+            found = [step for step in result.steps if (step.start, step.end) == (start, end) and step.settled]
+            if not found:
+                continue
+            for index, value in chainbench.stage_tails(found[0]).items():
+                line = sizing.TAIL_LINES_NS[index]
+                guess = predicted.get("tails", {}).get(index) if corner == "ss_hot" else None
+                entry = "-" if guess is None else f"{guess:.0f}"
+                if guess is not None:
+                    entry += ", held" if held(guess, value) else ", missed"
+                    if not held(guess, value):
+                        misses.append(f"stage {index} on {start} to {end}: predicted {guess:.0f} ns, chain {value:.0f} ns")
+                rows.append([corner, f"{start} to {end}", str(index), f"{value:.0f}", entry, f"{line:.0f}",
+                             "met" if value <= line else "missed"])
+    return rows, misses
+
+
+def chain_section(results, supply, estimate, feeds, command, predicted=None):
     """The tables of the chain bench, with the run that made them."""
+    predicted = predicted or {}
     corners = list(results)
     lines = [CHAIN_BEGIN, "", f"These tables come from ``{command}`` on build/spice/adc8.spice.", ""]
 
@@ -364,6 +421,16 @@ def chain_section(results, supply, estimate, feeds, command):
     lines += ["Decision time of the deciding stage's bit on each carry step (ns):", ""]
     lines += simple_table(["step"] + corners, rows) + [""]
 
+    # tails
+    rows, misses = tail_rows(results, predicted)
+    if rows:
+        lines += ["Each later stage's tail, from the previous stage's bit settling to its own (ns), beside",
+                  "the sizing's prediction at ss_hot and its line:", ""]
+        lines += simple_table(["corner", "step", "stage", "chain", "predicted", "line", "line met"], rows) + [""]
+        if misses:
+            lines += ["These tail predictions missed the chain by more than "
+                      f"{TOLERANCE:.0%}:", ""] + [f"* {miss}" for miss in misses] + [""]
+
     # every step
     steps = chainbench.step_list()
     rows = []
@@ -395,6 +462,12 @@ def chain_section(results, supply, estimate, feeds, command):
                   "steps, beside the sum of the stage bench's",
                   "cells at their residues and adc_bias's own current:", ""]
         lines += simple_table(["input (uA)", "chain (uA)", "from the cells (uA)"], rows) + [""]
+        guess = predicted.get("supply")
+        at_top = [current for value, current in supply if abs(value - sizing.SUPPLY_INPUT) < 1e-12]
+        if guess is not None and at_top:
+            lines += [f"At {sizing.SUPPLY_INPUT * 1e6:.0f} uA the sizing predicts {guess * 1e6:.0f} uA and the "
+                      f"chain draws {at_top[0] * 1e6:.0f} uA, {'within' if held(guess, at_top[0]) else 'outside'} "
+                      f"{TOLERANCE:.0%} of the prediction, against the {sizing.SUPPLY_TARGET * 1e3:.2f} mA target.", ""]
 
     # adc_bias
     if feeds:
@@ -402,7 +475,7 @@ def chain_section(results, supply, estimate, feeds, command):
         for corner, (currents, current, reference) in feeds.items():
             errors = []
             for index in range(1, chainbench.STAGES + 1):
-                nominal = sizing.IREF * (1.0 if index <= 2 else sizing.FEED)
+                nominal = sizing.nominal_feed(index, chainbench.STAGES)
                 errors.append(100 * (currents[f"f{index}"] / nominal - 1))
             rows.append([corner, f"{max(errors, key=abs):+.3f}", f"{currents['ofs'] * 1e9:.1f}",
                          f"{current * 1e6:.1f}", f"{reference:.2f}"])
@@ -437,9 +510,11 @@ def write_chain(args):
 
     # the cells' supply first, as its runs are short and the chain's are long
     estimate = {}
+    tables = sizing.Tables(args.tables)
+    plans = sizing.plan_chain(tables=tables)
+    tails = {plan.index: sizing.tail_ns(plan, tables)[0] for plan in plans[1:]}
+    predicted = {"tails": tails, "supply": sum(predicted_shares(plans, tables).values())}
     if "tt" in corners:
-        tables = sizing.Tables(args.tables)
-        plans = sizing.plan_chain(tables=tables)
         points = chainbench.stage_supply_points(plans, Path(args.rundir) / "cells", args.jobs)
         own = bias.supply(bias.plan_bias(plans, tables))
         estimate = {round(value * 1e9): chainbench.supply_estimate(points, own, value) for value in ESTIMATE_INPUTS}
@@ -450,7 +525,8 @@ def write_chain(args):
     for value, current in estimate.items():
         print(f"chain.tt.supply_from_cells.{value / 1e3:.2f}uA_ua = {current * 1e6:.1f}")
     page = Path(args.report)
-    page.write_text(replace_section(page.read_text(), chain_section(results, supply, estimate, feeds, args.command)))
+    page.write_text(replace_section(page.read_text(), chain_section(results, supply, estimate, feeds, args.command,
+                                                                     predicted)))
     return 1 if any(result.failures for result in results.values()) else 0
 
 

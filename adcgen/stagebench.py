@@ -46,7 +46,9 @@ def distinct_plans(plans):
 
 
 def load_for(plan, plans):
-    """The untrimmed cell of the other polarity stands for the next stage."""
+    """The next stage of the chain, or for the last one the untrimmed cell of the other polarity."""
+    if plan.index < len(plans):
+        return plans[plan.index]
     for other in plans:
         if not other.trimmed and other.polarity != plan.polarity:
             return other
@@ -54,7 +56,7 @@ def load_for(plan, plans):
 
 
 def bench_pedestal(plan):
-    return sizing.PEDESTAL * plan.iref / sizing.IREF if plan.index > 1 else 0.0
+    return plan.fed_pedestal
 
 
 def write_netlist(plans, path, given=None):
@@ -286,7 +288,7 @@ def settling(time, residue, bit, plan, vdd, step_at):
     if after.sum() < 10:
         raise BenchError("the transient holds no samples after the step")
     time, residue, bit = time[after], residue[after], bit[after]
-    tolerance = 2 ** (plan.index - 1) * 50e-9 * plan.iref / sizing.IREF
+    tolerance = 50e-9 * plan.input_scale
     settle = last_outside(time, residue, residue[-1], 2 * tolerance) - step_at
     high = bit > vdd / 2
     if high[-1]:
@@ -311,14 +313,15 @@ def evaluate(plan, values, corner, step=None):
     r = {name: value * iref for name, value in POINTS.items()}
     a = (residue("high2") - residue("high1")) / (r["high2"] - r["high1"])
     c = (residue("low2") - residue("low1")) / (r["low2"] - r["low1"])
-    reference = (a * r["high1"] - residue("high1")) / iref
+    scale = plan.reference_current
+    reference = (a * r["high1"] - residue("high1")) / scale
     offset_b = residue("low1") - c * r["low1"]
     threshold = values["threshold"] - pedestal
-    comparator = a * threshold - reference * iref
-    out_lsb = 2 ** plan.index * 100e-9 * iref / sizing.IREF
+    comparator = a * threshold - reference * scale
+    out_lsb = 200e-9 * plan.carry_scale
     figures = {
-        "a_err_pct": 100 * (a / 2 - 1),
-        "c_err_pct": 100 * (c / 2 - 1),
+        "a_err_pct": 100 * (a / plan.gain - 1),
+        "c_err_pct": 100 * (c / plan.gain - 1),
         "r_err_pct": 100 * (reference - 1),
         "ca_err_pct": 100 * (c / a - 1),
         "threshold_na": threshold * 1e9,
@@ -326,12 +329,12 @@ def evaluate(plan, values, corner, step=None):
         "copy_b_offset_lsb": offset_b / out_lsb,
         "idd_ua": values["idd_max"] * 1e6,
         "toggle_na": values["toggle_band"] * 1e9,
-        "limit": [residue(f"limit{index}") / iref for index in (1, 2, 3)],
+        "limit": [residue(f"limit{index}") / scale for index in (1, 2, 3)],
     }
     if plan.trimmed:
         codes = range(2 ** plan.trim_bits)
         trim_input = TRIM_INPUT * iref
-        figures["trim"] = [(a * trim_input - (values[f"trim_{code}"] - replica)) / iref for code in codes]
+        figures["trim"] = [(a * trim_input - (values[f"trim_{code}"] - replica)) / scale for code in codes]
     if step is not None:
         _, vdd, _ = sizing.CORNERS[corner]
         time, residue, bit, step_at = step
@@ -358,7 +361,7 @@ def slice_levels(plan, rundir, corner="tt"):
     values = spice.run(text, Path(rundir) / plan.slice_cell, names, name="slice")
     # the slice adds to R(k) what it sources into the node of an nmos stage, or sinks from a pmos one
     sign = 1 if plan.polarity == "nmos" else -1
-    return [1 + sign * values[name] / plan.iref for name in names]
+    return [1 + sign * values[name] / plan.reference_current for name in names]
 
 
 def trim_figures(plan, levels):

@@ -67,19 +67,32 @@ def input_block(b, plan):
     return "G"
 
 
+def input_clamp(b, plan):
+    """A follower that holds IN about a volt from the rail while the loop takes up a step of the
+    previous stage's copy B. Without it IN fell to 0.2 V, copy B left saturation and its kick on
+    the previous stage's gate made that stage's bit chatter. In steady state it is 0.6 V off."""
+    sizes = plan.clamp
+    b.add("XKS", "p", "VCL", "CAS", RAIL[b.p], plan.bias_unit)
+    b.diode("XKU", "q", "VCL", "nku", sizes["upper"])
+    b.diode("XKL", "q", "nku", RAIL[b.q], sizes["lower"])
+    b.add("XKC", "q", RAIL[b.p], "VCL", "IN", sizes["follower"])
+
+
 def stage(plan):
-    """One bit cell: x2 input mirror, Iref copy, pedestal copies, comparator, steering and limiter."""
+    """One bit cell: x2 or x1 input mirror, Iref copy, pedestal copies, comparator, steering and limiter."""
     b = Builder(plan.polarity)
     rail_p, rail_q = RAIL[b.p], RAIL[b.q]
     finger, cascode_finger = plan.reference_finger, plan.reference_cascode_finger
 
-    # input and x2 mirror
+    # input and copies A and B
     if plan.input_kind == "passive":
         gate = passive_input(b, plan)
     else:
         gate = input_block(b, plan)
+    if plan.clamp:
+        input_clamp(b, plan)
     for copy, drain, cascode_gate in (("A", "A", "CAS"), ("B", "BD", "CASX")):
-        for index in (1, 2):
+        for index in range(1, plan.gain + 1):
             inner = f"n{copy.lower()}{index}"
             b.add(f"XM{copy}{index}", "p", inner, gate, rail_p, plan.unit)
             b.add(f"XC{copy}{index}", "p", drain, cascode_gate, inner, plan.cascode)
@@ -90,11 +103,13 @@ def stage(plan):
     b.add("XMR1", "q", "nr1", "IREF", rail_q, finger, plan.copy_fingers)
     b.add("XCR1", "q", "A", "QCAS", "nr1", cascode_finger, plan.copy_fingers)
 
-    # Pedestal copies: 2P at the comparison node, P into each unit of copy B below its cascode.
+    # Pedestal copies: P for each unit of copy A at the comparison node, P into each unit of copy B
+    # below its cascode.
     # They are cascoded like the Iref copy: uncascoded, their drains sat 2 V from the diode's, and
     # stage 2's copy B came out 0.6 LSB low.
-    for name, node, count in (("XPA", "A", 2 * plan.pedestal_fingers), ("XPB1", "nb1", plan.pedestal_fingers),
-                              ("XPB2", "nb2", plan.pedestal_fingers)):
+    copies = [("XPA", "A", plan.gain * plan.pedestal_fingers)]
+    copies += [(f"XPB{index}", f"nb{index}", plan.pedestal_fingers) for index in range(1, plan.gain + 1)]
+    for name, node, count in copies:
         inner = f"n{name[1:].lower()}"
         b.add(name, "q", inner, "IREF", rail_q, finger, count)
         b.add(f"{name}C", "q", node, "QCAS", inner, cascode_finger, count)
@@ -129,21 +144,23 @@ def stage(plan):
         # whenever copy B enters or leaves the dump, shifted every Iref copy of the stage.
         b.add("XDC", "q", "ndc", "DG", rail_q, plan.dump_cap)
         b.diode("XDG", "q", "DG", rail_q, plan.dump_gate)
-        b.add("XDS", "p", "DG", "np", rail_p, plan.pedestal_finger)
+        b.add("XDS", "p", "DG", "np", rail_p, plan.sink_finger, plan.sink_fingers)
     else:
         b.add("XDC", "q", "ndc", "IREF", rail_q, plan.dump_cap)
 
-    # Residue limit. A one-finger replica of the limiter hangs from OUT on a pedestal copy, so the
-    # limiter passes at most its finger count times P. That copy is also the next stage's input
-    # pedestal, which therefore comes from this tile. Its sink is a self-cascode: LG follows OUT
-    # and falls to 0.5 V at 3.0 V and ss, too low for a cascode on CAS, and a plain sink let the
-    # next stage's pedestal move by 50 nA over the residue range.
-    b.add("XPQ", "q", "np", "IREF", rail_q, finger, plan.replica_fingers)
+    # Residue limit. A replica of the limiter hangs from OUT on a pedestal copy, so the limiter
+    # passes at most its finger count over the replica's times P. That copy is also the next
+    # stage's input pedestal, which therefore comes from this tile, and it is cascoded like the
+    # Iref copy: uncascoded at 3.2 uA, it gave stage 2 77 nA of comparator offset. Its sink is a self-cascode: LG follows OUT and falls to 0.5 V at 3.0 V and ss,
+    # too low for a cascode on CAS, and a plain sink let the next stage's pedestal move by 50 nA
+    # over the residue range.
+    b.add("XPQ", "q", "npq", "IREF", rail_q, finger, plan.replica_fingers)
+    b.add("XPQC", "q", "np", "QCAS", "npq", cascode_finger, plan.replica_fingers)
     b.add("XPD", "p", "npd", "np", rail_p, plan.pedestal_finger)
     b.add("XPC", "p", "np", "np", "npd", plan.pedestal_cascode)
     b.add("XLS", "p", "nls", "np", rail_p, plan.pedestal_finger)
     b.add("XLC", "p", "LG", "np", "nls", plan.pedestal_cascode)
-    b.diode("XLR", "q", "LG", "OUT", plan.limit_finger)
+    b.diode("XLR", "q", "LG", "OUT", plan.limit_finger, plan.limit_diode_fingers)
     b.add("XL", "q", "X", "LG", "OUT", plan.limit_finger, plan.limit_fingers)
 
     # a trimmed stage brings its comparison node out for the slice
@@ -250,12 +267,12 @@ def shifted_pair(b, plan):
     b.add("XIN4", "nmos", first, second, "VSS", sizes["driver_n"])
     b.add("XIP4", "pmos", first, second, "VDD", sizes["driver_p"])
 
-    # the shifter's sink carries the replica current, from np on an nmos stage and IREF otherwise
+    # the shifter's sink, from np on an nmos stage and IREF otherwise
     b.add("XSH", "nmos", "VDD", "T", "TP", sizes["shifter"])
     if b.p == "nmos":
-        b.add("XSL", "p", "TP", "np", "VSS", plan.pedestal_finger)
+        b.add("XSL", "p", "TP", "np", "VSS", plan.sink_finger, plan.sink_fingers)
         return "T", "TP"
-    b.add("XSL", "q", "TP", "IREF", "VSS", plan.reference_finger, plan.replica_fingers)
+    b.add("XSL", "q", "TP", "IREF", "VSS", plan.reference_finger, plan.shifter_fingers)
     return "TP", "T"
 
 

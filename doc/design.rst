@@ -3,8 +3,8 @@ Design notes
 
 These notes cover what this release of adc8 holds: the two x2 mirror arrays of the bit cell,
 the gm/ID tables they were sized from, the bit cells and trim slices with their layouts, the
-comparator study, adc_bias and the chains of 4 to 8 stages on the schematic with the chain bench,
-and the studies run so far. The converter itself is described in the adc8 architecture, and the
+comparator study, the x1 stage 2 with the study of supply and tails, adc_bias and the chains of 4
+to 8 stages on the schematic with the chain bench, and the studies run so far. The converter itself is described in the adc8 architecture, and the
 findings of the design review with their status are in the design review page of this folder.
 
 
@@ -477,9 +477,10 @@ The input block's loop overshoots by about 140 mV at the mirror gate on a step f
 carry, copy A runs ahead, the follower takes the excess, and the comparison node returns from it
 at the 100 nA that remains. This is a matter of the input block (design review C1, below).
 
-Every stage takes the same cell, sized from the current it decides at its carries, 2^(k-1) x
-100 nA. The first inverter is 0.5 um long on stage 1 and twice as long on each later stage up to
-4 um, and its standing current falls with it. The tables end at 10 um, so where four times the
+Every stage takes the same cell, sized from the net current it decides at its carries: 100 nA on
+stages 1 and 2 and 2^(k-2) x 100 nA on the later stages, which work on half of Iref behind the x1
+stage 2 (section Supply and tails). The first inverter is 0.5 um long on stages 1 and 2 and twice
+as long for each doubling of that current up to 4 um, and its standing current falls with it. The tables end at 10 um, so where four times the
 first inverter's length would pass that, the bit's inverter gets a wider PMOS instead. The sizing
 page gives each cell's predicted decision time and standing current, and ``make sizing`` holds the
 decision times against the decision bench.
@@ -513,9 +514,158 @@ can follow. Stage 2's input falls to 0.2 V within 12 ns, copy B and its cascode 
 and stage 1's mirror gate G rises by 5 mV, which is about 1 uA more on copy A. The bit returns to
 1, copy B recovers, G falls back, and the bit falls again. This repeats every 50 ns for the whole
 hold, which is the kick of design review C1, reached through the next stage's input rather than
-through turning copy B down. Stage 2's input block, which the next release rebuilds as an x1
-cell, has to hold its input above about 1 V for a step of Iref, or stage 1's bit must not
-overshoot after a large step. Neither is done here, and the line stays open.
+through turning copy B down.
+
+Stage 2 now holds its input with a clamp (stagecell.input_clamp). An NMOS source follower from VDD
+has its gate two NMOS diodes above ground, fed by a copy of the cascode bias, so it sources
+current into IN only when IN falls to about 1 V, 0.9 to 1.15 V over the corners at 2 and 25 uA
+from the tables. In steady state IN sits at VDD less about 1.25 V, and the follower is 0.6 V
+below conduction. When copy B lands on IN, the clamp carries it until the input block's loop has
+moved its gate, and copy B stays in saturation. On the stage bench with stage 2 as its load,
+stage 1's bit crossed VDD/2 72 times in one falling threshold ramp at ss_hot before the clamp
+(a toggle band of 99 nA) and once after it.
+
+Supply and tails
+----------------
+
+The x1 stage 2
+~~~~~~~~~~~~~~
+
+Stage 2 is an x1 cell. It compares r(2) with Iref/2 and passes r(2) - b(2) Iref/2, so every
+stage behind it works on a full scale of 12.8 uA. Its copy A and copy B are one unit each against
+the diode's one, and its Iref copy at the comparison node is 32 fingers of the 64-finger local
+diode. The error model takes it as a(2) = c(2) = 1 and R(2) = 1/2, with R(k) = 1/2 on stages 3 to
+8 (behaviour.design_chain). The full scales F(k) then run 1, 1, 1/2, ... of Iref, and the carry
+errors in LSB keep the weights 2^(8-k) of the paper's chain, since each stage still makes one bit.
+For example, copy B of the x1 stage 1 % high widens the codes below the 63/64 carry by 0.64 LSB,
+as it would on an x2 stage 2 (tests/test_behaviour.py).
+
+What changes with the scale:
+
+* Stage 2 now decides 100 nA at its carries, as stage 1 does, so it takes stage 1's first
+  inverter of 0.5 um and the same 40 and 70 ns lines. Every later stage decides 2^(k-2) x 100 nA.
+* The comparator offset budget of stage k is 25 nA times that scale: 25 nA on stages 1 and 2,
+  50 nA on stage 3 and so on.
+* With one unit per copy, c(2)/a(2) carries the whole error of two units, so the unit of the x1
+  stage has twice the gate area for the same sigma. R(2) is a 32-finger copy of a 64-finger diode.
+  With a diode of 32 fingers no length up to 10 um held R(2)'s threshold part within 0.34 %, so
+  stage 2 keeps all of Iref as its feed, and R(2) comes out at 0.335 %, against 0.273 % on the x2
+  stage 2 of the last release.
+* adc_bias feeds stages 3 to 8 with 8 fingers (3.2 uA) in place of 16. Their local Iref fingers
+  carry 200 nA, and on the PMOS stages a finger of the least width at gm/ID = 4 would be too wide
+  for that current, so the sizing takes the first of gm/ID = 4, 5, 6 and 8 that meets the target.
+* Stage 2's trim slice takes half the current per finger (an eight-finger diode in place of four),
+  so its step stays 0.41 % of R(2), and its span 12.8 %.
+* The residue limit of each stage is 1.05 to 1.3 of its own residue's full scale at every corner,
+  so 12.8 uA on stages 2 to 8.
+
+We kept the x1 cell at stage 2. It halves six stages, which is the most any position can, and
+stage 1 stays x2, where copy A must resolve 50 nA at the input into 100 nA at its node. An x1 stage
+3 would halve only five stages and leave stage 2's larger cell in place. We did not run the chain
+with the x1 cell elsewhere.
+
+Pedestals and tail lines
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each stage whose input steps from full scale to zero at a carry has a tail line, 90 ns together
+for stages 2 to 8, and each stage's pedestal is counted in the supply. The sizing page gives each
+stage's predicted tail, (C / gm)(1 + ln(P / half an LSB)) at its pedestal P, and its share of the
+supply at 30 uA. The pedestals are set per stage in the sizing as a share of the stage's own
+full scale: stage 2 keeps 0.8 uA from stage 1's replica beside its input block's 4.8 uA, stages 3
+and 4 take a quarter (3.2 uA) and stages 5 to 8 a sixteenth (0.8 uA). The limiter's replica
+carries the next stage's pedestal, so a replica of several uA gets a diode of two fingers where
+one finger would put the limit at 1.25 of the full scale. The shifter's sink and the dump cap's
+diode keep 0.8 uA: at 3.2 uA the shifter moved stage 2's dead band above the bit's trip point.
+
+The tail of a stage on the chain is the time from the previous stage's bit settling to its own,
+read on the steps from full scale to zero and across the 127/128 carry. It is not the stage's
+own settling alone. After a step to zero, bit k of every stage turns when r(1) falls below
+Iref / 2^k, so the bits of the last stages wait for r(1) to come within 100 nA of zero, and
+their tails hold the slow end of stage 1's and stage 2's inputs.
+
+We reached the pedestals in three attempts on the tail study (``make tail-study``, adc8's schematic
+at ss_hot and tt with the middle trim codes, on full scale, zero and both sides of the 63/64 and
+127/128 carries), before the final cells went to ``make chain``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - cells
+     - worst step at ss_hot (ns)
+     - worst step at tt (ns)
+     - failed steps at ss_hot
+     - stages' supply at 30 uA, predicted (uA)
+   * - 1
+     - x1 stage 2, pedestals of 3.2 uA on stages 3 and 4 and 0.8 uA on stages 5 to 8, units of
+       stages 5 to 8 sized by the error of their slopes
+     - 462 of the settled steps
+     - 285
+     - 2
+     - 861
+   * - 2
+     - as 1, with stage 2's input clamp and the replica cascoded
+     - 333
+     - 285
+     - 0
+     - 861
+   * - 3
+     - as 2, with 3.2 uA on stages 5 to 8
+     - 274
+     - not run
+     - 0
+     - 908
+
+In the first attempt the steps from zero and from 128c into the 127/128 carry chattered at
+ss_hot, stage 1's bit crossing VDD/2 up to 36 times, which is C1 again (section The comparator,
+subsection On the chain). The clamp ended that in the second attempt, and stage 1 then decided
+the 127/128 carry in 36 and 39 ns at ss_hot. Four times the pedestal on stages 5 to 8 in the third
+attempt took 59 ns off the worst step but cost 47 uA, which the supply line cannot spare.
+
+The final cells differ from the second attempt in two ways. The units of stages 5 to 8 are sized
+by the error of a current at the carry, since that is what sets the carry error of an untrimmed
+stage. Sized by their slopes, as in the attempts, stage 5's carry came to 0.47 LSB at 3 sigma
+against 0.35. Stage 5's larger unit then takes 1.6 uA of pedestal (predicted tail 61 ns in place
+of 94 ns at 0.8 uA), and a(6), which weighs fully in stage 5's carry, has a threshold target of
+1.2 % so that the carry holds 0.33 LSB. The sizing page gives each untrimmed stage's carry error
+at 3 sigma.
+
+The tails stay far over their lines. After a step to zero the bits of the last stages turn only
+when r(1) and r(2) have come within 100 to 200 nA of their final currents, and those inputs, with
+their large matched units, are slow at their pedestals. The later stages' own pedestals move the
+worst step by tens of ns, at about 5 uA of supply at 30 uA for each uA of pedestal on a stage. We
+record the line as out of reach in this architecture: it needs faster inputs on stages 1 to 3
+(a follower input on stage 3 as well, or stage 2's and stage 1's loops at a higher pedestal), not
+larger pedestals behind them, and the supply has no room for those at 30 uA.
+
+Slopes and currents
+~~~~~~~~~~~~~~~~~~~
+
+The stage bench reads a(k) and c(k) as slopes between two inputs, and a unit whose threshold is
+off by dV adds gm(I) dV to its current. A slope between I1 and I2 therefore moves by dV times the
+chord (gm(I2) - gm(I1)) / (I2 - I1), which is gm/ID in weak inversion but half of it in strong
+inversion. The first sizing took gm/ID itself, which is right for a current at one point such as
+the carry, and so predicted twice the INL that the first drift run read (0.38 against 0.18 LSB).
+The INL now takes the chords (sizing.slope_sigmas). For example, stage 1's unit of 11.49/8 um has
+0.73 mV of threshold sigma, and the chords at the bench's points are 2.87 /V for c(1) and
+1.97 /V for a(1). The units give 0.73 mV x sqrt((2.87^2 + 1.97^2) / 2) = 0.180 %, the diode
+0.73 mV x (2.87 - 1.97) = 0.066 %, with 0.052 % of current factor 0.199 % in all, and the INL at
+2 sigma is 2 x 64 x 0.199 % = 0.25 LSB. tests/test_sizing.py holds the formula against these
+hand calculations on a square-law device. The carry drift keeps the errors of currents, as the
+carry is a current at the threshold.
+
+``make drift-cell`` on this release's stage 1 (drift page, section Stage 1 over mismatch) reads
+the drift from 27 C at 2 sigma as 0.15 LSB at -40 C and 0.18 LSB at 125 C, against predictions
+of 0.15 and 0.21, both within 25 %. It reads the INL as 0.18 LSB against 0.25, which misses by
+28 % of the prediction and stays a listed miss. The 20 samples give the 2 sigma figure to about
+16 %, and the mirror study read the NMOS mismatch 8 % below the Pelgrom terms (mirrors page), so
+part of the gap may be the sample and part the terms.
+
+The units of stages 3 and 4 are sized by the slopes, as the trim takes their carry out and the
+INL is what remains. That made them smaller and their tails shorter, but their carry drift is a
+current, and stage 3's comes to 0.17 LSB at 125 C against the 0.15 share. The x1 stage 2 adds to
+its own drift as well: 0.22 LSB at 125 C against 0.16 on the x2 stage 2 of the last release, from
+R(2)'s copy of 32 fingers. Both stand in the sizing page and in ``work:sizing``.
 
 Stage tiles and trim slices
 ---------------------------
@@ -738,8 +888,9 @@ the PMOS cascode gate. The PMOS master is a low-voltage cascode diode whose casc
 from a long diode, and its outputs feed the even stages. The half-LSB offset is one NMOS finger
 (400 nA) into eight PMOS fingers, one of which pushes 50 nA into IIN.
 
-Every finger carries Iref/64 at gm/ID = 4, like the stages' local Iref fingers, and a feed is a
-count of them: 64 for stages 1 and 2 and 16 for the others. The PMOS master takes all of Iref.
+Every finger carries Iref/64 at gm/ID = 4, like the local Iref fingers of stages 1 and 2, and a
+feed is a count of them: 64 for stages 1 and 2 and 8 for the stages behind the x1 stage 2, whose
+own fingers carry Iref/128 (section Supply and tails). The PMOS master takes all of Iref.
 Fed with Iref/4 it would need about 260 um2 of gate per finger group to keep stage 2's feed
 within its target, against 86 um2 at full Iref. The sizing picks the shortest finger whose feeds
 keep the threshold part of R(k) within the stage's target (adcgen.bias). At gm/ID = 4 that sigma
@@ -758,15 +909,15 @@ is 0.33/10 um and stage 1's feed misses its target.
    * - feed, fingers
      - 64 NMOS
      - 64 PMOS
-     - 16 NMOS
-     - 16 PMOS
-     - 16
+     - 8 NMOS
+     - 8 PMOS
+     - 8
    * - threshold sigma of the feed (%)
      - 0.27
      - 0.33
-     - 0.43
-     - 0.40
-     - 0.43 / 0.40
+     - 0.58
+     - 0.47
+     - 0.58 / 0.47
    * - target of R(k), threshold part (%)
      - 0.20
      - 0.34
@@ -775,7 +926,7 @@ is 0.33/10 um and stage 1's feed misses its target.
      - 2.8 / 5.6
 
 adc_bias alone (``chainbench.feed_currents``, tests/test_chain.py) gives every feed within
-0.02 % of its nominal current at all five corners, 50.2 nA of offset and 72.5 uA from VDD, the
+0.02 % of its nominal current at all five corners, 50.2 nA of offset and 62.9 uA from VDD, the
 figure its finger count predicts (bias.supply). Its table from ``make chain`` is below.
 
 Chain bench
@@ -818,140 +969,235 @@ Levels, as input (uA) / expected code / distance to the nearest measured transit
 ===========  =========================  =========================  =========================  =========================  =========================
 level        tt                         ss_hot                     ff_cold                    sf_cold                    fs_hot
 ===========  =========================  =========================  =========================  =========================  =========================
-0            0.000 / 0 / 0.30 close     0.000 / 0 / 0.47           0.000 / 0 / 0.21 close     0.000 / 0 / 0.36 close     0.000 / 0 / 0.25 close
-code 10      0.984 / 10 / 0.50          1.002 / 10 / 0.51          0.975 / 10 / 0.50          0.989 / 10 / 0.50          0.979 / 10 / 0.50
-code 35      3.488 / 35 / 0.50          3.507 / 35 / 0.51          3.480 / 35 / 0.50          3.492 / 35 / 0.50          3.484 / 35 / 0.51
-code 70      6.992 / 70 / 0.50          7.009 / 70 / 0.51          6.985 / 70 / 0.50          6.996 / 70 / 0.50          6.988 / 70 / 0.50
-code 105     10.497 / 105 / 0.50        10.515 / 105 / 0.50        10.490 / 105 / 0.50        10.501 / 105 / 0.50        10.496 / 105 / 0.50
-code 175     17.507 / 175 / 0.53        17.523 / 175 / 0.53        17.507 / 175 / 0.53        17.509 / 175 / 0.52        17.508 / 175 / 0.53
-code 210     21.012 / 210 / 0.50        21.027 / 210 / 0.51        21.011 / 210 / 0.50        21.013 / 210 / 0.50        21.013 / 210 / 0.50
-full scale   25.519 / 255 / 0.50        25.539 / 255 / 0.50        25.519 / 255 / 0.50        25.520 / 255 / 0.50        25.520 / 255 / 0.50
-63 (carry)   6.302 / 63 / 0.50          6.318 / 63 / 0.50          6.297 / 63 / 0.50          6.306 / 63 / 0.50          6.299 / 63 / 0.50
-64 (carry)   6.402 / 64 / 0.40 close    6.418 / 64 / 0.40 close    6.397 / 64 / 0.38 close    6.406 / 64 / 0.40 close    6.399 / 64 / 0.39 close
-127 (carry)  12.709 / 127 / 0.50        12.661 / 127 / 0.06 close  12.717 / 127 / 0.50        12.704 / 127 / 0.49        12.717 / 127 / 0.50
-128 (carry)  12.809 / 128 / 0.40 close  12.761 / 128 / 0.10 close  12.817 / 128 / 0.30 close  12.804 / 128 / 0.48        12.817 / 128 / 0.30 close
-191 (carry)  19.119 / 191 / 0.50        19.132 / 191 / 0.50        19.120 / 191 / 0.50        19.120 / 191 / 0.50        19.119 / 191 / 0.50
-192 (carry)  19.219 / 192 / 0.40 close  19.232 / 192 / 0.40        19.220 / 192 / 0.38 close  19.220 / 192 / 0.40 close  19.219 / 192 / 0.39 close
+0            0.000 / 0 / 0.25 close     0.000 / 0 / 0.45           0.000 / 0 / 0.14 close     0.000 / 0 / 0.36 close     0.000 / 0 / 0.17 close
+code 10      0.982 / 10 / 0.50          1.003 / 10 / 0.51          0.971 / 10 / 0.50          0.993 / 10 / 0.50          0.973 / 10 / 0.50
+code 35      3.490 / 35 / 0.50          3.511 / 35 / 0.51          3.481 / 35 / 0.50          3.501 / 35 / 0.50          3.482 / 35 / 0.51
+code 70      6.991 / 70 / 0.50          7.010 / 70 / 0.51          6.980 / 70 / 0.50          6.999 / 70 / 0.50          6.982 / 70 / 0.50
+code 105     10.501 / 105 / 0.50        10.521 / 105 / 0.50        10.493 / 105 / 0.50        10.510 / 105 / 0.50        10.494 / 105 / 0.50
+code 175     17.510 / 175 / 0.52        17.528 / 175 / 0.52        17.507 / 175 / 0.52        17.518 / 175 / 0.52        17.506 / 175 / 0.53
+code 210     21.013 / 210 / 0.50        21.031 / 210 / 0.51        21.007 / 210 / 0.50        21.019 / 210 / 0.50        21.009 / 210 / 0.50
+full scale   25.526 / 255 / 0.50        25.549 / 255 / 0.50        25.522 / 255 / 0.50        25.535 / 255 / 0.50        25.521 / 255 / 0.50
+63 (carry)   6.304 / 63 / 0.50          6.319 / 63 / 0.50          6.299 / 63 / 0.50          6.309 / 63 / 0.50          6.298 / 63 / 0.50
+64 (carry)   6.404 / 64 / 0.33 close    6.419 / 64 / 0.37 close    6.399 / 64 / 0.28 close    6.409 / 64 / 0.37 close    6.398 / 64 / 0.29 close
+127 (carry)  12.711 / 127 / 0.50        12.705 / 127 / 0.25 close  12.718 / 127 / 0.50        12.706 / 127 / 0.36 close  12.719 / 127 / 0.50
+128 (carry)  12.811 / 128 / 0.33 close  12.805 / 128 / 0.50        12.818 / 128 / 0.20 close  12.806 / 128 / 0.47        12.819 / 128 / 0.17 close
+191 (carry)  19.120 / 191 / 0.50        19.133 / 191 / 0.50        19.122 / 191 / 0.50        19.123 / 191 / 0.50        19.119 / 191 / 0.50
+192 (carry)  19.220 / 192 / 0.33 close  19.233 / 192 / 0.37 close  19.222 / 192 / 0.28 close  19.223 / 192 / 0.37 close  19.219 / 192 / 0.29 close
 ===========  =========================  =========================  =========================  =========================  =========================
 
 Worst step, the longest settling of each bit over all steps (ns), the steps in which a bit
 crossed VDD/2 more than once, and the steps whose code was wrong at the end of the hold:
 
-=======  ===========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
-corner   worst step   ns   B7   B6   B5   B4   B3   B2   B1   B0   chatter  failed
-=======  ===========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
-tt       0 to 128c    465  169  185  208  210  264  308  365  465  83       0
-ss_hot   0 to 192c    509  116  184  204  213  267  316  390  509  84       5
-ff_cold  255 to 128c  382  121  143  157  182  191  239  290  382  82       0
-sf_cold  0 to 192c    378  115  144  160  170  207  243  294  378  84       1
-fs_hot   0 to 128c    595  198  218  242  220  311  368  445  595  82       0
-=======  ===========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
+=======  ==========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
+corner   worst step  ns   B7   B6   B5   B4   B3   B2   B1   B0   chatter  failed
+=======  ==========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
+tt       0 to 192c   320  105  154  163  179  193  233  228  320  84       0
+ss_hot   0 to 192c   380  129  179  191  194  243  252  317  380  82       0
+ff_cold  0 to 192c   290  73   138  145  159  178  204  241  290  84       0
+sf_cold  0 to 192c   291  78   141  149  164  182  183  244  291  84       0
+fs_hot   0 to 128c   397  138  172  182  201  218  266  258  397  84       0
+=======  ==========  ===  ===  ===  ===  ===  ===  ===  ===  ===  =======  ======
 
 Decision time of the deciding stage's bit on each carry step (ns):
 
 ============  ==  ======  =======  =======  ======
 step          tt  ss_hot  ff_cold  sf_cold  fs_hot
 ============  ==  ======  =======  =======  ======
-63c to 64c    45  55      39       43       49
-64c to 63c    43  50      41       38       52
-127c to 128c  36  116     37       29       46
-128c to 127c  70  nan     64       69       75
-191c to 192c  39  48      33       37       41
-192c to 191c  38  44      36       32       45
+63c to 64c    45  54      39       43       44
+64c to 63c    47  53      45       38       56
+127c to 128c  35  36      38       29       45
+128c to 127c  32  39      28       36       29
+191c to 192c  39  47      33       38       38
+192c to 191c  41  46      38       33       49
 ============  ==  ======  =======  =======  ======
+
+Each later stage's tail, from the previous stage's bit settling to its own (ns), beside
+the sizing's prediction at ss_hot and its line:
+
+=======  ============  =====  =====  ==========  ====  ========
+corner   step          stage  chain  predicted   line  line met
+=======  ============  =====  =====  ==========  ====  ========
+tt       255 to 0      2      22     -           25    met
+tt       255 to 0      3      -10    -           20    met
+tt       255 to 0      4      39     -           12    missed
+tt       255 to 0      5      -8     -           10    met
+tt       255 to 0      6      74     -           8     missed
+tt       255 to 0      7      40     -           8     missed
+tt       255 to 0      8      68     -           7     missed
+tt       127c to 128c  2      12     -           25    met
+tt       127c to 128c  3      13     -           20    met
+tt       127c to 128c  4      18     -           12    missed
+tt       127c to 128c  5      8      -           10    met
+tt       127c to 128c  6      51     -           8     missed
+tt       127c to 128c  7      37     -           8     missed
+tt       127c to 128c  8      57     -           7     missed
+ss_hot   255 to 0      2      22     69, missed  25    met
+ss_hot   255 to 0      3      -7     86, missed  20    met
+ss_hot   255 to 0      4      48     15, missed  12    missed
+ss_hot   255 to 0      5      4      61, missed  10    met
+ss_hot   255 to 0      6      70     17, missed  8     missed
+ss_hot   255 to 0      7      -7     26, missed  8     met
+ss_hot   255 to 0      8      120    17, missed  7     missed
+ss_hot   127c to 128c  2      16     69, missed  25    met
+ss_hot   127c to 128c  3      14     86, missed  20    met
+ss_hot   127c to 128c  4      24     15, missed  12    missed
+ss_hot   127c to 128c  5      13     61, missed  10    missed
+ss_hot   127c to 128c  6      54     17, missed  8     missed
+ss_hot   127c to 128c  7      -0     26, missed  8     met
+ss_hot   127c to 128c  8      101    17, missed  7     missed
+ff_cold  255 to 0      2      23     -           25    met
+ff_cold  255 to 0      3      -13    -           20    met
+ff_cold  255 to 0      4      41     -           12    missed
+ff_cold  255 to 0      5      27     -           10    missed
+ff_cold  255 to 0      6      3      -           8     met
+ff_cold  255 to 0      7      64     -           8     missed
+ff_cold  255 to 0      8      80     -           7     missed
+ff_cold  127c to 128c  2      10     -           25    met
+ff_cold  127c to 128c  3      11     -           20    met
+ff_cold  127c to 128c  4      15     -           12    missed
+ff_cold  127c to 128c  5      26     -           10    missed
+ff_cold  127c to 128c  6      30     -           8     missed
+ff_cold  127c to 128c  7      -3     -           8     met
+ff_cold  127c to 128c  8      103    -           7     missed
+sf_cold  255 to 0      2      22     -           25    met
+sf_cold  255 to 0      3      -4     -           20    met
+sf_cold  255 to 0      4      32     -           12    missed
+sf_cold  255 to 0      5      29     -           10    missed
+sf_cold  255 to 0      6      2      -           8     met
+sf_cold  255 to 0      7      63     -           8     missed
+sf_cold  255 to 0      8      54     -           7     missed
+sf_cold  127c to 128c  2      11     -           25    met
+sf_cold  127c to 128c  3      12     -           20    met
+sf_cold  127c to 128c  4      17     -           12    missed
+sf_cold  127c to 128c  5      9      -           10    met
+sf_cold  127c to 128c  6      42     -           8     missed
+sf_cold  127c to 128c  7      35     -           8     missed
+sf_cold  127c to 128c  8      45     -           7     missed
+fs_hot   255 to 0      2      25     -           25    met
+fs_hot   255 to 0      3      -10    -           20    met
+fs_hot   255 to 0      4      49     -           12    missed
+fs_hot   255 to 0      5      -6     -           10    met
+fs_hot   255 to 0      6      79     -           8     missed
+fs_hot   255 to 0      7      -17    -           8     met
+fs_hot   255 to 0      8      169    -           7     missed
+fs_hot   127c to 128c  2      15     -           25    met
+fs_hot   127c to 128c  3      14     -           20    met
+fs_hot   127c to 128c  4      21     -           12    missed
+fs_hot   127c to 128c  5      10     -           10    met
+fs_hot   127c to 128c  6      65     -           8     missed
+fs_hot   127c to 128c  7      46     -           8     missed
+fs_hot   127c to 128c  8      92     -           7     missed
+=======  ============  =====  =====  ==========  ====  ========
+
+These tail predictions missed the chain by more than 25%:
+
+* stage 2 on 255 to 0: predicted 69 ns, chain 22 ns
+* stage 3 on 255 to 0: predicted 86 ns, chain -7 ns
+* stage 4 on 255 to 0: predicted 15 ns, chain 48 ns
+* stage 5 on 255 to 0: predicted 61 ns, chain 4 ns
+* stage 6 on 255 to 0: predicted 17 ns, chain 70 ns
+* stage 7 on 255 to 0: predicted 26 ns, chain -7 ns
+* stage 8 on 255 to 0: predicted 17 ns, chain 120 ns
+* stage 2 on 127c to 128c: predicted 69 ns, chain 16 ns
+* stage 3 on 127c to 128c: predicted 86 ns, chain 14 ns
+* stage 4 on 127c to 128c: predicted 15 ns, chain 24 ns
+* stage 5 on 127c to 128c: predicted 61 ns, chain 13 ns
+* stage 6 on 127c to 128c: predicted 17 ns, chain 54 ns
+* stage 7 on 127c to 128c: predicted 26 ns, chain -0 ns
+* stage 8 on 127c to 128c: predicted 17 ns, chain 101 ns
 
 Settling of every step (ns), with the most crossings of any one bit in brackets:
 
-============  ========  ===========  ========  =========  ========
-step          tt        ss_hot       ff_cold   sf_cold    fs_hot
-============  ========  ===========  ========  =========  ========
-10 to 35      122 (2)   166 (3)      134 (5)   112 (2)    145 (3)
-10 to 70      223 (5)   278 (5)      191 (6)   205 (5)    262 (7)
-10 to 105     203 (6)   255 (6)      153 (6)   189 (7)    225 (5)
-10 to 175     180 (5)   162 (4)      169 (6)   163 (5)    212 (6)
-10 to 210     224 (6)   271 (8)      209 (5)   203 (5)    263 (5)
-35 to 10      184 (5)   238 (5)      152 (4)   169 (5)    217 (5)
-35 to 70      205 (5)   262 (5)      175 (7)   191 (5)    239 (7)
-35 to 105     171 (6)   215 (4)      127 (6)   153 (6)    201 (6)
-35 to 175     136 (7)   179 (5)      113 (7)   123 (5)    165 (7)
-35 to 210     210 (6)   260 (6)      190 (6)   190 (6)    248 (6)
-70 to 10      186 (6)   239 (6)      154 (6)   170 (6)    219 (6)
-70 to 35      105 (2)   144 (3)      92 (2)    95 (2)     123 (3)
-70 to 105     155 (3)   211 (5)      132 (5)   142 (3)    179 (3)
-70 to 175     127 (3)   164 (5)      165 (3)   113 (3)    150 (3)
-70 to 210     189 (4)   239 (6)      180 (6)   171 (4)    224 (4)
-105 to 10     197 (6)   251 (6)      164 (5)   182 (7)    231 (6)
-105 to 35     154 (5)   188 (5)      138 (3)   141 (5)    186 (5)
-105 to 70     184 (5)   236 (5)      157 (5)   171 (5)    215 (5)
-105 to 175    115 (3)   150 (3)      96 (3)    110 (3)    134 (3)
-105 to 210    165 (5)   211 (7)      157 (5)   151 (5)    196 (3)
-175 to 10     198 (9)   253 (7)      164 (6)   182 (7)    232 (9)
-175 to 35     160 (6)   201 (6)      142 (6)   144 (6)    194 (6)
-175 to 70     212 (6)   268 (6)      180 (6)   196 (6)    247 (7)
-175 to 105    194 (7)   249 (6)      169 (7)   178 (7)    222 (7)
-175 to 210    145 (4)   186 (5)      138 (4)   134 (4)    170 (4)
-210 to 10     195 (6)   250 (8)      163 (6)   178 (6)    230 (6)
-210 to 35     105 (4)   189 (5)      93 (4)    105 (4)    185 (4)
-210 to 70     204 (4)   257 (6)      184 (7)   195 (5)    231 (6)
-210 to 105    186 (6)   245 (7)      141 (5)   177 (6)    210 (6)
-210 to 175    89 (4)    124 (4)      68 (3)    79 (3)     107 (4)
-0 to 10       208 (4)   272 (4)      178 (4)   190 (4)    251 (4)
-10 to 0       309 (6)   355 (6)      295 (8)   265 (6)    411 (6)
-0 to 35       141 (3)   189 (3)      146 (5)   129 (3)    166 (3)
-35 to 0       333 (5)   384 (5)      318 (5)   287 (5)    441 (5)
-0 to 70       236 (5)   295 (5)      205 (6)   217 (5)    278 (6)
-70 to 0       335 (8)   386 (8)      319 (8)   288 (8)    442 (8)
-0 to 105      217 (6)   289 (6)      166 (6)   200 (6)    252 (6)
-105 to 0      339 (7)   391 (8)      324 (6)   293 (7)    445 (7)
-0 to 175      194 (5)   162 (5)      192 (5)   184 (5)    226 (3)
-175 to 0      343 (9)   395 (9)      327 (7)   296 (9)    451 (9)
-0 to 210      230 (6)   277 (7)      215 (4)   208 (6)    269 (5)
-210 to 0      342 (8)   392 (10)     325 (6)   294 (8)    447 (6)
-0 to 255      100 (3)   135 (3)      72 (1)    90 (3)     98 (1)
-255 to 0      337 (9)   385 (11)     325 (7)   293 (9)    438 (9)
-0 to 63c      204 (5)   274 (3)      188 (7)   180 (5)    286 (5)
-63c to 0      339 (9)   391 (9)      323 (7)   293 (9)    446 (7)
-0 to 64c      328 (8)   469 (10)     297 (8)   292 (8)    415 (6)
-64c to 0      333 (8)   384 (8)      316 (6)   286 (8)    439 (8)
-0 to 127c     189 (7)   fails (126)  149 (6)   177 (9)    221 (5)
-127c to 0     340 (9)   392 (8)      325 (7)   296 (8)    445 (9)
-0 to 128c     465 (12)  fails (63)   349 (10)  301 (8)    595 (12)
-128c to 0     340 (6)   390 (9)      325 (6)   293 (8)    450 (6)
-0 to 191c     114 (3)   293 (5)      103 (2)   101 (3)    262 (3)
-191c to 0     343 (9)   395 (9)      327 (9)   298 (9)    450 (9)
-0 to 192c     418 (8)   509 (10)     380 (6)   378 (8)    509 (8)
-192c to 0     339 (8)   391 (8)      324 (8)   296 (8)    446 (8)
-255 to 10     198 (6)   229 (5)      168 (6)   184 (6)    230 (6)
-10 to 255     97 (3)    123 (3)      73 (3)    77 (3)     98 (3)
-255 to 35     139 (6)   166 (6)      145 (5)   125 (6)    177 (6)
-35 to 255     73 (3)    93 (3)       65 (3)    66 (3)     89 (3)
-255 to 70     206 (6)   256 (6)      183 (6)   196 (6)    235 (7)
-70 to 255     69 (1)    85 (1)       68 (2)    62 (1)     83 (1)
-255 to 105    183 (7)   239 (7)      172 (5)   167 (7)    205 (7)
-105 to 255    60 (2)    75 (3)       53 (2)    54 (2)     72 (2)
-255 to 175    141 (4)   142 (4)      140 (6)   140 (4)    144 (4)
-175 to 255    63 (3)    83 (3)       54 (3)    57 (3)     74 (3)
-255 to 210    137 (4)   178 (5)      117 (4)   125 (4)    160 (4)
-210 to 255    155 (3)   59 (1)       139 (5)   120 (3)    193 (3)
-255 to 63c    168 (6)   227 (4)      184 (4)   153 (6)    231 (4)
-63c to 255    68 (2)    86 (2)       61 (2)    61 (2)     82 (2)
-255 to 64c    305 (9)   435 (9)      281 (7)   324 (11)   435 (9)
-64c to 255    72 (1)    173 (3)      64 (1)    65 (1)     86 (1)
-255 to 127c   138 (6)   fails (126)  115 (6)   fails (1)  155 (8)
-127c to 255   55 (2)    74 (2)       48 (2)    50 (2)     67 (2)
-255 to 128c   404 (15)  fails (7)    382 (9)   350 (11)   572 (15)
-128c to 255   94 (3)    134 (3)      66 (1)    85 (3)     91 (1)
-255 to 191c   55 (2)    202 (4)      42 (2)    48 (2)     199 (4)
-191c to 255   53 (2)    76 (2)       46 (2)    49 (2)     64 (2)
-255 to 192c   342 (9)   400 (9)      308 (7)   311 (9)    423 (9)
-192c to 255   57 (1)    146 (3)      49 (1)    118 (3)    137 (3)
-63c to 64c    310 (9)   388 (9)      279 (7)   280 (9)    387 (9)
-64c to 63c    164 (3)   227 (3)      149 (3)   140 (3)    233 (3)
-127c to 128c  331 (9)   435 (10)     318 (7)   283 (9)    440 (9)
-128c to 127c  131 (3)   fails (126)  87 (5)    127 (3)    142 (3)
-191c to 192c  304 (9)   381 (9)      274 (7)   274 (9)    380 (9)
-192c to 191c  158 (3)   221 (3)      144 (3)   134 (3)    226 (3)
-============  ========  ===========  ========  =========  ========
+============  ========  =======  =======  =======  =======
+step          tt        ss_hot   ff_cold  sf_cold  fs_hot
+============  ========  =======  =======  =======  =======
+10 to 35      121 (3)   157 (3)  144 (7)  112 (3)  142 (5)
+10 to 70      204 (7)   216 (4)  173 (5)  186 (5)  237 (7)
+10 to 105     161 (6)   254 (6)  129 (8)  186 (6)  174 (4)
+10 to 175     205 (5)   190 (6)  172 (6)  177 (5)  186 (7)
+10 to 210     222 (6)   247 (5)  218 (5)  205 (6)  264 (6)
+35 to 10      162 (4)   217 (4)  141 (4)  143 (4)  190 (4)
+35 to 70      182 (5)   222 (5)  149 (5)  169 (5)  210 (5)
+35 to 105     171 (2)   191 (5)  151 (4)  154 (4)  165 (4)
+35 to 175     134 (5)   173 (6)  177 (6)  121 (6)  159 (5)
+35 to 210     211 (4)   239 (5)  198 (5)  187 (5)  235 (4)
+70 to 10      166 (4)   222 (6)  131 (4)  151 (4)  196 (4)
+70 to 35      148 (4)   120 (3)  123 (5)  81 (3)   171 (4)
+70 to 105     128 (3)   139 (3)  88 (3)   123 (3)  147 (3)
+70 to 175     120 (5)   172 (5)  161 (5)  124 (5)  162 (4)
+70 to 210     180 (5)   216 (8)  178 (8)  165 (5)  214 (6)
+105 to 10     168 (5)   225 (5)  145 (4)  158 (5)  197 (5)
+105 to 35     152 (5)   178 (4)  130 (3)  142 (5)  173 (3)
+105 to 70     165 (5)   176 (3)  135 (5)  133 (3)  189 (5)
+105 to 175    81 (3)    113 (3)  59 (2)   72 (3)   98 (3)
+105 to 210    160 (3)   195 (3)  138 (5)  146 (3)  191 (3)
+175 to 10     167 (4)   227 (5)  151 (6)  152 (5)  201 (4)
+175 to 35     157 (4)   190 (4)  132 (4)  139 (4)  182 (4)
+175 to 70     190 (6)   203 (4)  159 (6)  146 (4)  217 (4)
+175 to 105    163 (7)   215 (7)  190 (4)  168 (5)  225 (7)
+175 to 210    135 (4)   168 (5)  131 (6)  123 (5)  158 (4)
+210 to 10     168 (4)   222 (6)  148 (4)  158 (6)  203 (4)
+210 to 35     103 (3)   132 (3)  89 (3)   115 (3)  180 (5)
+210 to 70     185 (4)   231 (6)  162 (5)  155 (4)  177 (3)
+210 to 105    155 (4)   213 (6)  187 (5)  165 (3)  222 (5)
+210 to 175    98 (3)    156 (3)  127 (3)  45 (3)   117 (3)
+0 to 10       168 (3)   241 (4)  141 (3)  156 (3)  195 (3)
+10 to 0       219 (4)   250 (4)  219 (4)  188 (4)  291 (4)
+0 to 35       117 (3)   158 (3)  144 (4)  107 (3)  139 (3)
+35 to 0       235 (3)   268 (3)  230 (5)  203 (3)  311 (3)
+0 to 70       193 (6)   231 (4)  185 (6)  174 (6)  253 (6)
+70 to 0       242 (4)   274 (6)  235 (6)  208 (6)  316 (4)
+0 to 105      217 (6)   253 (7)  145 (6)  202 (6)  213 (6)
+105 to 0      243 (6)   276 (4)  238 (6)  210 (6)  318 (6)
+0 to 175      203 (4)   207 (6)  107 (6)  184 (4)  205 (5)
+175 to 0      245 (5)   276 (5)  239 (5)  212 (7)  317 (5)
+0 to 210      220 (5)   253 (5)  222 (5)  194 (5)  267 (5)
+210 to 0      243 (6)   276 (6)  237 (4)  211 (4)  317 (8)
+0 to 255      115 (3)   161 (3)  92 (5)   105 (3)  135 (3)
+255 to 0      237 (9)   266 (7)  235 (5)  208 (9)  304 (7)
+0 to 63c      167 (5)   138 (5)  120 (5)  133 (5)  202 (5)
+63c to 0      237 (7)   270 (5)  233 (5)  206 (7)  311 (7)
+0 to 64c      293 (8)   349 (6)  263 (8)  267 (8)  349 (8)
+64c to 0      241 (4)   273 (4)  234 (6)  208 (4)  316 (4)
+0 to 127c     178 (5)   206 (5)  133 (7)  151 (7)  193 (5)
+127c to 0     243 (7)   276 (7)  238 (5)  211 (7)  316 (7)
+0 to 128c     304 (6)   353 (6)  238 (6)  223 (6)  397 (6)
+128c to 0     244 (4)   277 (4)  238 (4)  212 (4)  319 (6)
+0 to 191c     164 (5)   269 (5)  102 (5)  146 (5)  181 (5)
+191c to 0     241 (7)   273 (5)  238 (5)  211 (5)  313 (5)
+0 to 192c     320 (8)   380 (8)  290 (8)  291 (8)  378 (8)
+192c to 0     245 (4)   276 (4)  240 (6)  213 (6)  317 (8)
+255 to 10     167 (5)   217 (7)  142 (5)  150 (5)  189 (5)
+10 to 255     105 (5)   151 (3)  81 (5)   110 (5)  124 (5)
+255 to 35     106 (6)   137 (4)  91 (3)   92 (4)   118 (5)
+35 to 255     103 (3)   151 (3)  77 (3)   96 (5)   122 (3)
+255 to 70     178 (5)   195 (4)  159 (5)  144 (5)  176 (5)
+70 to 255     116 (3)   122 (3)  67 (5)   107 (3)  94 (3)
+255 to 105    157 (6)   199 (4)  189 (5)  166 (6)  170 (5)
+105 to 255    72 (2)    124 (3)  60 (5)   94 (3)   81 (2)
+255 to 175    127 (4)   126 (4)  43 (3)   114 (4)  148 (4)
+175 to 255    80 (4)    83 (3)   49 (5)   59 (3)   86 (4)
+255 to 210    136 (4)   154 (4)  132 (4)  126 (4)  149 (4)
+210 to 255    50 (1)    61 (1)   40 (2)   51 (1)   57 (1)
+255 to 63c    138 (6)   206 (6)  103 (8)  111 (6)  138 (4)
+63c to 255    104 (4)   124 (4)  67 (6)   91 (4)   122 (4)
+255 to 64c    256 (9)   303 (9)  241 (9)  242 (7)  304 (7)
+64c to 255    111 (3)   123 (3)  83 (3)   103 (3)  88 (3)
+255 to 127c   120 (4)   146 (6)  81 (6)   102 (6)  139 (4)
+127c to 255   87 (4)    112 (4)  55 (6)   86 (4)   113 (4)
+255 to 128c   260 (11)  291 (5)  251 (7)  221 (7)  340 (7)
+128c to 255   110 (3)   142 (3)  87 (5)   100 (3)  128 (3)
+255 to 191c   94 (4)    184 (4)  69 (4)   87 (4)   112 (4)
+191c to 255   79 (4)    93 (2)   42 (4)   51 (2)   59 (2)
+255 to 192c   238 (7)   288 (7)  218 (7)  218 (7)  287 (7)
+192c to 255   54 (1)    69 (1)   48 (3)   49 (1)   65 (1)
+63c to 64c    213 (5)   255 (5)  194 (3)  193 (5)  252 (7)
+64c to 63c    140 (3)   93 (1)   83 (1)   134 (3)  145 (3)
+127c to 128c  232 (9)   258 (7)  231 (3)  200 (9)  306 (9)
+128c to 127c  134 (3)   179 (3)  108 (5)  129 (3)  148 (3)
+191c to 192c  207 (5)   248 (5)  188 (3)  188 (5)  246 (7)
+192c to 191c  134 (3)   86 (1)   77 (1)   129 (3)  138 (3)
+============  ========  =======  =======  =======  =======
 
 Supply current at tt, adc_bias and every feed included, read at the end of each
 400 ns step of a staircase in 250 nA steps, beside the sum of the stage bench's
@@ -960,42 +1206,44 @@ cells at their residues and adc_bias's own current:
 =================  ==========  ===================
 input (uA)         chain (uA)  from the cells (uA)
 =================  ==========  ===================
-0.0                655         644
-5.0                852         -
-10.0               847         -
-15.0               898         -
-20.0               834         -
-25.0               1042        -
-25.5               1186        1195
-30.0               1216        -
-largest, at 26.00  1229        -
+0.0                560         553
+5.0                677         -
+10.0               688         -
+15.0               716         -
+20.0               704         -
+25.0               827         -
+25.5               899         905
+30.0               879         -
+largest, at 25.75  899         -
 =================  ==========  ===================
+
+At 30 uA the sizing predicts 929 uA and the chain draws 879 uA, within 25% of the prediction, against the 0.95 mA target.
 
 adc_bias alone, its odd feeds held at VDD - 1.2 V, its even feeds at 1.2 V and its offset at 1.0 V:
 
 =======  ====================  ===========  ===============  ========
 corner   worst feed error (%)  offset (nA)  own supply (uA)  IREF (V)
 =======  ====================  ===========  ===============  ========
-tt       +0.004                50.2         72.5             2.11
-ss_hot   -0.009                50.2         72.4             2.16
-ff_cold  +0.016                50.2         72.5             2.02
-sf_cold  -0.012                50.2         72.5             2.20
-fs_hot   +0.014                50.2         72.5             1.97
+tt       +0.004                50.2         62.9             2.11
+ss_hot   -0.009                50.2         62.8             2.16
+ff_cold  +0.016                50.2         62.9             2.02
+sf_cold  -0.012                50.2         62.9             2.20
+fs_hot   +0.014                50.2         62.9             1.97
 =======  ====================  ===========  ===============  ========
 
 Misses and runs of note:
 
-* tt: tt_ramp0 stalled and ran again at a largest step of 5n in tt_ramp0_retry_5n
-* tt: tt_ramp1 stalled and ran again at a largest step of 5n in tt_ramp1_retry_5n
-* ff_cold: ff_cold_ramp0 stalled and ran again at a largest step of 5n in ff_cold_ramp0_retry_5n
+* tt: tt_step1 stalled and ran again at a largest step of 5n in tt_step1_retry_5n
 * ff_cold: ff_cold_ramp1 stalled and ran again at a largest step of 5n in ff_cold_ramp1_retry_5n
-* ff_cold: ff_cold_ramp3 stalled and ran again at a largest step of 5n in ff_cold_ramp3_retry_5n
-* ff_cold: ff_cold_step0 stalled and ran again at a largest step of 5n in ff_cold_step0_retry_5n
-* ff_cold: ff_cold_step1 stalled and ran again at a largest step of 1n in ff_cold_step1_retry_1n
+* ff_cold: ff_cold_step0 stalled and ran again at a largest step of 1n in ff_cold_step0_retry_1n
+* ff_cold: ff_cold_step3 stalled and ran again at a largest step of 1n in ff_cold_step3_retry_1n
+* sf_cold: sf_cold_ramp0 stalled and ran again at a largest step of 1n in sf_cold_ramp0_retry_1n
 * sf_cold: sf_cold_ramp1 stalled and ran again at a largest step of 5n in sf_cold_ramp1_retry_5n
 * sf_cold: sf_cold_ramp3 stalled and ran again at a largest step of 5n in sf_cold_ramp3_retry_5n
+* sf_cold: sf_cold_step1 stalled and ran again at a largest step of 5n in sf_cold_step1_retry_5n
+* sf_cold: sf_cold_step2 stalled and ran again at a largest step of 1n in sf_cold_step2_retry_1n
 * sf_cold: sf_cold_step3 stalled and ran again at a largest step of 1n in sf_cold_step3_retry_1n
-* fs_hot: fs_hot_ramp0 stalled and ran again at a largest step of 1n in fs_hot_ramp0_retry_1n
+* fs_hot: fs_hot_step2 stalled and ran again at a largest step of 5n in fs_hot_step2_retry_5n
 * fs_hot: fs_hot_step3 stalled and ran again at a largest step of 5n in fs_hot_step3_retry_5n
 
 .. end of the chain tables
@@ -1003,43 +1251,42 @@ Misses and runs of note:
 What the chain shows
 ~~~~~~~~~~~~~~~~~~~~
 
-These figures are from ``make chain`` on the cells with the shifted-pair comparator (section The
-comparator). Every level was placed at all five corners, and 80 of the 86 steps ended on their
-expected code at every corner. The chain still misses its settling and supply lines.
+These figures are from ``make chain`` on this release's cells, with the x1 stage 2, the pedestals
+of section Supply and tails and stage 2's input clamp. Every level was placed and every one of the
+86 steps ended on its expected code at all five corners, where the last cells failed five steps
+at ss_hot and one at sf_cold. The supply now meets its target, and the settling still misses.
 
-* At ss_hot the steps from full scale and from zero into the level above the 127/128 carry do not
-  settle. The bits of stages 1 to 7 cross VDD/2 31 to 37 times in the hold, and the code ends at 7
-  and 63. The section The comparator, subsection On the chain, gives the cause, which is stage 2's
-  input falling to 0.2 V under copy B. At sf_cold the step from full scale to the level below the
-  carry fails the same way, with 43 crossings. The three other failures at ss_hot end one code
-  low, on code 126 instead of 127, as that level lies 0.06 LSB from the 126/127 transition.
-* Stage 1 decides the 127/128 carry at 100 nA in 29 to 46 ns at tt, ff_cold, sf_cold and fs_hot
-  from below, and in 64 to 75 ns from above, against 185 to 228 ns and 100 to 142 ns on the first
-  cells. At ss_hot it takes 116 ns from below and does not settle from above, against the 40 ns
-  line. Stage 2 decides its carries in 33 to 55 ns at every corner.
-* The worst step takes 378 ns (sf_cold) to 595 ns (fs_hot), 465 ns at tt and 509 ns at ss_hot,
-  against 516 to 738 ns on the first cells and 200 ns in the specification. The worst steps now
-  end at the carry levels from zero, and stage 1's bit takes 115 to 198 ns of them. The
-  bits of the later stages follow up to 150 ns apart, which are the tails of design review C2.
-* In 82 to 84 of the 86 steps some bit still crosses VDD/2 more than once. Among the steps that
-  settle, stage 1's bit crosses more than once in 2 to 7 steps per corner and at most 8 times
-  (fs_hot), mostly on the steps from zero to the carry levels, where the input block overshoots.
-  The later bits cross up to 15 times while the stages ahead of them settle.
-* The level at 0 lies 0.21 to 0.47 LSB below the measured transition into code 1, and the levels
-  above the carries fall within 0.4 LSB of the next transition at most corners, since those codes
-  are only 60 to 96 nA wide. Both are printed and kept.
-* The supply at tt is 655 uA with no input and peaks at 1229 uA near 26 uA, against the 1.0 mA of
-  the specification. The comparators draw 22 uA on stage 1 and 6 to 14 uA on the others (sizing
-  page), about 12 uA more than the first cells on stage 1.
+* On every carry step at every corner the deciding stage's bit crosses VDD/2 once. Stage 1
+  decides the 127/128 carry in 36 and 39 ns at ss_hot, within the 40 ns line, and in 28 to 45 ns
+  at the other corners. Stage 2, now with its own 40 ns line, decides the 63/64 and 191/192 carries
+  in 46 to 54 ns at ss_hot and 33 to 56 ns elsewhere.
+* The worst step takes 320 ns at tt, 380 ns at ss_hot, 290 ns at ff_cold, 291 ns at sf_cold and
+  397 ns at fs_hot, against 465, 509, 382, 378 and 595 ns on the last cells, 200 ns in the
+  specification and 130 ns at ss_hot in the design target. The worst steps run from zero into a
+  carry level. Stage 1's bit takes 73 to 138 ns of them, as the input block overshoots from zero
+  and its bit crosses VDD/2 up to three times in four or five steps per corner, and the later bits
+  follow.
+* The tails of stages 2 to 8 (table above) add up to 250 ns on the step from full scale to zero at
+  ss_hot against the 90 ns line. Stages 2, 3, 5 and 7 meet their own lines there, while stages 4, 6 and 8
+  take 48, 70 and 120 ns. A gap between two bits measures how long the residue ahead of them needs
+  to halve again, not the later stage alone, so the predicted tails of the stages miss the chain
+  by more than 25 % everywhere and stay listed.
+* The supply at tt is 560 uA with no input, 879 uA at 30 uA and 899 uA at most near 25.75 uA,
+  against 0.95 mA for the design and 1.0 mA in the specification. The last cells drew 655, 1216
+  and 1229 uA. The sizing predicts 929 uA at 30 uA (866 uA in the stages and 63 uA in adc_bias,
+  sizing page, section Supply and tails), 6 % above the chain.
+* In 82 to 84 of the 86 steps some bit still crosses VDD/2 more than once. The later bits cross
+  several times while the residues ahead of them settle, as a slow input through many codes makes
+  the last bits count. The plan asks each bit to cross once per step, and that stays open.
 
 Three runs stalled at the same instant at largest steps of 10 and 5 ns (ff_cold, sf_cold and
 fs_hot). A probe of the ff_cold one passed that instant at 1 ns, so a run that stalls now runs
 again at 5 ns and then at 1 ns, and all three passed at 1 ns.
 
 We checked two figures of the bench once by other means. The supply at 0 and 25.5 uA, summed from
-the stage bench's cells at the residues an ideal chain gives them plus adc_bias's own 72.5 uA
-(``chainbench.supply_estimate`` in ``make chain``), comes to 644 and 1195 uA against the chain's
-655 and 1186 uA, within 2 %. On the first cells, the settling of the worst step at tt we read off the waveform of
+the stage bench's cells at the residues an ideal chain gives them plus adc_bias's own 62.9 uA
+(``chainbench.supply_estimate`` in ``make chain``), comes to 553 and 905 uA against the chain's
+560 and 899 uA, within 2 %. On the last cells it was 644 and 1195 uA against 655 and 1186 uA. On the first cells, the settling of the worst step at tt we read off the waveform of
 build/chain/tt_step3, listed row by row around the step's end. B0 is at 1.757 V at 598.54 ns
 after the step and at 1.635 V at 598.75 ns, so it crosses 1.65 V at about 598.7 ns and stays
 below 0.1 V after 603 ns. The bench reports 598.8 ns, the first sample after the crossing.

@@ -406,15 +406,15 @@ current.
        (``adc:spec:singleton_codes``).
 
 
-Fourth reading, C1 and C6
--------------------------
+Fourth reading, C1 to C3 and C6
+-------------------------------
 
 A chain probe of the first stage cells in series found the worst steps at 383 to 399 ns and stage
 1's decision at 100 nA alone at 280 ns, and the plan was revised to budget the chain as a whole. One
 reviewer read the revision with the measured figures and worked cases by hand. The adc8 design
-review (section Round 4: the chain) names the findings C1 to C6. This release takes C1 and C6, which bear on the comparator.
-C2 to C5 concern the tails, the supply, the trim slices and the area, and are open items of
-``work:review_chain``.
+review (section Round 4: the chain) names the findings C1 to C6. The release before this one took
+C1 and C6, which bear on the comparator, and this one takes C2 and C3, the tails and the supply.
+C4 and C5 concern the trim slices and the area, and are open items of ``work:review_chain``.
 
 .. list-table::
    :header-rows: 1
@@ -439,14 +439,56 @@ C2 to C5 concern the tails, the supply, the trim slices and the area, and are op
      - the chain bench's crossing count per bit and step at every corner
        (``make chain``), and the decision bench's crossings on every cell
        (``make sizing``, tests/test_decision.py)
-     - Not met. Copy B is steered into a dump and never turned down. On the
-       new cells ``make chain`` counts the crossings of every bit in every
-       step, and stage 1's bit crosses once or not at all in all but 2 to 7
-       of the settled steps per corner. At ss_hot, and once at sf_cold, the
-       steps into a level beside the 127/128 carry chatter 31 to 43 times,
-       as stage 2's input falls to 0.2 V under copy B and puts copy B into
-       triode (design notes, section The comparator, subsection On the
-       chain). Open in ``work:review_chain``.
+     - Met at the carries. Copy B is steered into a dump and never turned
+       down, and stage 2's input clamp now holds its input near 1 V while
+       copy B lands on it, so copy B stays in saturation (design notes,
+       section The comparator, subsection On the chain). In ``make chain``
+       every step ends on its code at all five corners, and on every carry
+       step the deciding bit crosses VDD/2 once. Stage 1's bit still crosses
+       up to three times in four or five steps from zero per corner, and the
+       later bits cross several times in 82 to 84 of the 86 steps while the
+       residues ahead of them settle. Open in ``work:review_chain``.
+   * - C2
+     - The tail line treated each later stage as one C / gm lag. After the
+       127/128 step r(2) falls from 25.5 to 0.1 uA and must come within
+       100 nA, which takes 3.2 to 5 times C / gm. 250 fF at 800 nA needs
+       43 ns, and 11 ns a stage needs 5.5 to 14 uA of pedestal, about
+       0.15 mA more supply.
+     - serious
+     - Every stage that steps from full scale to zero at a carry has its
+       own tail line, its pedestal is counted in the supply, and the lines
+       may move among the stages while the chain's total holds (130 ns on
+       the schematic).
+     - the chain bench's tail of every stage at ss_hot, held against the
+       sizing's tail predictions within 25 % (``make chain``), the sizing
+       page's tails and supply shares (``make sizing``), and the tail study
+       (``make tail-study``)
+     - Covered and not met. Each stage 2 to 8 has its line (sizing page,
+       section Supply and tails), and its pedestal counts in the supply. On
+       the step from full scale to zero at ss_hot the tails add up to 250 ns
+       against 90 ns, and every tail prediction misses the chain by more
+       than 25 %, as a gap between two bits measures the residues ahead of
+       it. Three attempts of the tail study and the analysis in the design
+       notes (section Supply and tails) show the line out of reach without
+       faster inputs on stages 1 to 3. Open in ``work:review_chain``.
+   * - C3
+     - Counted at 30 uA with every residue at its limit and the even feeds,
+       the first sizing needs 1.22 mA, and neither supply option reached
+       0.85 mA. Turning copy B down saves at most 0.31 mA (and fails by
+       C1), and halving stages 3 to 8 saves at most 0.35 mA.
+     - serious
+     - Stage 2 is an x1 cell, so stages 3 to 8 run at half current, and
+       stage 2's comparator gets its own 100 nA decision line. The supply
+       target is 0.95 mA at 30 uA with adc_bias, every feed and the tails'
+       pedestals.
+     - the chain bench's supply ramp at tt with adc_bias (``make chain``),
+       and the sizing page's share of every stage
+     - Met. Stage 2 is an x1 cell and stages 3 to 8 run at half current.
+       ``make chain`` draws 879 uA at 30 uA and 899 uA at most at tt with
+       adc_bias, every feed and the pedestals, against 0.95 mA, where the
+       last cells drew 1216 and 1229 uA. The sizing predicts 929 uA, within
+       25 %, and prints each stage's share. Stage 2's own 40 ns line is
+       missed: it decides its carries in 46 to 54 ns at ss_hot.
    * - C6
      - Untrimmed, three ratio errors of 0.12 % move the 127/128 transition
        by 0.46 LSB, so levels at the code centres put 54 and 146 nA at the
@@ -463,9 +505,10 @@ C2 to C5 concern the tails, the supply, the trim slices and the area, and are op
        chain bench places each carry's levels 50 nA either side of the
        transition it measured and prints their distance to the nearest
        transition (``make chain``). Stage 1 decides 50 nA in 46 and 52 ns
-       at ss_hot on the decision bench (``make sizing``). On the chain the
-       127/128 carry misses at ss_hot (116 ns, and one step undecided).
-       Open in ``work:review_chain``.
+       at ss_hot on the decision bench (``make sizing``). On the chain
+       stage 1 now decides the 127/128 carry in 36 and 39 ns at ss_hot
+       (``make chain``), and the 50 nA line is measured on the decision
+       bench only. Open in ``work:review_chain``.
 
 
 Not reached by the reviewers

@@ -265,3 +265,23 @@ def test_garbled_transitions_fail(values, message):
 def test_stage_of_the_wrong_type_fails():
     with pytest.raises(ValueError, match="not a Stage"):
         Chain([Stage(), {"copy_a": 2.0}])
+
+
+# the x1 stage
+
+def test_design_chain_converts_as_the_paper_chain():
+    design = behaviour.design_chain()
+    assert np.allclose(behaviour.transitions(design), behaviour.transitions(ideal_chain()))
+    assert behaviour.full_scale(design) == pytest.approx([1, 1] + [0.5] * 6)
+
+
+def test_copy_b_of_the_x1_stage_one_percent_high():
+    # below the 63/64 carry the stages behind see c(2) R(2) / a(2) = 1.01 of their full scale:
+    # 64 codes x 1 % wider, and the same error as an x2 stage 2
+    chain = perturbed(behaviour.design_chain(), 2, copy_b=1.01)
+    below, above = behaviour.carry_errors(chain)
+    assert below[1] == pytest.approx(0.64)
+    assert above[1] == 0.0
+    paper = behaviour.carry_errors(perturbed(ideal_chain(), 2, copy_b=2.02))[0][1]
+    assert below[1] == pytest.approx(paper)
+    assert np.allclose(bisect(chain), behaviour.transitions(chain), atol=1e-15)

@@ -97,7 +97,7 @@ def test_adc_bias_feeds_every_stage_its_iref_and_iin_half_an_lsb(compiled, tmp_p
     netlist = Path(compiled[8]).parent / "adc_bias.spice"
     currents, supply, _ = chainbench.feed_currents(corner, netlist, tmp_path)
     for index in range(1, 9):
-        nominal = sizing.IREF * (1.0 if index <= 2 else sizing.FEED)
+        nominal = sizing.nominal_feed(index)
         assert currents[f"f{index}"] == pytest.approx(nominal, rel=2e-3), index
     assert currents["ofs"] == pytest.approx(bias.OFFSET, rel=0.2)
 

@@ -272,11 +272,19 @@ def test_supply_without_samples_fails():
 # Supply from the cells
 
 def test_residues_double_and_subtract_and_stop_at_the_limit():
-    values = cb.residues(12.8e-6, stages=3, iref=25.6e-6)
-    assert values[0] == pytest.approx(12.85e-6)
-    assert values[1] == pytest.approx(0.1e-6)
-    assert values[2] == pytest.approx(0.2e-6)
-    assert cb.residues(30e-6, stages=3)[1] == pytest.approx(1.15 * 25.6e-6)
+    values = cb.residues(12.8e-6, stages=4, iref=25.6e-6)
+    assert [residue for residue, _ in values] == pytest.approx([12.85e-6, 0.1e-6, 0.1e-6, 0.2e-6])
+    assert [scale for _, scale in values] == pytest.approx([25.6e-6, 25.6e-6, 12.8e-6, 12.8e-6])
+    limited = cb.residues(30e-6, stages=3)
+    assert limited[1][0] == pytest.approx(1.15 * 25.6e-6)
+    assert limited[2][0] == pytest.approx(1.15 * 12.8e-6)
+
+
+def test_residues_of_the_x1_stage_subtract_half_its_full_scale():
+    # 19.2 uA sets bit 1 and leaves 12.9 uA, above half of stage 2's 25.6 uA
+    values = cb.residues(19.2e-6, stages=3, iref=25.6e-6)
+    assert values[1][0] == pytest.approx(12.9e-6)
+    assert values[2][0] == pytest.approx(0.1e-6)
 
 
 def test_cell_supply_stays_on_its_side_of_the_carry():

@@ -88,7 +88,7 @@ def test_the_bit_trips_inside_the_dead_band_at_both_bench_corners(chain):
     for plan in plans:
         for corner in sizing.BENCH_CORNERS:
             process, vdd, temp = sizing.CORNERS[corner]
-            model = cm.model(plan, tables, process, temp, vdd, 100e-9 * 2 ** (plan.index - 1))
+            model = cm.model(plan, tables, process, temp, vdd, 100e-9 * plan.carry_scale)
             assert model.low_edge < model.trip < model.high_edge
 
 

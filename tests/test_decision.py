@@ -13,8 +13,10 @@ VDD = 3.0
 IREF = sizing.IREF
 
 
-def plan(index=1):
-    return SimpleNamespace(index=index, iref=IREF, trim_bits=0, trimmed=False, replica_fingers=2)
+def plan(index=1, carry_scale=None):
+    carry_scale = 2 ** (index - 1) if carry_scale is None else carry_scale
+    return SimpleNamespace(index=index, iref=IREF, trim_bits=0, trimmed=False, replica_fingers=2,
+                           carry_scale=carry_scale, gain=2)
 
 
 # Levels and steps
@@ -33,6 +35,15 @@ def test_walk_reaches_each_small_level_from_its_opposite_and_from_a_far_end():
 def test_later_stages_decide_their_own_carry_current():
     names = [step.name for step in dc.steps(dc.levels(plan(3)), IREF)]
     assert "400 nA rising, after small" in names and "200 nA falling, after large" in names
+
+
+def test_the_x1_stage_and_the_stage_behind_it_decide_100_and_200_nA():
+    _, scales = sizing.chain_scales(8)
+    assert scales[:4] == [1.0, 1.0, 2.0, 4.0]
+    names = [step.name for step in dc.steps(dc.levels(plan(2, scales[1])), IREF)]
+    assert "100 nA rising, after small" in names and "50 nA falling, after large" in names
+    names = [step.name for step in dc.steps(dc.levels(plan(3, scales[2])), IREF)]
+    assert "200 nA rising, after small" in names
 
 
 def test_a_step_to_the_far_end_or_within_one_side_decides_nothing():

@@ -52,3 +52,10 @@ def test_two_rms_from_magnitudes():
     # magnitudes 1 and 1 of a spread about zero: RMS 1, so 2 sigma is 2
     assert driftcell.two_rms([{"x": 1.0}, {"x": 1.0}], "x") == pytest.approx(2.0)
     assert math.isnan(driftcell.two_rms([{"x": 1.0}], "x"))
+
+
+def test_a_figure_just_inside_the_tolerance_holds_and_just_past_it_does_not():
+    assert driftcell.held(0.20, 0.249)
+    assert not driftcell.held(0.20, 0.251)
+    assert driftcell.held(0.20, 0.151) and not driftcell.held(0.20, 0.149)
+    assert not driftcell.held(0.20, float("nan"))

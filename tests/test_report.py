@@ -60,7 +60,7 @@ def test_simple_table_pads_to_the_widest_cell():
 def decision_case(measured_ns):
     from types import SimpleNamespace
     from adcgen import decision
-    plan = SimpleNamespace(index=1, iref=25.6e-6, cell="stage1")
+    plan = SimpleNamespace(index=1, iref=25.6e-6, cell="stage1", carry_scale=1.0)
     names = [decision.Step(sense * current, -sense * current, plan.iref).name
              for current in (100e-9, 50e-9) for sense in (1, -1)]
     values = {"decisions": {name: (None if value is None else value * 1e-9, 1)
@@ -87,7 +87,47 @@ def test_decisions_just_inside_the_tolerance_hold_and_just_past_it_miss():
 
 def test_a_cell_the_decision_bench_could_not_read_shows_its_reason():
     from types import SimpleNamespace
-    plan = SimpleNamespace(index=1, iref=25.6e-6, cell="stage1")
+    plan = SimpleNamespace(index=1, iref=25.6e-6, cell="stage1", carry_scale=1.0)
     lines = report.decision_section([plan], {1: {"decision": {}}}, {("stage1", "tt"): "simulation failed: x"},
                                     "make sizing")
     assert any("simulation failed: x" in line for line in lines)
+
+
+# Tails and supply on the chain
+
+def tail_result(corner, bits):
+    result = chainbench.CornerResult(corner)
+    result.steps = [chainbench.Step("255", "0", 0, 0, bits, [1] * 8)]
+    return result
+
+
+def test_tails_are_the_gaps_between_successive_bits():
+    step = chainbench.Step("255", "0", 0, 0, [10.0, 30.0, 25.0, 50.0], [1] * 4)
+    assert chainbench.stage_tails(step) == {2: 20.0, 3: -5.0, 4: 25.0}
+
+
+def test_a_tail_just_inside_the_tolerance_holds_and_just_past_it_misses():
+    # stage 2 predicted 40 ns: 49.9 holds, stage 3 predicted 20 ns: 25.1 misses
+    bits = [10.0, 59.9, 85.0] + [85.0] * 5
+    predicted = {"tails": {2: 40.0, 3: 20.0, 4: 1.0, 5: 1.0, 6: 1.0, 7: 1.0, 8: 1.0}}
+    rows, misses = report.tail_rows({"ss_hot": tail_result("ss_hot", bits)}, predicted)
+    by_stage = {row[2]: row for row in rows}
+    assert by_stage["2"][4] == "40, held" and by_stage["3"][4] == "20, missed"
+    assert any(miss.startswith("stage 3 on 255 to 0") for miss in misses)
+    assert not any(miss.startswith("stage 2 ") for miss in misses)
+
+
+def test_a_tail_on_its_line_meets_it_and_just_past_it_misses():
+    line = report.sizing.TAIL_LINES_NS[2]
+    met, _ = report.tail_rows({"tt": tail_result("tt", [0.0, line] + [line] * 6)}, {})
+    missed, _ = report.tail_rows({"tt": tail_result("tt", [0.0, line + 0.1] + [line + 0.1] * 6)}, {})
+    assert met[0][6] == "met" and missed[0][6] == "missed"
+    # no prediction away from ss_hot
+    assert met[0][4] == "-"
+
+
+def test_the_study_steps_form_one_walk_through_the_study_levels():
+    path = chainbench.walk(list(chainbench.STUDY_STEPS), chainbench.STUDY_STEPS[0][0])
+    assert len(path) == len(chainbench.STUDY_STEPS) + 1
+    windows = {name for name, _, _ in chainbench.windows()}
+    assert set(chainbench.STUDY_WINDOWS) <= windows

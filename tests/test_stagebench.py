@@ -101,9 +101,10 @@ def test_missing_corner_of_a_prediction_fails():
 
 
 def test_predicted_threshold_against_hand_calculation(bench):
-    # half of Iref, since the error model puts the carry at R / a and both are within 0.1 % of ideal
+    # half of stage_n's full scale, 12.8 uA behind the x1 stage 2, since the error model puts the
+    # carry at R / a and both are within 0.1 % of ideal
     _, predicted, _ = bench
-    assert predicted["threshold_na"] == pytest.approx(12800, abs=13)
+    assert predicted["threshold_na"] == pytest.approx(6400, abs=7)
 
 
 # The bench's own checks

@@ -23,7 +23,7 @@ adc8 is the 8-bit current-mode algorithmic ADC of our fuzzy controller chip. It 
 | layout check for dummies and guard rings | built, runs on every array of every tile |
 | sizing module, bit cells and trim slices | netlisted, stage bench on every cell, misses listed in `signoff/pending` |
 | tiles of the bit cells and trim slices | built, DRC, LVS and extraction clean in sign-off, stage bench on the extracted netlists, every tile over its area share |
-| adc_bias, chains of 4 to 8 stages | netlisted by `adcgen compile`, chain bench on adc8's schematic at five corners, no layout yet, settling and supply over their limits |
+| adc_bias, chains of 4 to 8 stages | netlisted by `adcgen compile` with an x1 stage 2, chain bench on adc8's schematic at five corners, no layout yet, settling over its limit |
 | benches, calibration, views and datasheet | not built yet |
 
 Everything that is not built or not met yet stands in `signoff/pending`, one row per item. The doc folder holds the design notes, the characterisation reports and the findings of the design review with their status.
@@ -35,7 +35,7 @@ Two commands build and check everything:
     make          # installs adcgen if needed, then builds the tables, netlists, layouts and tiles under build/
     make check    # runs the tests and the sign-off
 
-`make sizing` remakes the sizing page of the doc folder, with the stage bench and the decision bench on the schematic and the stage bench on the extracted tiles, `make comparator` runs the comparator study on stage 1 and remakes its tables in the design notes, `make chain` runs the chain bench on adc8's schematic and remakes its tables in the design notes, and `make pictures` draws the pictures of the tiles.
+`make sizing` remakes the sizing page of the doc folder, with the stage bench and the decision bench on the schematic and the stage bench on the extracted tiles, `make comparator` runs the comparator study on stage 1 and remakes its tables in the design notes, `make chain` runs the chain bench on adc8's schematic and remakes its tables in the design notes, `make tail-study` runs the chain bench's short list of carry steps at ss_hot and tt, `make drift-cell` runs stage 1 over mismatch and temperature and remakes its section of the drift page, and `make pictures` draws the pictures of the tiles.
 
 `adcgen compile --stages N` writes build/spice/adcN.spice for a chain of 4 to 8 stages, with every subcircuit it uses, from the sized cells in build/spice. make compiles all five.
 
