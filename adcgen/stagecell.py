@@ -151,9 +151,9 @@ def stage(plan):
     # Residue limit. A replica of the limiter hangs from OUT on a pedestal copy, so the limiter
     # passes at most its finger count over the replica's times P. That copy is also the next
     # stage's input pedestal, which therefore comes from this tile, and it is cascoded like the
-    # Iref copy: uncascoded at 3.2 uA, it gave stage 2 77 nA of comparator offset. Its sink is a self-cascode: LG follows OUT and falls to 0.5 V at 3.0 V and ss,
-    # too low for a cascode on CAS, and a plain sink let the next stage's pedestal move by 50 nA
-    # over the residue range.
+    # Iref copy: uncascoded at 3.2 uA, it gave stage 2 77 nA of comparator offset. Its sink is a
+    # self-cascode: LG follows OUT and falls to 0.5 V at 3.0 V and ss, too low for a cascode on
+    # CAS, and a plain sink let the next stage's pedestal move by 50 nA over the residue range.
     b.add("XPQ", "q", "npq", "IREF", rail_q, finger, plan.replica_fingers)
     b.add("XPQC", "q", "np", "QCAS", "npq", cascode_finger, plan.replica_fingers)
     b.add("XPD", "p", "npd", "np", rail_p, plan.pedestal_finger)
