@@ -308,16 +308,19 @@ class Table:
     @staticmethod
     def _sum(values, point):
         """Weighted sum over the nodes of every axis, and whether every node is positive."""
-        total, positive = 0.0, True
-        for offsets in np.ndindex(*(len(weights) for _, weights in point)):
-            weight = 1.0
-            index = []
-            for (start, weights), offset in zip(point, offsets):
-                weight = weight * weights[offset]
-                index.append(start + offset)
-            value = values[tuple(index)]
-            total = total + weight * value
-            positive = positive & (value > 0)
+        axes = len(point)
+        index, weight = [], 1.0
+        for axis, (start, weights) in enumerate(point):
+            start = np.asarray(start)
+            shape = [1] * axes
+            shape[axis] = len(weights)
+            offsets = np.arange(len(weights)).reshape(shape + [1] * start.ndim)
+            index.append(start + offsets)
+            weight = weight * np.stack(weights).reshape(shape + list(start.shape))
+        nodes = values[tuple(index)]
+        cells = (-1,) + nodes.shape[axes:]
+        total = (weight * nodes).reshape(cells).sum(axis=0)
+        positive = (nodes > 0).reshape(cells).all(axis=0)
         return total, positive
 
     def _stored(self, name, point):
