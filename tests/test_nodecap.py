@@ -9,6 +9,9 @@ from adcgen import netlist, nodecap, sizing, stagebench, stagecell
 
 TOLERANCE = 0.25
 
+# tests that share the schematic and stand-in runs run on one worker
+BENCHES = pytest.mark.xdist_group("nodecap_benches")
+
 
 def standin(text, extra):
     """An extracted-style copy of a schematic subcircuit: its header split over a continuation
@@ -53,6 +56,7 @@ def extracted(chain, tmp_path_factory):
 
 @pytest.mark.xfail(strict=False, reason="listed miss: the sizing's figure is taken at ss_hot and the "
                    "pedestal current, the bench's at tt and the carry, so they differ by 38 %")
+@BENCHES
 def test_stage_n_input_against_the_sizing_prediction(chain, schematic):
     # IN of stage_n is the diode and mirror gate node: five unit gates as the sizing counts them.
     # The sizing takes them at ss_hot and the pedestal current, where the diode sits after a step
@@ -66,6 +70,7 @@ def test_stage_n_input_against_the_sizing_prediction(chain, schematic):
     assert near(measured, predicted), f"{measured:.1f} fF measured, {predicted:.1f} fF predicted"
 
 
+@BENCHES
 def test_stage_n_input_against_five_gates_at_the_carry(chain, schematic):
     # the same five unit gates from the tt table, at the current the bench sets
     tables, plans = chain
@@ -78,6 +83,7 @@ def test_stage_n_input_against_five_gates_at_the_carry(chain, schematic):
     assert near(measured, expected), f"{measured:.1f} fF measured, {expected:.1f} fF from the tables"
 
 
+@BENCHES
 def test_extracted_wiring_adds_to_its_nodes_only(schematic, extracted):
     assert extracted["stage_n"]["in_ff"] - schematic["stage_n"]["in_ff"] == pytest.approx(45.0, abs=0.5)
     assert extracted["stage1"]["in_ff"] - schematic["stage1"]["in_ff"] == pytest.approx(20.0, abs=0.5)
@@ -145,6 +151,8 @@ def test_decks(chain):
     assert ".nodeset v(in)=1.2 v(x1.g)=1.1" in measure
     assert "x1 in out iref b ta vdd 0 g stage1" in measure
     assert "cground_g g 0 1" in measure and "itest_g 0 g dc 0 ac 0" in measure
+    # the start-up records its last 5 ns at no larger step than its own
+    assert "tran 1e-09 3e-06 2.995e-06 1e-09 uic" in start
 
 
 def write_state(tmp_path, text):
@@ -282,7 +290,8 @@ def test_missing_or_garbled_capacitance_fails(chain, values):
         budget_case(chain, values)
 
 
-# the extracted tiles against their budgets, with the listed misses of tests/cases
+# The extracted stage_n against its budget, with the listed misses of tests/cases. make sizing
+# measures every extracted tile.
 
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
 
@@ -294,10 +303,10 @@ def listed_misses():
 
 def test_extracted_input_nodes_hold_or_are_listed(chain, tmp_path):
     _, plans = chain
-    figures = nodecap.run(plans, tmp_path, netlists=EXTRACTED, jobs=3, strict=False)
+    figures = nodecap.run(plans, tmp_path, cells=("stage_n",), netlists=EXTRACTED, jobs=2, strict=False)
     rows = nodecap.held(plans, figures)
     unmeasured = {cell for cell, value in figures.items() if isinstance(value, str)}
-    assert {row[0] for row in rows} | unmeasured == {plan.cell for plan in stagebench.distinct_plans(plans)}
+    assert {row[0] for row in rows} | unmeasured == {"stage_n"}
     found = {(cell, node) for cell, node, _, _, met in rows if not met} | {(cell, "unmeasured") for cell in unmeasured}
     assert found <= listed_misses(), sorted(found - listed_misses())
 
