@@ -382,14 +382,14 @@ def deck(schedule, corner, netlist, trims=None, cell=CELL, stages=STAGES):
         step=TIME_STEP, stop=f"{stop:.9g}", max_step=MAX_STEP, waveform=WAVEFORM)
 
 
-def window_schedule(chosen):
+def window_schedule(chosen, ramp=RAMP):
     schedule = Schedule(chosen[0][1])
     marks = []
     for name, start, stop in chosen:
         settled = schedule.move(start, WINDOW_SETTLE) + WINDOW_SETTLE
-        up = schedule.ramp(stop, RAMP)
+        up = schedule.ramp(stop, ramp)
         schedule.move(stop, RAMP_HOLD)
-        down = schedule.ramp(start, RAMP)
+        down = schedule.ramp(start, ramp)
         schedule.move(start, RAMP_HOLD)
         marks.append((name, settled, (up, down), (down, schedule.time)))
     return schedule, marks
@@ -428,12 +428,12 @@ class CornerResult:
         return max(settled, key=lambda step: step.settle_ns) if settled else None
 
 
-def ramp_jobs(corner, netlist, rundir, chosen_windows, trims=None, runs=WINDOW_RUNS):
+def ramp_jobs(corner, netlist, rundir, chosen_windows, trims=None, runs=WINDOW_RUNS, ramp=RAMP):
     """The slow ramps of one corner, cut into runs, each as (job, marks, input points)."""
     pieces = [chosen_windows[index::runs] for index in range(runs) if chosen_windows[index::runs]]
     jobs = []
     for index, piece in enumerate(pieces):
-        schedule, marks = window_schedule(piece)
+        schedule, marks = window_schedule(piece, ramp)
         jobs.append(({"deck": deck(schedule, corner, netlist, trims), "rundir": Path(rundir) / f"{corner}_ramp{index}",
                       "figures": ["done"], "name": "chain"}, marks, schedule.points))
     return jobs
@@ -538,12 +538,13 @@ def run_jobs(work, jobs):
 
 
 def run(netlist, rundir, corners=tuple(sizing.CORNERS), jobs=2, supply=True, chosen_windows=None, steps=None,
-        trims=None):
+        trims=None, ramp=RAMP, step_runs=STEP_RUNS):
     """Results per corner and the supply ramp at tt. The ramps of every corner run together, and
-    then the walks with the supply ramp."""
+    then the walks with the supply ramp. A short list of windows and steps may take a shorter ramp
+    of the same slope and fewer runs of the walk."""
     chosen_windows = chosen_windows or windows()
     results = {corner: CornerResult(corner) for corner in corners}
-    ramps = {corner: ramp_jobs(corner, netlist, rundir, chosen_windows, trims) for corner in corners}
+    ramps = {corner: ramp_jobs(corner, netlist, rundir, chosen_windows, trims, ramp=ramp) for corner in corners}
     outcomes = run_jobs([job for corner in corners for job, _, _ in ramps[corner]], jobs)
     for corner in corners:
         count = len(ramps[corner])
@@ -553,7 +554,7 @@ def run(netlist, rundir, corners=tuple(sizing.CORNERS), jobs=2, supply=True, cho
             results[corner].levels, misses = place_levels(results[corner].windows)
             results[corner].misses += misses
 
-    walks = {corner: step_jobs(corner, netlist, results[corner].levels, rundir, steps, trims)
+    walks = {corner: step_jobs(corner, netlist, results[corner].levels, rundir, steps, trims, step_runs)
              for corner in corners if not results[corner].failures}
     work = [job for corner in walks for job, _ in walks[corner]]
     extra = supply_job(netlist, rundir) if supply else None

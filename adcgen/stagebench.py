@@ -29,6 +29,7 @@ STEP_WINDOW = 400e-9
 # during the trim codes, however many Newton iterations it was given
 TIME_STEP = 1e-9
 LIMIT_RANGE = (1.05, 1.3)
+LIMIT_POINTS = ("limit1", "limit2", "limit3")
 DUMP = {"nmos": (2.44, 1.0), "pmos": (4.21, 0.5)}
 WAVEFORM = "bench.txt"
 
@@ -147,17 +148,24 @@ class Schedule:
         return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
+def powered_up(plan, vdd):
+    """A schedule at the middle trim code, powered up and settled at the pedestal."""
+    pedestal = bench_pedestal(plan)
+    plan_schedule = Schedule(plan, vdd)
+    plan_schedule.set_bits(2 ** (plan.trim_bits - 1) if plan.trimmed else 0)
+    plan_schedule.input = [(0.0, 0.0), (POWER_UP, pedestal)]
+    plan_schedule.time = POWER_UP
+    plan_schedule.hold_input(pedestal, SETTLE)
+    return plan_schedule
+
+
 def schedule(plan, vdd, span=RAMP_SPAN):
     iref = plan.iref
     pedestal = bench_pedestal(plan)
     middle = 2 ** (plan.trim_bits - 1) if plan.trimmed else 0
-    plan_schedule = Schedule(plan, vdd)
-    plan_schedule.set_bits(middle)
 
-    # power up at the first point, then every point
-    plan_schedule.input = [(0.0, 0.0), (POWER_UP, pedestal)]
-    plan_schedule.time = POWER_UP
-    plan_schedule.hold_input(pedestal, SETTLE)
+    # power up, then every point
+    plan_schedule = powered_up(plan, vdd)
     for name, fraction in POINTS.items():
         plan_schedule.hold_input(fraction * iref + pedestal, HOLD, name)
 
@@ -190,6 +198,15 @@ def schedule(plan, vdd, span=RAMP_SPAN):
     plan_schedule.step_at = plan_schedule.time
     low_end = pedestal + (50e-9 if plan.index == 1 else 0.0)
     plan_schedule.hold_input(low_end, STEP_WINDOW)
+    plan_schedule.end_bits()
+    return plan_schedule
+
+
+def limit_schedule(plan, vdd):
+    """The power-up and the points above full scale alone, held as in the bench schedule."""
+    plan_schedule = powered_up(plan, vdd)
+    for name in LIMIT_POINTS:
+        plan_schedule.hold_input(POINTS[name] * plan.iref + bench_pedestal(plan), HOLD, name)
     plan_schedule.end_bits()
     return plan_schedule
 
@@ -298,6 +315,13 @@ def settling(time, residue, bit, plan, vdd, step_at):
     return settle, latency
 
 
+def residue_limits(plan, values):
+    """The residue at each point above full scale, less the limiter's replica, in units of the
+    stage's reference current."""
+    replica = plan.replica_fingers * plan.iref / sizing.FINGERS
+    return [(values[f"res_{name}"] - replica) / plan.reference_current for name in LIMIT_POINTS]
+
+
 def evaluate(plan, values, corner, step=None):
     """Figures of one stage at one corner, in the units of the sizing report."""
     for name in ("res_high1", "res_high2", "res_low1", "res_low2", "threshold", "toggle_band", "idd_max"):
@@ -329,7 +353,7 @@ def evaluate(plan, values, corner, step=None):
         "copy_b_offset_lsb": offset_b / out_lsb,
         "idd_ua": values["idd_max"] * 1e6,
         "toggle_na": values["toggle_band"] * 1e9,
-        "limit": [residue(f"limit{index}") / scale for index in (1, 2, 3)],
+        "limit": residue_limits(plan, values),
     }
     if plan.trimmed:
         codes = range(2 ** plan.trim_bits)
@@ -405,6 +429,32 @@ def run(plans, rundir, corners=sizing.BENCH_CORNERS, cells=None, jobs=2, strict=
             figures[(plan.cell, corner)] = failure(outcome)
             continue
         figures[(plan.cell, corner)] = read(plan, corner, timing, job["rundir"], strict)
+    return figures
+
+
+def limits(plans, rundir, corners, cells=None, jobs=2):
+    """The residue limits per (cell, corner) from a run of the limit points alone, a fifth of the
+    whole bench's length, for corners where the bench's other figures are not needed."""
+    rundir = Path(rundir)
+    chosen = [plan for plan in distinct_plans(plans) if cells is None or plan.cell in cells]
+    if not chosen:
+        raise BenchError(f"no stage cell named {', '.join(cells or ())}")
+    path = write_netlist(plans, rundir / "cells.spice")
+    work, keys = [], []
+    for plan in chosen:
+        for corner in corners:
+            _, vdd, _ = sizing.CORNERS[corner]
+            timing = limit_schedule(plan, vdd)
+            keys.append((plan, corner, timing))
+            work.append({"deck": render(plan, load_for(plan, plans), path, corner, timing),
+                         "rundir": rundir / f"{plan.cell}_{corner}_limit", "figures": figure_names(),
+                         "name": "stage"})
+    spice.run_many(work, workers=jobs)
+    figures = {}
+    for (plan, corner, timing), job in zip(keys, work):
+        time, residue, _, _ = read_waveform(Path(job["rundir"]) / WAVEFORM)
+        values = {f"res_{name}": float(np.interp(at, time, residue)) for name, at in timing.samples.items()}
+        figures[(plan.cell, corner)] = residue_limits(plan, values)
     return figures
 
 

@@ -41,10 +41,20 @@ def test_a_stage_cell_with_other_ports_stops(tmp_path):
         chain.compile_chain(4, cells=tmp_path, out=tmp_path / "out")
 
 
+# The chains that make compiled before the tests, so that no worker compiles its own
 @pytest.fixture(scope="module")
-def compiled(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("spice")
-    return {stages: chain.compile_chain(stages, cells=CELLS, out=folder)[0] for stages in range(4, 9)}
+def compiled():
+    paths = {stages: CELLS / f"{chain.chain_name(stages)}.spice" for stages in range(4, 9)}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    assert not missing, f"run make first: {', '.join(missing)} missing"
+    return paths
+
+
+def test_a_chain_compiled_here_equals_the_one_make_compiled(compiled, tmp_path):
+    path, bias_path = chain.compile_chain(4, cells=CELLS, out=tmp_path)
+    # the first line names the folder of the cells
+    assert path.read_text().splitlines()[1:] == compiled[4].read_text().splitlines()[1:]
+    assert bias_path.read_text() == (CELLS / bias_path.name).read_text()
 
 
 def subcircuit_line(path, name):
@@ -137,10 +147,14 @@ def test_start_up_reaches_its_code_within_2_us(compiled, tmp_path, corner, level
 
 
 def test_short_chain_bench_on_the_127_128_carry(compiled, tmp_path):
-    chosen = [window for window in chainbench.windows() if window[0] == "128c"]
+    # a window from the centre of code 127 to that of 128, ramped at the slope of the bench's own
+    # carry windows, and both steps in one run
+    transition = chainbench.nominal_transition(128)
+    half = chainbench.LSB / 2
+    chosen = [("128c", transition - half, transition + half)]
     steps = [("127c", "128c"), ("128c", "127c")]
     results, _ = chainbench.run(compiled[8], tmp_path, ("tt",), jobs=2, supply=False, chosen_windows=chosen,
-                                steps=steps)
+                                steps=steps, ramp=chainbench.RAMP * half / chainbench.WINDOW, step_runs=1)
     result = results["tt"]
     assert not result.failures
     assert set(result.levels) == {"127c", "128c"}

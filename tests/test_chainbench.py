@@ -50,6 +50,26 @@ def test_segments_share_their_ends_and_cover_the_walk():
     assert sum(len(piece) - 1 for piece in pieces) == len(path) - 1
 
 
+def test_a_shorter_ramp_keeps_its_window_and_its_holds():
+    chosen = [("128c", 12.7e-6, 12.8e-6)]
+    schedule, marks = cb.window_schedule(chosen, ramp=1e-6)
+    (name, settled, (up, down), (back, end)), = marks
+    assert name == "128c" and down - up == pytest.approx(1e-6 + cb.RAMP_HOLD)
+    assert end - back == pytest.approx(1e-6 + cb.RAMP_HOLD)
+    assert max(value for _, value in schedule.points) == 12.8e-6
+    long_schedule, _ = cb.window_schedule(chosen)
+    assert long_schedule.time - schedule.time == pytest.approx(2 * (cb.RAMP - 1e-6))
+
+
+def test_steps_in_one_run_make_one_job(tmp_path):
+    levels = {name: cb.Level(name, value, code, 0.5)
+              for name, value, code in (("127c", 12.71e-6, 127), ("128c", 12.81e-6, 128))}
+    steps = [("127c", "128c"), ("128c", "127c")]
+    assert len(cb.step_jobs("tt", tmp_path / "adc8.spice", levels, tmp_path, steps)) == 2
+    (job, times), = cb.step_jobs("tt", tmp_path / "adc8.spice", levels, tmp_path, steps, runs=1)
+    assert [(start, end) for start, end, _ in times] == steps
+
+
 # Codes and ramps
 
 def test_codes_weigh_the_first_bit_most():

@@ -9,6 +9,11 @@ from adcgen import cells, netlist, sizing, stagebench, stagecell
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = sizing.BENCH_CORNERS
+OTHER_CORNERS = ("ff_cold", "sf_cold", "fs_hot")
+
+# tests that share a bench fixture run on one worker
+SCHEMATIC = pytest.mark.xdist_group("stagebench_schematic")
+EXTRACTED_GROUP = pytest.mark.xdist_group("stagebench_extracted")
 STEP_AT = 20e-9
 
 # tolerances of each prediction, absolute and relative, the looser of the two
@@ -57,6 +62,7 @@ def bench(tmp_path_factory):
     return plan, sizing.predict(plan, plans, tables), figures
 
 
+@SCHEMATIC
 @pytest.mark.parametrize("corner", CORNERS)
 def test_predictions_hold_or_are_listed(bench, corner):
     plan, predicted, figures = bench
@@ -74,6 +80,7 @@ def extracted_bench(tmp_path_factory):
     return plan, sizing.predict(plan, plans, tables), figures
 
 
+@EXTRACTED_GROUP
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_predictions_hold_or_are_listed(extracted_bench, corner):
     plan, predicted, figures = extracted_bench
@@ -82,6 +89,7 @@ def test_extracted_predictions_hold_or_are_listed(extracted_bench, corner):
     assert found <= listed, sorted(found - listed)
 
 
+@SCHEMATIC
 @pytest.mark.parametrize("corner", CORNERS)
 def test_residue_limit(bench, corner):
     _, _, figures = bench
@@ -100,10 +108,11 @@ def test_missing_corner_of_a_prediction_fails():
         misses(predicted, measured, "ss_hot")
 
 
-def test_predicted_threshold_against_hand_calculation(bench):
+def test_predicted_threshold_against_hand_calculation(plans):
     # half of stage_n's full scale, 12.8 uA behind the x1 stage 2, since the error model puts the
     # carry at R / a and both are within 0.1 % of ideal
-    _, predicted, _ = bench
+    plan = next(plan for plan in plans if plan.cell == "stage_n")
+    predicted = sizing.predict(plan, plans, sizing.Tables())
     assert predicted["threshold_na"] == pytest.approx(6400, abs=7)
 
 
@@ -245,19 +254,42 @@ def test_trim_bits_hold_their_code_through_each_sample():
         assert np.interp(at, times, levels) == pytest.approx(3.3 if (middle >> bit) & 1 else 0.0)
 
 
+# The limits at the other corners come from a run of the limit points alone, held against the
+# whole bench at tt.
 @pytest.fixture(scope="module")
-def other_corners(tmp_path_factory):
-    plans = sizing.plan_chain()
-    return stagebench.run(plans, tmp_path_factory.mktemp("limit"), corners=("ff_cold", "sf_cold", "fs_hot"),
-                          cells=("stage_n",))
+def other_corners(tmp_path_factory, plans):
+    return stagebench.limits(plans, tmp_path_factory.mktemp("limit"), ("tt",) + OTHER_CORNERS, cells=("stage_n",))
 
 
-@pytest.mark.parametrize("corner", ("ff_cold", "sf_cold", "fs_hot"))
+@SCHEMATIC
+@pytest.mark.parametrize("corner", OTHER_CORNERS)
 def test_residue_limit_at_the_other_corners(other_corners, corner):
-    limits = other_corners[("stage_n", corner)]["limit"]
+    limits = other_corners[("stage_n", corner)]
     low, high = stagebench.LIMIT_RANGE
     assert low <= limits[-1] <= high
     assert max(limits) <= high
+
+
+@SCHEMATIC
+def test_limit_run_reads_the_limits_of_the_whole_bench(bench, other_corners):
+    _, _, figures = bench
+    assert other_corners[("stage_n", "tt")] == pytest.approx(figures[("stage_n", "tt")]["limit"], abs=1e-3)
+
+
+def test_limit_schedule_holds_the_points_above_full_scale_only(plans):
+    plan = next(plan for plan in plans if plan.cell == "stage_n")
+    timing = stagebench.limit_schedule(plan, 3.3)
+    assert list(timing.samples) == list(stagebench.LIMIT_POINTS)
+    whole = stagebench.schedule(plan, 3.3)
+    assert timing.time < whole.time / 4
+    pedestal = stagebench.bench_pedestal(plan)
+    for name, at in timing.samples.items():
+        assert np.interp(at, *zip(*timing.input)) == pytest.approx(stagebench.POINTS[name] * plan.iref + pedestal)
+
+
+def test_limits_of_an_unknown_cell_fail(plans, tmp_path):
+    with pytest.raises(stagebench.BenchError, match="stage9"):
+        stagebench.limits(plans, tmp_path, ("tt",), cells=("stage9",))
 
 
 def test_a_trimmed_load_sits_at_its_middle_code():
@@ -396,6 +428,7 @@ def standin_bench(tmp_path_factory, plans):
                           netlists=folder)
 
 
+@SCHEMATIC
 def test_extracted_figures_stand_beside_the_schematic(bench, standin_bench):
     # the stand-in adds wiring capacitance only: the static figures stay and the step slows
     _, _, figures = bench
