@@ -5,6 +5,9 @@ CELLS := mirror_n mirror_p
 TILES := stage1 stage2 stage3 stage4 stage_n stage_p trim1 trim2 trim3 trim4
 JOBS ?= $(shell nproc)
 
+# independent targets side by side
+MAKEFLAGS += --jobs=$(JOBS)
+
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 TILE_LAYOUTS := $(TILES:%=build/gds/%.gds)
@@ -16,21 +19,21 @@ CHAINS := 4 5 6 7 8
 
 all: install tables netlists stagecells chains layouts tiles
 
-# the package, unless it is importable already
+# the package and its test dependencies, unless they are importable already
 install:
-	@$(PYTHON) -c "import adcgen.kit, numpy, scipy, pandas, jinja2, klayout.db, pytest" 2>/dev/null \
-	  || $(PYTHON) -m pip install --quiet -e .
+	@$(PYTHON) -c "import adcgen.kit, numpy, scipy, pandas, jinja2, klayout.db, pytest, xdist" 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet -e ".[test]"
 
 # gm/ID tables of both devices at every process corner and temperature
 tables: build/tables/done
 
-build/tables/done: adcgen/gmid.py adcgen/spice.py adcgen/kit.py adcgen/templates/gmid.sp.j2
+build/tables/done: adcgen/gmid.py adcgen/spice.py adcgen/kit.py adcgen/templates/gmid.sp.j2 | install
 	$(PYTHON) -m adcgen.gmid build --out build/tables --jobs $(JOBS)
 	touch $@
 
 netlists: $(NETLISTS)
 
-$(NETLISTS): build/spice/%.spice: $(SOURCES)
+$(NETLISTS): build/spice/%.spice: $(SOURCES) | install
 	$(PYTHON) -m adcgen.netlist --out build/spice $*
 
 # bit cells and trim slices of every stage, sized from the tables
@@ -48,15 +51,14 @@ $(CHAINS:%=build/spice/adc%.spice): build/spice/adc%.spice: build/spice/stagecel
 
 layouts: $(LAYOUTS)
 
-$(LAYOUTS): build/gds/%.gds: $(SOURCES)
+$(LAYOUTS): build/gds/%.gds: $(SOURCES) | install
 	$(PYTHON) -m adcgen.layout --out build/gds $*
 
-# stage tiles and trim slices, drawn from the sized cells
-tiles: build/gds/tiles.done
+# stage tiles and trim slices, drawn from the sized cells, one job each
+tiles: $(TILE_LAYOUTS)
 
-build/gds/tiles.done: build/tables/done $(SOURCES)
-	$(PYTHON) -m adcgen.tiles --out build/gds
-	touch $@
+$(TILE_LAYOUTS): build/gds/%.gds: build/tables/done $(SOURCES)
+	$(PYTHON) -m adcgen.tiles --out build/gds $*
 
 # netlists with parasitics, as sign-off extracts them
 extracted: $(CELLS:%=build/extracted/%.spice) $(TILES:%=build/extracted/%.spice)
@@ -64,7 +66,7 @@ extracted: $(CELLS:%=build/extracted/%.spice) $(TILES:%=build/extracted/%.spice)
 $(CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/spice/%.spice build/gds/%.gds
 	signoff extract signoff/adc.toml $*
 
-$(TILES:%=build/extracted/%.spice): build/extracted/%.spice: build/spice/stagecells.done build/gds/tiles.done
+$(TILES:%=build/extracted/%.spice): build/extracted/%.spice: build/spice/stagecells.done build/gds/%.gds
 	signoff extract signoff/adc.toml $*
 
 # ratio, input capacitance and mismatch of the mirror arrays, written to doc/mirrors.rst
@@ -109,13 +111,16 @@ mismatch:
 frontend: tables
 	$(PYTHON) -m adcgen.report frontend
 
-# tests, then the project's sign-off
-check: test signoff
+# tests and sign-off side by side, each one's output printed whole when it ends
+check:
+	$(MAKE) --output-sync=target test signoff
 
+# pytest on JOBS workers; tests that share a costly fixture run on one worker (xdist_group)
 test: all extracted
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup --durations=10
 
-signoff: netlists layouts stagecells tiles
+# after the extractions, since the fault runs copy the build folder
+signoff: netlists layouts stagecells tiles | extracted
 	signoff run signoff/adc.toml
 
 # pictures of the tiles for the design notes

@@ -77,12 +77,17 @@ def test_the_model_refuses_another_comparator():
 
 # The model on the tables
 
+# tests of the chain fixture run on one worker
+CHAIN = pytest.mark.xdist_group("comparator_chain")
+
+
 @pytest.fixture(scope="module")
 def chain():
     tables = sizing.Tables()
     return tables, sizing.plan_chain(tables=tables)
 
 
+@CHAIN
 def test_the_bit_trips_inside_the_dead_band_at_both_bench_corners(chain):
     tables, plans = chain
     for plan in plans:
@@ -92,6 +97,7 @@ def test_the_bit_trips_inside_the_dead_band_at_both_bench_corners(chain):
             assert model.low_edge < model.trip < model.high_edge
 
 
+@CHAIN
 def test_a_larger_net_current_decides_sooner(chain):
     tables, plans = chain
     slow = sizing.decision_ns(plans[0], tables, "ss_hot", 0.5)
@@ -99,6 +105,7 @@ def test_a_larger_net_current_decides_sooner(chain):
     assert all(quick < late for quick, late in zip(fast, slow))
 
 
+@CHAIN
 def test_trip_of_equal_inverters_sits_where_their_currents_meet(chain):
     tables, _ = chain
     n, p = tables.get("nmos"), tables.get("pmos")
@@ -123,6 +130,7 @@ def test_an_unknown_comparator_fails():
         sizing.plan_chain(comparator="nokit")
 
 
+@CHAIN
 def test_the_shifted_pair_drives_its_pmos_from_the_shifter_on_both_polarities(chain):
     from adcgen import stagecell
     _, plans = chain
@@ -134,6 +142,7 @@ def test_the_shifted_pair_drives_its_pmos_from_the_shifter_on_both_polarities(ch
         assert devices["XSH"].gate == "T" and devices["XSH"].source == "TP"
 
 
+@CHAIN
 def test_nothing_switched_hangs_on_iref_or_loads_the_comparison_node_per_finger(chain):
     from adcgen import stagecell
     _, plans = chain

@@ -9,6 +9,9 @@ import pytest
 from adcgen import decision as dc
 from adcgen import sizing
 
+# the module's tests share its fixtures, so they run on one worker
+pytestmark = pytest.mark.xdist_group("decision_stage1")
+
 VDD = 3.0
 IREF = sizing.IREF
 

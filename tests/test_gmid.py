@@ -8,6 +8,9 @@ import pytest
 
 from adcgen import gmid, kit, spice
 
+# the module's tests share its fixtures, so they run on one worker
+pytestmark = pytest.mark.xdist_group("gmid_tables")
+
 
 @pytest.fixture(scope="module")
 def folder(tmp_path_factory):

@@ -230,6 +230,10 @@ def test_command_line_failure(built, tmp_path, capsys):
 
 # stage tiles, one line per array
 
+# tests of the drawn tiles run on one worker
+TILED = pytest.mark.xdist_group("layoutcheck_tiles")
+
+
 @pytest.fixture(scope="module")
 def tiled(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tiles")
@@ -277,6 +281,7 @@ def by_cell(results):
     return {result.cell: result for result in results}
 
 
+@TILED
 @pytest.mark.parametrize("name", TILES)
 def test_every_array_of_a_tile_passes(tiled, name):
     results = layoutcheck.check_gds(tiled[name])
@@ -285,6 +290,7 @@ def test_every_array_of_a_tile_passes(tiled, name):
     assert all(result.rows and result.dummies_at_ends and result.ring_closed for result in results)
 
 
+@TILED
 def test_ring_on_a_net_other_than_the_supply(tiled):
     # stage 2's input follower sits in a well of its own, tied to its source G
     cells = layoutcheck.load(tiled["stage2"]).each_cell()
@@ -294,6 +300,7 @@ def test_ring_on_a_net_other_than_the_supply(tiled):
     assert result.line().startswith(f"layout check {well}: pass, 1 row of ")
 
 
+@TILED
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_tile_row_without_end_dummy_fails(tiled, side, tmp_path):
     path = tmp_path / f"{side}.gds"
@@ -305,6 +312,7 @@ def test_tile_row_without_end_dummy_fails(tiled, side, tmp_path):
     assert all(result.passed for cell, result in results.items() if cell != array and cell.endswith("_array"))
 
 
+@TILED
 def test_tile_ring_gap_fails_one_array(tiled, tmp_path):
     cut = array_names(tiled["stage_n"])[-1]
 
@@ -333,6 +341,7 @@ def loose(results, top):
     return int(found[1]), found[2]
 
 
+@TILED
 def test_array_under_another_name_fails(tiled, tmp_path):
     names = array_names(tiled["stage2"])
     source = layoutcheck.load(tiled["stage2"])
@@ -349,6 +358,7 @@ def test_array_under_another_name_fails(tiled, tmp_path):
     assert f"stage2_spare ({gates})" in holders.split(", ")
 
 
+@TILED
 def test_device_in_the_tile_cell_fails(tiled, tmp_path):
     source = layoutcheck.load(tiled["stage_n"])
     device = next(cell.name for cell in source.each_cell()
@@ -376,6 +386,7 @@ def test_empty_array_fails(tmp_path, capsys):
                                                     "layout check: 0 passed, 1 failed"]
 
 
+@TILED
 def test_command_line_over_tiles(tiled, tmp_path, capsys):
     path = tmp_path / "left.gds"
     array, number = without_end_dummy(tiled["stage2"], path, "left")
@@ -402,6 +413,7 @@ def test_command_line_unreadable_files_fail(tmp_path, capsys):
     assert lines[2] == "layout check: 0 passed, 2 failed"
 
 
+@TILED
 def test_command_line_unknown_cell_fails(tiled, capsys):
     assert layoutcheck.main([str(tiled["stage2"]), "--cell", "nocell"]) == 1
     assert capsys.readouterr().out.splitlines() == [

@@ -47,6 +47,10 @@ def test_stage_one_meets_its_matching_targets():
 
 # the extracted section of the report
 
+# tests of the chain fixture run on one worker
+CHAIN = pytest.mark.xdist_group("sizing_chain")
+
+
 @pytest.fixture(scope="module")
 def chain():
     tables = sizing.Tables()
@@ -60,6 +64,7 @@ def bench_figures(**changes):
     return values
 
 
+@CHAIN
 def test_predictions_by_corner(chain):
     plans, predictions = chain
     figures = predictions[plans[4].index]
@@ -69,6 +74,7 @@ def test_predictions_by_corner(chain):
     assert sizing.prediction_of("threshold_na", figures, "tt") is None
 
 
+@CHAIN
 def test_extracted_section_shows_all_three(chain):
     plans, predictions = chain
     bench = {("stage_n", "tt"): bench_figures(settle_ns=37.0)}

@@ -5,6 +5,9 @@ import pytest
 
 from adcgen import cells, sizing, stagecell, tiles
 
+# the module's tests share its fixtures, so they run on one worker
+pytestmark = pytest.mark.xdist_group("tiles_plans")
+
 
 @pytest.fixture(scope="module")
 def plans():

@@ -35,11 +35,13 @@ Two commands build and check everything:
     make          # installs adcgen if needed, then builds the tables, netlists, layouts and tiles under build/
     make check    # runs the tests and the sign-off
 
+Both run independent jobs side by side, as many as `JOBS` (every core unless it is given, as in `make check JOBS=2`). `make check` runs `pytest -n JOBS --dist loadgroup` with pytest-xdist next to the sign-off, and prints each one's output whole when it ends, the pytest run with its ten longest tests. Tests that share a costly fixture carry one `xdist_group` mark, so that they run on one worker and the fixture is made once. The tests need the package's test dependencies, which `pip install -e ".[test]"` brings and `make` installs when they are missing. The studies below are not part of `make check`.
+
 `make sizing` remakes the sizing page of the doc folder, with the stage bench and the decision bench on the schematic and the stage bench on the extracted tiles, `make comparator` runs the comparator study on stage 1 and remakes its tables in the design notes, `make chain` runs the chain bench on adc8's schematic and remakes its tables in the design notes, `make tail-study` runs the chain bench's short list of carry steps at ss_hot and tt, `make drift-cell` runs stage 1 over mismatch and temperature and remakes its section of the drift page, and `make pictures` draws the pictures of the tiles.
 
 `adcgen compile --stages N` writes build/spice/adcN.spice for a chain of 4 to 8 stages, with every subcircuit it uses, from the sized cells in build/spice. make compiles all five.
 
-The flow needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.10 or newer, and `signoff`, the project's sign-off command. `make check` ends with `signoff run signoff/adc.toml`, whose last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The flow needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.10 or newer, and `signoff`, the project's sign-off command. `make check` runs `signoff run signoff/adc.toml`, whose last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Repository
 
