@@ -113,9 +113,9 @@ frontend: tables
 
 # tests and sign-off side by side, each one's output printed whole when it ends
 check:
-	$(MAKE) --output-sync=target test signoff
+	$(MAKE) --no-print-directory --output-sync=target test signoff
 
-# pytest on JOBS workers; tests that share a costly fixture run on one worker (xdist_group)
+# pytest on JOBS workers, with the tests that share a costly fixture on one worker
 test: all extracted
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup --durations=10
 

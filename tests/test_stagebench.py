@@ -292,6 +292,12 @@ def test_limits_of_an_unknown_cell_fail(plans, tmp_path):
         stagebench.limits(plans, tmp_path, ("tt",), cells=("stage9",))
 
 
+def test_limits_without_a_waveform_fail(plans, tmp_path, monkeypatch):
+    monkeypatch.setattr(stagebench.spice, "run_many", lambda work, workers: [{"done": 1.0} for _ in work])
+    with pytest.raises(stagebench.BenchError, match="missing"):
+        stagebench.limits(plans, tmp_path, ("tt",), cells=("stage_n",))
+
+
 def test_a_trimmed_load_sits_at_its_middle_code():
     plans = sizing.plan_chain()
     text, _ = stagebench.deck(plans[0], plans[1], "cells.spice", "tt")
