@@ -46,6 +46,14 @@ def distinct_plans(plans):
     return list(chosen.values())
 
 
+def chosen_plans(plans, cells=None):
+    """The distinct plans of the named cells, or of every cell."""
+    chosen = [plan for plan in distinct_plans(plans) if cells is None or plan.cell in cells]
+    if not chosen:
+        raise BenchError(f"no stage cell named {', '.join(cells or ())}")
+    return chosen
+
+
 def load_for(plan, plans):
     """The next stage of the chain, or for the last one the untrimmed cell of the other polarity."""
     if plan.index < len(plans):
@@ -407,9 +415,7 @@ def run(plans, rundir, corners=sizing.BENCH_CORNERS, cells=None, jobs=2, strict=
     bench's own cell and its trim slice in place of the schematic. The load stays the schematic.
     """
     rundir = Path(rundir)
-    chosen = [plan for plan in distinct_plans(plans) if cells is None or plan.cell in cells]
-    if not chosen:
-        raise BenchError(f"no stage cell named {', '.join(cells or ())}")
+    chosen = chosen_plans(plans, cells)
     if netlists is None:
         path = write_netlist(plans, rundir / "cells.spice")
     work, keys = [], []
@@ -436,9 +442,7 @@ def limits(plans, rundir, corners, cells=None, jobs=2):
     """The residue limits per (cell, corner) from a run of the limit points alone, a fifth of the
     whole bench's length, for corners where the bench's other figures are not needed."""
     rundir = Path(rundir)
-    chosen = [plan for plan in distinct_plans(plans) if cells is None or plan.cell in cells]
-    if not chosen:
-        raise BenchError(f"no stage cell named {', '.join(cells or ())}")
+    chosen = chosen_plans(plans, cells)
     path = write_netlist(plans, rundir / "cells.spice")
     work, keys = [], []
     for plan in chosen:
