@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -108,7 +109,17 @@ def pcell_library():
     for path in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+    # The kit's loader writes each preprocessed module into the temporary folder under a fixed name
+    # and removes it after the import, so two processes that load it at once remove each other's
+    # file. Each load therefore gets a temporary folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        finally:
+            tempfile.tempdir = shared
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

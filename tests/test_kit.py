@@ -1,6 +1,9 @@
 """Tests of the SG13G2 facts."""
 
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -69,3 +72,19 @@ def test_pdk_root_without_the_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="does not exist"):
         kit.spiceinit_lines()
+
+
+# PCell library
+
+def test_pcell_library_leaves_the_shared_temporary_folder_alone(tmp_path):
+    # a file of the name the kit's loader writes and removes, as another process's would stand
+    planted = tmp_path / "via_stack_code_pre.py"
+    planted.write_text("# another process's module\n")
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    script = "from adcgen import kit; print(kit.pcell_library().name())"
+    result = subprocess.run([sys.executable, "-c", script], env=environment, capture_output=True, text=True,
+                            cwd=Path(__file__).resolve().parents[1])
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["SG13_dev"]
+    assert planted.read_text() == "# another process's module\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["via_stack_code_pre.py"]
