@@ -1392,9 +1392,218 @@ Measured on the 8-core machine this release was built on, from a clean build fol
    * - ``python3 -m adcgen.sampletime`` (19 transitions, one session)
      - 5 min
      - 293 s
+   * - ``make`` of this release from a clean clone, 8 jobs (tables, netlists, ten tiles as ten jobs, five chains)
+     - 58 s
+     - 240 s
+   * - ``make`` of the last release from a clean clone, the same day
+     - 2.2 min
+     - 219 s
+   * - ``adcgen compile --stages N`` in that ``make`` of this release
+     - about 3 s
+     - 2.5 to 3.0 s
+   * - ``make extracted``, twelve extractions side by side
+     - 4.2 s
+     - 21 s
    * - ``.ci/run`` on a clean clone (install, ``make``, ``make check``, 591 tests), first cells
      - 19 min
      - 32 min
    * - ``.ci/run`` on a clean clone up to the end of pytest (install, ``make``, 639 tests), shifted-pair cells
      - 30 min
      - 52 min
+
+CI across the cores
+~~~~~~~~~~~~~~~~~~~
+
+``make`` and ``make check`` run independent jobs side by side, ``JOBS`` of them, every core unless
+it is given. ``make`` draws each tile as a job of its own and compiles the five chains together.
+``make check`` extracts the twelve cells at once, then runs pytest and the sign-off next to each
+other and prints each one's output when it ends. pytest runs on ``JOBS`` workers of pytest-xdist
+with ``--dist loadgroup``. Tests that share a module fixture that simulates carry one
+``xdist_group`` mark, so that the fixture runs once, on one worker. Without the marks a fixture
+runs on every worker that draws one of its tests: with eight workers the tests took 68 CPU-minutes,
+more than one at a time, since the chain compile and the stage bench fixtures ran up to eight
+times each. Every ngspice run keeps one thread and a folder of its own under its worker's pytest
+folder. No test writes into build/ or doc/, and the chain tests read the chains that ``make``
+compiled rather than compile their own. One test compiles adc4 and compares it with make's.
+
+Running side by side showed one shared file. The kit's PCell loader writes each preprocessed
+module into the temporary folder under a fixed name, such as via_stack_code_pre.py, imports it and
+removes it, so a second process loading the library at the same moment can find its file gone. A
+pytest run on eight workers failed once that way in test_tiles. adcgen.kit now loads the library
+through a temporary folder of its own, and a test plants a file of that name in a process's
+temporary folder and finds it untouched after the load. Tile jobs of ``make`` load the library in
+parallel too and are covered by the same fix.
+
+Two fixes made every run of the tool cheaper without changing a figure:
+
+- The gm/ID lookup sums its 256 weighted table nodes in one array operation instead of a Python
+  loop. Sizing a chain takes 2 s of CPU instead of 6 to 8 s. The cell netlists and the sizing's
+  predictions came out byte for byte the same, and 880 random lookups of eight figures on both
+  devices agreed with the old loop within 1e-13 of their value.
+- The node capacitance bench's start-up transient records only its last 5 ns, and ngspice takes
+  a fiftieth of that window, 0.1 ns, as its default largest step. The deck now gives 1 ns, the
+  bench's own step. The start-up of stage_n fell from 30125 to 3400 time points, and
+  stage_n and stage1 on the schematic read 434.404, 16.403 and 1538.72 fF as before, in 33
+  instead of 152 CPU-seconds. Every extracted tile together took 295 instead of about 1230
+  CPU-seconds, with stage1 and stage_p measured (1708 fF at G of stage1, as on the sizing page)
+  and stage2 still needing a transient start.
+
+Tests over 30 CPU-seconds in the last release, and what became of each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - before (s)
+     - after (s)
+     - change
+   * - test_nodecap, extracted input nodes
+     - 367, 3 jobs
+     - 12 to 15
+     - stage_n alone and the largest step. ``make sizing`` measures every extracted tile.
+   * - test_chain, short chain bench on the 127/128 carry
+     - 308
+     - 312 to 327
+     - a window from the centre of code 127 to that of 128 ramped in 1 us at the bench's slope, in
+       place of five codes in 5 us, and both steps in one run. Both runs stalled at 10 ns and
+       passed on their retry at 5 ns, which doubles the test.
+   * - test_chain, smoke
+     - 95
+     - 118 to 123
+     - none. The cost lies in the power-up and the level changes: held 0.5 us instead of 1 us, the
+       run took the same 102 CPU-seconds, so the holds stay at 1 us.
+   * - test_stagebench, residue limit at ff_cold, sf_cold and fs_hot
+     - 94
+     - 25 to 33
+     - a run of the power-up and the three limit points alone, a fifth of the bench, held against
+       the whole bench at tt within 0.001
+   * - test_stagebench, extracted stage_n at tt and ss_hot
+     - 85
+     - 95 to 98
+     - none, run once on one worker
+   * - test_nodecap, schematic and stand-in runs
+     - 67 and 60
+     - 14 to 18 each
+     - the largest step
+   * - test_decision, stage 1 at ss_hot
+     - 67
+     - 77 to 86
+     - none
+   * - test_stagebench, stage_n at tt and ss_hot
+     - 59
+     - 69 to 75
+     - none, run once on one worker
+   * - test_stagebench, stand-in at tt
+     - 46
+     - 44 to 47
+     - none
+   * - test_chain, four start-ups
+     - 23 to 41 each
+     - 22 to 66 each
+     - none
+   * - test_chain, the compiled chains
+     - 36
+     - 0
+     - read from build/spice
+
+The before column is each test's duration in the last release's CI, one test at a time. The after
+column is its duration in two runs of this release with eight workers, the CI run and a second
+pytest run on its build.
+
+.. list-table:: The ten longest tests before, ``pytest --durations=0`` one at a time in the last release's CI
+   :header-rows: 1
+
+   * - test
+     - duration (s)
+   * - test_nodecap: extracted input nodes hold or are listed
+     - 366.5
+   * - test_chain: short chain bench on the 127/128 carry
+     - 307.6
+   * - test_chain: smoke, singletons and full scale
+     - 95.0
+   * - test_stagebench: residue limit at the other corners, setup
+     - 94.1
+   * - test_stagebench: extracted predictions, setup
+     - 85.1
+   * - test_nodecap: stage_n input against the sizing, setup
+     - 67.1
+   * - test_decision: stage 1 decides its carry lines at ss_hot, setup
+     - 66.6
+   * - test_nodecap: extracted wiring adds to its nodes only, setup
+     - 59.7
+   * - test_stagebench: predictions hold or are listed, setup
+     - 58.6
+   * - test_stagebench: extracted figures stand beside the schematic, setup
+     - 46.0
+
+.. list-table:: The ten longest tests after, ``pytest --durations=10`` on eight workers in this release's CI
+   :header-rows: 1
+
+   * - test
+     - duration (s)
+   * - test_chain: short chain bench on the 127/128 carry
+     - 312.0
+   * - test_chain: smoke, singletons and full scale
+     - 117.8
+   * - test_stagebench: extracted predictions, setup
+     - 98.1
+   * - test_decision: stage 1 decides its carry lines at ss_hot, setup
+     - 85.7
+   * - test_stagebench: predictions hold or are listed, setup
+     - 75.1
+   * - test_chain: start-up at ff_cold from 0 uA
+     - 65.6
+   * - test_chain: start-up at ss_hot at 10.5 uA
+     - 55.6
+   * - test_stagebench: extracted figures stand beside the schematic, setup
+     - 43.8
+   * - test_chain: start-up at ff_cold at 10.5 uA
+     - 42.1
+   * - test_stagebench: residue limit at the other corners, setup
+     - 25.0
+
+CI on a clean clone with an empty HOME, on this 8-core machine. This release ran twice, an hour
+apart, and the same tests took up to 40 % longer in the second run, so both are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - last release
+     - this release
+   * - ``.ci/run``, wall
+     - 33.0 min
+     - 8.4 and 8.8 min
+   * - ``.ci/run``, CPU
+     - 53.0 min
+     - 26.5 and 31.6 min
+   * - pytest, wall
+     - 29.1 min, one test at a time
+     - 7.4 and 7.8 min on eight workers, beside the sign-off
+   * - pytest, CPU
+     - 58.9 min with the machine otherwise idle, in the same hour as the 24.0 min run
+     - 19.4 to 24.7 min in three pytest runs on the builds of these CI runs, 24.0 min with the
+       machine otherwise idle
+   * - tests
+     - 657 passed, 1 xpassed
+     - 665 passed, 1 xpassed
+
+The eight new tests are the compiled adc4 against make's, four of the limit run (against the
+whole bench, its schedule, an unknown cell and a missing waveform), two of the chain bench's
+shorter ramp and single step run, and the PCell load's temporary folder. No test was removed or
+merged.
+
+The CI time budget gives the tests 15 CPU-minutes, and they take 19.4 to 24.7. We tried three times:
+eight workers alone (68 CPU-minutes), then the groups and every short form above with the smoke test
+held 0.5 us (24.5), and then the smoke test back at 1 us after a direct comparison showed the
+shorter holds saved nothing (19.4 to 24.7). What remains is about 950 CPU-seconds in three kinds of
+run. A run of adc8 from zero costs most in its power-up and its level changes and little in its
+holds: a start-up of 4 us takes 22 to 42 CPU-seconds, the smoke test 96, and the short chain bench's
+two runs with their retries 312. The stage bench holds each of its 44 us at a 1 ns step, 50
+CPU-seconds a corner on the schematic stage_n and 75 on the extracted one, and five of its tests'
+corners need the whole bench. The decision bench takes 59 CPU-seconds at ss_hot. None of them gets
+shorter without dropping a case (a corner, a start-up level) or changing a bench whose figures the
+sizing page and these notes hold, so the line is missed with this figure. The locked pending list
+takes no new row of ours, so the miss stands here. The CPU-seconds of single tests here were read
+with getrusage around each test in the CI run, by a pytest hook loaded from outside the repository
+for that run.
