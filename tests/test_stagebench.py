@@ -10,11 +10,11 @@ from adcgen import cells, netlist, sizing, stagebench, stagecell
 CASES = Path(__file__).parent / "cases"
 CORNERS = sizing.BENCH_CORNERS
 OTHER_CORNERS = ("ff_cold", "sf_cold", "fs_hot")
+STEP_AT = 20e-9
 
 # tests that share a bench fixture run on one worker
 SCHEMATIC = pytest.mark.xdist_group("stagebench_schematic")
 EXTRACTED_GROUP = pytest.mark.xdist_group("stagebench_extracted")
-STEP_AT = 20e-9
 
 # tolerances of each prediction, absolute and relative, the looser of the two
 TOLERANCES = {
