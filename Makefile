@@ -15,7 +15,7 @@ SOURCES := $(wildcard adcgen/*.py adcgen/templates/*.j2)
 
 CHAINS := 4 5 6 7 8
 
-.PHONY: all install tables netlists stagecells chains layouts tiles extracted mirrors drift drift-cell mismatch frontend sizing comparator chain tail-study sample-time check test signoff pictures check-layout clean
+.PHONY: all install tables netlists stagecells chains layouts tiles extracted extracted-chain mirrors drift drift-cell mismatch frontend sizing comparator chain tail-study sample-time check test signoff pictures check-layout clean
 
 all: install tables netlists stagecells chains layouts tiles
 
@@ -69,6 +69,12 @@ $(CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/spice/%.spice
 $(TILES:%=build/extracted/%.spice): build/extracted/%.spice: build/spice/stagecells.done build/gds/%.gds
 	signoff extract signoff/adc.toml $*
 
+# adc8 from the extracted tiles and the schematic adc_bias, for the chain tests
+extracted-chain: build/extracted_chain/adc8.spice
+
+build/extracted_chain/adc8.spice: build/spice/adc8.spice $(TILES:%=build/extracted/%.spice)
+	$(PYTHON) -m adcgen.chain --stages 8 --cells build/extracted --out build/extracted_chain
+
 # ratio, input capacitance and mismatch of the mirror arrays, written to doc/mirrors.rst
 mirrors: tables netlists extracted
 	$(PYTHON) -m adcgen.mirrors --jobs $(JOBS)
@@ -116,7 +122,7 @@ check:
 	$(MAKE) --no-print-directory --output-sync=target test signoff
 
 # pytest on JOBS workers, with the tests that share a costly fixture on one worker
-test: all extracted
+test: all extracted extracted-chain
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup --durations=10
 
 # after the extractions, since the fault runs copy the build folder

@@ -101,7 +101,7 @@ def compile_chain(stages, cells="build/spice", out="build/spice", tables="build/
     bias_path = netlist.write(bias_cell, out)
     name = chain_name(stages)
     path = out / f"{name}.spice"
-    path.write_text("\n".join([f"* {name}, written by adcgen.chain from the sized cells in {cells}", ""]
+    path.write_text("\n".join([f"* {name}, written by adcgen.chain from the cells in {cells}", ""]
                               + texts + [netlist.subcircuit(bias_cell), top(plans, bias_plan)]))
     return path, bias_path
 

@@ -588,6 +588,20 @@ def held_codes(corner, netlist, rundir, values, hold, settle=FIRST_SETTLE, name=
     return [code_at(time, code, end) for end in ends], (time, code)
 
 
+def changes(time, code, start, end):
+    """How often the code changes after start, up to end. The trace must reach end and hold
+    samples on both sides of start."""
+    time, code = np.asarray(time), np.asarray(code)
+    if len(time) < 2 or time[-1] < end or time[0] > start:
+        raise ChainError(f"the trace does not cover {start:g} to {end:g} s")
+    inside = (time > start) & (time <= end)
+    if not inside.any():
+        raise ChainError(f"no sample between {start:g} and {end:g} s")
+    first = np.nonzero(inside)[0][0]
+    trace = code[first - 1:np.nonzero(inside)[0][-1] + 1]
+    return int(np.count_nonzero(trace[1:] != trace[:-1]))
+
+
 # adc_bias alone
 
 ODD_FEED_BELOW_VDD = 1.2    # local PMOS diode of an odd stage

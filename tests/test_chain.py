@@ -1,4 +1,4 @@
-"""The chain netlister, adc_bias, and adc8 on the schematic: smoke, start-up and a short chain bench."""
+"""The chain netlister, adc_bias, and adc8 on the schematic and on the extracted tiles."""
 
 from pathlib import Path
 
@@ -8,10 +8,15 @@ from adcgen import bias, chain, chainbench, netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "build" / "spice"
+EXTRACTED = ROOT / "build" / "extracted_chain" / "adc8.spice"
 CASES = Path(__file__).parent / "cases"
 SINGLETONS = {1.0: 10, 3.5: 35, 7.0: 70, 10.5: 105, 17.5: 175, 21.0: 210}
 START_UP_CORNERS = ("ss_hot", "ff_cold")
 START_UP_WITHIN = 2e-6
+# a held code must not move over the last part of its hold
+STILL = 2e-6
+CARRY_HOLD = 4e-6
+ZERO_HOLD = 8e-6
 
 
 def known_misses():
@@ -162,3 +167,38 @@ def test_short_chain_bench_on_the_127_128_carry(compiled, tmp_path):
     assert [(step.start, step.end) for step in result.steps] == steps
     found = {f"chain tt {step.start}->{step.end} fails" for step in result.steps if not step.settled}
     assert found <= known_misses(), sorted(found - known_misses())
+
+
+# adc8 on the extracted tiles
+
+@pytest.fixture(scope="module")
+def extracted():
+    assert EXTRACTED.is_file(), f"run make first: {EXTRACTED} missing"
+    return EXTRACTED
+
+
+def test_the_extracted_chain_takes_every_tile_from_its_extraction(extracted):
+    text = extracted.read_text()
+    for cell in ("stage1", "stage2", "stage3", "stage4", "stage_n", "stage_p", "trim1", "trim2", "trim3", "trim4"):
+        assert f"* {cell}, extracted by Magic" in text, cell
+    assert "written by adcgen.netlist" in text.split("* adc_bias")[1]
+
+
+@pytest.mark.parametrize("corner", ("ss_hot", "tt"))
+def test_extracted_chain_holds_its_code_after_a_step_onto_the_127_128_carry(extracted, tmp_path, corner):
+    level = chainbench.nominal_transition(128) + chainbench.CARRY_DISTANCE
+    _, (time, code) = chainbench.held_codes(corner, extracted, tmp_path, [0.0, level], hold=CARRY_HOLD,
+                                            settle=2e-6, name="carry")
+    moved = chainbench.changes(time, code, time[-1] - STILL, time[-1])
+    found = {f"extracted chain {corner} 0->128c still moving"} if moved else set()
+    assert found <= known_misses(), (sorted(found - known_misses()), moved, int(code[-1]))
+
+
+@pytest.mark.parametrize("corner", ("ff_cold", "fs_hot"))
+@pytest.mark.parametrize("level", (0.0, 12e-9))
+def test_extracted_chain_holds_its_code_near_zero(extracted, tmp_path, corner, level):
+    _, (time, code) = chainbench.held_codes(corner, extracted, tmp_path, [level], hold=0.0, settle=ZERO_HOLD,
+                                            name="zero")
+    moved = chainbench.changes(time, code, time[-1] - STILL, time[-1])
+    found = {f"extracted chain {corner} {level * 1e9:g} nA still moving"} if moved else set()
+    assert found <= known_misses(), (sorted(found - known_misses()), moved, int(code[-1]))

@@ -369,3 +369,26 @@ def test_the_first_run_and_step_of_a_retry_are_read_from_its_folder():
         cb.retried_run("tt_ramp0")
     with pytest.raises(cb.ChainError):
         cb.retried_run("tt_ramp0_retry_3n")
+
+
+# Changes of a held code
+
+def test_a_change_just_inside_the_last_part_counts_and_one_just_before_does_not():
+    time = np.array([0.0, 1.0, 2.0, 2.001, 3.0, 4.0])
+    assert cb.changes(time, [5, 5, 5, 6, 6, 6], 2.0, 4.0) == 1
+    assert cb.changes(time, [5, 5, 6, 6, 6, 6], 2.0, 4.0) == 0
+
+
+def test_every_change_of_a_toggling_code_counts():
+    time = np.arange(10.0)
+    assert cb.changes(time, [0, 1, 0, 1, 0, 1, 0, 1, 0, 1], 4.5, 9.0) == 5
+
+
+def test_a_trace_that_stops_short_of_the_end_fails():
+    with pytest.raises(cb.ChainError, match="does not cover"):
+        cb.changes(np.array([0.0, 1.0, 2.0]), [1, 1, 1], 1.0, 3.0)
+
+
+def test_a_window_without_samples_fails():
+    with pytest.raises(cb.ChainError, match="no sample"):
+        cb.changes(np.array([0.0, 1.0, 3.0]), [1, 1, 1], 1.5, 2.5)
