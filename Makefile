@@ -15,7 +15,7 @@ SOURCES := $(wildcard adcgen/*.py adcgen/templates/*.j2)
 
 CHAINS := 4 5 6 7 8
 
-.PHONY: all install tables netlists stagecells chains layouts tiles extracted extracted-chain mirrors drift drift-cell mismatch frontend sizing comparator chain tail-study sample-time check test signoff pictures check-layout clean
+.PHONY: all install tables netlists stagecells chains layouts tiles extracted extracted-chain extracted-held mirrors drift drift-cell mismatch frontend sizing comparator chain tail-study sample-time check test signoff pictures check-layout clean
 
 all: install tables netlists stagecells chains layouts tiles
 
@@ -74,6 +74,11 @@ extracted-chain: build/extracted_chain/adc8.spice
 
 build/extracted_chain/adc8.spice: build/spice/adc8.spice $(TILES:%=build/extracted/%.spice)
 	$(PYTHON) -m adcgen.chain --stages 8 --cells build/extracted --out build/extracted_chain
+
+# the held cases of the chain tests on the extracted chain at every corner
+extracted-held: extracted-chain
+	$(PYTHON) -m adcgen.chainbench --held --netlist build/extracted_chain/adc8.spice --rundir build/extracted_held \
+	  --jobs $(JOBS)
 
 # ratio, input capacitance and mismatch of the mirror arrays, written to doc/mirrors.rst
 mirrors: tables netlists extracted

@@ -602,6 +602,52 @@ def changes(time, code, start, end):
     return int(np.count_nonzero(trace[1:] != trace[:-1]))
 
 
+# Held codes
+
+# The step from 0 onto the 128c level, and two inputs near zero from power-up, each as its levels,
+# the settling of the first and the hold of the others. The code must not change over the last
+# HELD_STILL of each.
+CARRY_LEVEL = nominal_transition(128) + CARRY_DISTANCE
+HELD_CASES = {"0->128c": ((0.0, CARRY_LEVEL), 2e-6, 4e-6), "0 nA": ((0.0,), 8e-6, 0.0),
+              "12 nA": ((12e-9,), 8e-6, 0.0)}
+HELD_STILL = 2e-6
+
+
+def held_job(corner, netlist, rundir, case):
+    values, settle, hold = HELD_CASES[case]
+    schedule = Schedule(values[0], settle)
+    for value in values[1:]:
+        schedule.move(value, hold)
+    folder = Path(rundir) / f"{corner}_held_{case.replace('->', '_to_').replace(' ', '')}"
+    return {"deck": deck(schedule, corner, netlist), "rundir": folder, "figures": ["done"], "name": "chain"}
+
+
+def still_moving(job, corner):
+    """Changes of the code over the last HELD_STILL of a held run, and its last code."""
+    _, vdd, _ = sizing.CORNERS[corner]
+    time, bits, _ = read_waveform(Path(job["rundir"]) / WAVEFORM)
+    code = codes(bits, vdd)
+    return changes(time, code, time[-1] - HELD_STILL, time[-1]), int(code[-1])
+
+
+def held_study(netlist, rundir, corners, jobs=2):
+    """(changes, last code) of every held case at every corner, or the reason a run failed."""
+    keys = [(corner, case) for corner in corners for case in HELD_CASES]
+    work = [held_job(corner, netlist, rundir, case) for corner, case in keys]
+    outcomes = run_jobs(work, jobs)
+    return {key: (str(outcome) if isinstance(outcome, spice.SpiceError) else still_moving(job, key[0]))
+            for key, job, outcome in zip(keys, work, outcomes)}
+
+
+def held_lines(found):
+    lines = []
+    for (corner, case), value in found.items():
+        state = (f"fails: {value}" if isinstance(value, str)
+                 else f"{value[0]} changes in the last {HELD_STILL * 1e6:g} us, code {value[1]}")
+        lines.append(f"chain.{corner}.held.{case} = {state}")
+    return lines
+
+
 # adc_bias alone
 
 ODD_FEED_BELOW_VDD = 1.2    # local PMOS diode of an odd stage
@@ -725,7 +771,12 @@ def main(argv=None):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--study", action="store_true", help="only the tail study's windows and steps, no supply")
+    parser.add_argument("--held", action="store_true", help="only the held cases: the carry step and zero")
     args = parser.parse_args(argv)
+    if args.held:
+        found = held_study(args.netlist, args.rundir, tuple(args.corner or sizing.CORNERS), args.jobs)
+        print("\n".join(held_lines(found)))
+        return 1 if any(isinstance(value, str) for value in found.values()) else 0
     if args.study:
         chosen = [window for window in windows() if window[0] in STUDY_WINDOWS]
         results, supply = run(args.netlist, args.rundir, tuple(args.corner or sizing.CORNERS), args.jobs,

@@ -13,6 +13,7 @@ from .layout import NWELL_OVER_RING, PSD_OVER_RING, RING, Tiler, um
 GRID = 5
 M1_WIDTH = 160
 M1_SPACE = 180
+VIA1_SPACE = 220
 M3_SPACE = 210
 WIRE = 200                  # Metal2 tracks and Metal3 stubs and spines
 WIRE_PITCH = 460
@@ -43,6 +44,15 @@ STRAP_MARGIN = 1500         # first strap to the slice below the arrays
 STRAP_PITCH = 600
 EDGE_MARGIN = 1000
 SLICE_NETS = ("IREF", "TA", "VDD", "VSS")
+# The comparator's nets swing rail to rail when the bit changes: its first inverter T with the
+# follower gate TP, and the logic D, B and BN, some of which move against T. A spine keeps
+# SWITCHING_SPACE from the spines of the other groups, and a logic track has LOGIC_GAP empty
+# tracks between it and a neighbour of another group. The rails are no group.
+LOGIC = ("D", "B", "BN")
+COMPARATOR = ("T", "TP")
+RAILS = ("VDD", "VSS")
+SWITCHING_SPACE = 2000
+LOGIC_GAP = 1
 
 # drawn finger widths, dummy length and the row widths tried, in um
 FINGER_TARGET = 8.0
@@ -348,6 +358,18 @@ def draw_dummy_tie(tiler, block, ring_inner):
               max(gates[-1] + GATE_METAL_SIDE, tie + TIE_SIDE // 2), block.y - GATE_METAL[1])
 
 
+def net_group(net):
+    if net in RAILS:
+        return None
+    return "logic" if net in LOGIC else "comparator" if net in COMPARATOR else "quiet"
+
+
+def gap_between(first, second):
+    """Empty tracks between two neighbouring tracks."""
+    groups = {net_group(first), net_group(second)}
+    return LOGIC_GAP if len(groups) == 2 and None not in groups and "logic" in groups else 0
+
+
 class Channel:
     """Tracks of one channel on Metal2 and Metal4, the nets from the row below first."""
 
@@ -367,11 +389,20 @@ class Channel:
         both = [net for net in below if net in above]
         return [net for net in below if net not in both] + both + [net for net in above if net not in both]
 
+    def slots(self, layer):
+        """The tracks in order, None for an empty one."""
+        result = []
+        for net in self.order(layer):
+            if result:
+                result += [None] * gap_between(result[-1], net)
+            result.append(net)
+        return result
+
     def load(self):
-        return max(len(self.order(layer)) for layer in TRACK_LAYERS)
+        return max(len(self.slots(layer)) for layer in TRACK_LAYERS)
 
     def y(self, layer, net):
-        return self.bottom + CHANNEL_MARGIN + WIRE_PITCH // 2 + self.order(layer).index(net) * WIRE_PITCH
+        return self.bottom + CHANNEL_MARGIN + WIRE_PITCH // 2 + self.slots(layer).index(net) * WIRE_PITCH
 
     @property
     def height(self):
@@ -472,7 +503,8 @@ class RegionDrawing:
             low, high = (y - VIA_END, begin) if down else (begin, y + VIA_END)
             taken = self.m1 if wire == "Metal1" else self.m3
             half = VIA1_PAD[0] // 2 if wire == "Metal1" else WIRE // 2
-            space = M1_SPACE if wire == "Metal1" else M3_SPACE
+            # two Metal1 stubs on one track put their vias at one height (V1.b)
+            space = max(M1_SPACE, VIA + VIA1_SPACE - VIA1_PAD[0]) if wire == "Metal1" else M3_SPACE
             spot = next((x for x in order if free(taken, x - half, x + half, low, high, space)), None)
             if spot is None:
                 continue
@@ -536,13 +568,15 @@ def grid(value):
 
 
 
-def place_spine(wires, low, high, near, left, right):
-    """The free x nearest to the given one for a Metal3 wire over the given span."""
+def place_spine(wires, low, high, near, left, right, apart=()):
+    """The free x nearest to the given one for a Metal3 wire over the given span, SWITCHING_SPACE
+    clear of the wires apart."""
     half = WIRE // 2
     steps = range(0, max(right - left, 0) // GRID + 1)
     for step in sorted(steps, key=lambda k: abs(left + k * GRID - near)):
         x = left + step * GRID
-        if free(wires, x - half, x + half, low, high, M3_SPACE):
+        if (free(wires, x - half, x + half, low, high, M3_SPACE)
+                and free(apart, x - half, x + half, low, high, SWITCHING_SPACE)):
             return x
     return None
 
@@ -604,16 +638,23 @@ def tile(cell, width_um, first_fit=True):
     left = min(drawing.inner.left for drawing in drawings)
     right = max(drawing.inner.right for drawing in drawings)
     spines = {}
+    tiler.spines = {}
+    grouped = {}
     straps = {net: -STRAP_MARGIN - index * STRAP_PITCH for index, net in enumerate(shared)}
     for net in spined:
         ys = [y for y, _ in places[net]] + ([straps[net]] if net in straps else [])
         xs = [x for _, track in places[net] for x in track]
         low, high = min(ys) - VIA_END, (top if net in cell.ports else max(ys) + VIA_END)
-        x = place_spine(wires, low, high, sum(xs) / len(xs) if xs else left, left, right)
+        group = net_group(net)
+        apart = [wire for other, wires_of in grouped.items() if group and other != group for wire in wires_of]
+        x = place_spine(wires, low, high, sum(xs) / len(xs) if xs else left, left, right, apart)
         if x is None:
             raise TileError(f"{cell.name}: no free place for the spine of {net}")
         spines[net] = x
         wires.append((x - WIRE // 2, x + WIRE // 2, low, high))
+        tiler.spines[net] = wires[-1]
+        if group:
+            grouped.setdefault(group, []).append(wires[-1])
         tiler.box("Metal3", x - WIRE // 2, low, x + WIRE // 2, high)
         if net in cell.ports:
             tiler.pin("Metal3", net, x - WIRE // 2, top - PIN, x + WIRE // 2, top)

@@ -698,6 +698,16 @@ the Metal3 wires in a channel come from one row only. Nets that meet more than o
 every port, get a vertical Metal3 spine placed over the arrays wherever Metal3 is free. The ports
 are labelled on Metal3 at the top edge.
 
+The comparator's nets swing from rail to rail at every decision: T and the follower gate TP, and
+the logic nets D, B and BN, some of which move against T. We keep these two sets and all
+other nets apart. A spine keeps 2 um from the spines of the other sets, and a logic track has
+an empty track between it and a neighbour of another set. The rails may run beside anything.
+At the least spacing, the spine of D ran 64 um beside that of nr0, the source of stage 1's Iref
+diode, and the comparator's nets of stage 1 coupled into its bias nets by 15 fF (D to nr0) and
+12 fF (BN to IREF). In stage_p the spine of D ran beside TP and its track beside A. adc8 on those
+tiles never settled after a step onto the 127/128 carry, and the last bit toggled without end
+near zero input at ff_cold and fs_hot.
+
 Devices that share gate, source and length form a group, and a group is placed in a
 common-centroid order: the two units of copy A on both sides of the middle, then those of copy B,
 and every other device halved about the middle. The diode, copy A and copy B of the x2 mirror
@@ -754,11 +764,13 @@ and the N-wells.
 Area
 ~~~~
 
-Every tile misses its share of the area budget, by a factor of 3 to 14. The areas are the
-figures of ``signoff run signoff/adc.toml``, and the active column is the diffusion of all drawn
-devices, dummies included. In one adc8 (stages 5 to 8 are stage_n, stage_p, stage_n and stage_p)
-the tiles add up to 84900 um2, against 15600 um2 of shares and the 30000 um2 of the
-specification, before the bias cell and the wiring between the tiles.
+Every tile misses its share of the area budget, by a factor of 3.6 to 12.9. The areas are the
+figures of ``signoff run signoff/adc.toml`` on this release's tiles, and the active column is the
+merged diffusion of all drawn devices, dummies included, read from the GDS. In one adc8 (stages 5
+to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 77500 um2, against 15600 um2
+of shares and the 30000 um2 of the specification, before the bias cell and the wiring between the
+tiles. Keeping the comparator's nets apart (section Floorplan) added 3 to 8 % to the stage tiles,
+from 74400 um2 in all.
 
 .. list-table::
    :header-rows: 1
@@ -769,58 +781,58 @@ specification, before the bias cell and the wiring between the tiles.
      - Active (um2)
      - Arrays
    * - stage1
-     - 10127
+     - 10746
      - 3000
-     - 2287
-     - 5
+     - 2437
+     - 6
    * - stage2
-     - 14366
+     - 13474
      - 3000
-     - 2600
-     - 7
+     - 2500
+     - 8
    * - stage3
-     - 5017
+     - 5144
      - 1200
-     - 1084
-     - 4
+     - 1003
+     - 3
    * - stage4
-     - 8002
+     - 6843
      - 1200
-     - 1283
+     - 1256
      - 3
    * - stage_n
-     - 4086
+     - 4716
      - 1200
-     - 684
+     - 759
      - 3
    * - stage_p
-     - 7499
+     - 6083
      - 1200
-     - 1201
+     - 1057
      - 3
    * - trim1
-     - 8387
+     - 7737
      - 600
-     - 2176
+     - 2388
      - 3
    * - trim2
-     - 5882
+     - 5382
      - 600
-     - 1791
+     - 1517
      - 2
    * - trim3
-     - 5503
+     - 3392
      - 600
-     - 2095
+     - 1069
      - 2
    * - trim4
-     - 4445
+     - 3136
      - 600
-     - 1890
+     - 1064
      - 2
 
-The misses have two causes. The first is the sizing. The devices alone take 19000 um2 of active
-in the cells of one adc8, and the four trim slices 7950 um2 of it, more than three times their
+The misses have two causes. The first is the sizing. The devices alone take 16900 um2 of active
+in the cells of one adc8, and the four trim slices 6000 um2 of it, two and a half times their
 share for the whole slice, since their fingers are 1.2 to 7 um wide and 8 um long for matching. Stage 2, stage 4 and stage_p
 take their Iref copies as fingers of 0.33 by 10 um, which keep one width only as pairs (0.66 um),
 so each of these arrays is a set of long, thin rows whose bars and channels take more area than
@@ -828,9 +840,9 @@ the gates. At these sizes adc8 cannot meet 30000 um2 however its devices are pac
 that counts area would use wider, shorter Iref fingers, fewer fingers per trim step and a shorter
 trim finger, at the matching the budgets allow.
 
-The second cause is the tiler. Channels take 28 to 52 % of the arrays' height, because a
+The second cause is the tiler. Channels take 16 to 60 % of the arrays' height, because a
 channel carries one track for every net of the rows on both sides, and each array pays for its
-ring and margins. The tiles are 2.4 to 6.2 times their active area. Rows that face each other
+ring and margins. The tiles are 2.9 to 6.2 times their active area. Rows that face each other
 across a shared gate channel, and diffusion shared between neighbouring devices of one net,
 would win some of it back.
 
@@ -839,15 +851,17 @@ Extracted tiles
 
 ``make sizing`` runs the stage bench and the node capacitance bench on the extracted tiles as
 well (sizing page, section Extracted tiles). The wiring moves the static figures little: a(k),
-c(k) and R(k) stay within 0.13 % of ideal and copy B's offset within 0.12 LSB. The comparator
-offsets grow to 2 to 32 nA, and stage 1 misses its 25 nA at tt with 32 nA. The dynamic figures
-suffer more. The bit latency grows by 40 to 90 % and settling by up to 72 % (stage 1 from 84 to
-143 ns at ss_hot), since the wiring loads the comparison node, the comparator's inner nodes and
-the mirror gate, and the band where the bit toggles grows to 112 nA on stage_n. The mirror gate
-of stage 1 carries 1712 fF and that of stage 2 1060 fF against the 1000 fF budget, and IN of
-stage 3 1207 fF and of stage_n 450 fF against 400 fF. Only stage 4 and stage_p meet theirs. The
-schematic nodes of stage 1, stage 3 and stage_n already miss, by most of these margins, so the
-input nodes are again a sizing matter.
+c(k) and R(k) stay within 0.19 % of ideal and copy B's offset within 0.12 LSB. The comparator
+offsets are 1 to 36 nA, within 5 nA of the schematic's, and stage 1 keeps its schematic miss of
+the 25 nA line at ss_hot with 36 nA. The band where the bit toggles on the bench's threshold
+ramps is at most 28 nA at tt (stage4) and 51 nA at ss_hot (stage_p), where the last release's
+sizing page read up to 310 nA on tiles that let the comparator's nets run beside any other. The
+bit latency grows by 26 to 104 % and settling by up to 45 % (stage 1 from 45.9 to 66.5 ns at
+ss_hot), since the wiring loads the comparison node, the comparator's inner nodes and the mirror
+gate. The mirror gate of stage 1 carries 1708 fF and that of stage 2 1127 fF against the 1000 fF
+budget, and IN of stage 3 570 fF and of stage_n 476 fF against 400 fF. Only stage 4 and stage_p
+meet theirs. The schematic nodes of stage 1, stage 3 and stage_n already miss, by most of these
+margins, so the input nodes are again a sizing matter.
 
 Layout check
 ~~~~~~~~~~~~
@@ -1298,6 +1312,31 @@ ss_hot and ff_cold with 0 and 10.5 uA at IIN. The code reached 0 and 105 and nev
 after 1.17 to 1.74 us from the start of the ramp, within the 2 us of the test.
 Those times were read on the first cells. On the cells with the shifted pair both tests pass, in
 the pytest run of this release, and we did not read their times again.
+
+On the extracted tiles
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make extracted-chain`` compiles adc8 from the extracted tiles (capacitance only, as sign-off
+extracts them), with adc_bias and the top cell from the schematic. The bench holds it in three
+cases and fails a case when the code still changes in the last 2 us:
+
+* a step from 0 onto the 128c level, the nominal 127/128 transition plus 50 nA (12.80 uA), 2 us
+  after power-up, held 4 us,
+* 0 nA held for 8 us after power-up,
+* 12 nA held for 8 us after power-up.
+
+The chain tests run the step at tt and ss_hot and the two other cases at ff_cold and fs_hot, and
+``make extracted-held`` runs all three at every corner. The bench uses the chain bench's deck, with
+the middle trim codes, 100 fF at IIN and a 10 ns largest step.
+
+In ``make extracted-held`` on this release's tiles the code holds still in 14 of the 15 cases. The
+step ends on code 128 at every corner, 0 nA holds code 0, and 12 nA holds code 0 or 1, except at
+fs_hot. There the last bit still toggles with 12 nA, 23 times in the last 2 us, so that case is a
+listed miss of the tests and ``work:extracted_chain`` stays open. Probes with the extracted stage_p
+altered trace it to the couplings of copy B's drain BD, which jumps by half a volt between the
+levels of OUT and the dump at every decision of the last stage. With those couplings moved to the
+rails the toggling dies out 1.4 us after it starts, and with every coupling of stage_p moved to the
+rails it does not start.
 
 Timing of one sample
 ~~~~~~~~~~~~~~~~~~~~

@@ -511,6 +511,27 @@ C4 and C5 concern the trim slices and the area, and are open items of ``work:rev
        bench only. Open in ``work:review_chain``.
 
 
+Found on the extracted chain
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 20 12
+
+   * - \#
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - X1
+     - On the extracted tiles adc8 never settled after a step onto the
+       127/128 carry, and B[0] toggled near zero input.
+     - The comparator's nets keep apart from other nets in the tiles.
+     - tests/test_chain.py, ``make extracted-held``
+     - Open at fs_hot with 12 nA
+       (``work:extracted_chain``).
+
+
 Not reached by the reviewers
 ----------------------------
 
@@ -519,7 +540,7 @@ items for the designers, namely the start-up of the bias from all nodes at
 zero, the comparator's dead band right after a carry, the fft bench, and the
 layout factor of the area budget, where only the gate area is known to fit.
 The tiles of this release answer the last one: every tile misses its share,
-and the tiles of one adc8 add up to 84900 um2 against the 30000 um2 of the
+and the tiles of one adc8 add up to 77500 um2 against the 30000 um2 of the
 specification (design notes, section Area, and ``adc:spec:area``).
 The start-up of adc_bias and the chain is now a test: from all nodes at zero,
 with VDD ramped in 1 us at ss_hot and ff_cold, adc8 reaches code 0 and code

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from adcgen import bias, chain, chainbench, netlist, sizing
+from adcgen import bias, chain, chainbench, netlist, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "build" / "spice"
@@ -13,10 +13,6 @@ CASES = Path(__file__).parent / "cases"
 SINGLETONS = {1.0: 10, 3.5: 35, 7.0: 70, 10.5: 105, 17.5: 175, 21.0: 210}
 START_UP_CORNERS = ("ss_hot", "ff_cold")
 START_UP_WITHIN = 2e-6
-# a held code must not move over the last part of its hold
-STILL = 2e-6
-CARRY_HOLD = 4e-6
-ZERO_HOLD = 8e-6
 
 
 def known_misses():
@@ -184,21 +180,11 @@ def test_the_extracted_chain_takes_every_tile_from_its_extraction(extracted):
     assert "written by adcgen.netlist" in text.split("* adc_bias")[1]
 
 
-@pytest.mark.parametrize("corner", ("ss_hot", "tt"))
-def test_extracted_chain_holds_its_code_after_a_step_onto_the_127_128_carry(extracted, tmp_path, corner):
-    level = chainbench.nominal_transition(128) + chainbench.CARRY_DISTANCE
-    _, (time, code) = chainbench.held_codes(corner, extracted, tmp_path, [0.0, level], hold=CARRY_HOLD,
-                                            settle=2e-6, name="carry")
-    moved = chainbench.changes(time, code, time[-1] - STILL, time[-1])
-    found = {f"extracted chain {corner} 0->128c still moving"} if moved else set()
-    assert found <= known_misses(), (sorted(found - known_misses()), moved, int(code[-1]))
-
-
-@pytest.mark.parametrize("corner", ("ff_cold", "fs_hot"))
-@pytest.mark.parametrize("level", (0.0, 12e-9))
-def test_extracted_chain_holds_its_code_near_zero(extracted, tmp_path, corner, level):
-    _, (time, code) = chainbench.held_codes(corner, extracted, tmp_path, [level], hold=0.0, settle=ZERO_HOLD,
-                                            name="zero")
-    moved = chainbench.changes(time, code, time[-1] - STILL, time[-1])
-    found = {f"extracted chain {corner} {level * 1e9:g} nA still moving"} if moved else set()
-    assert found <= known_misses(), (sorted(found - known_misses()), moved, int(code[-1]))
+@pytest.mark.parametrize("corner, case", [("ss_hot", "0->128c"), ("tt", "0->128c"), ("ff_cold", "0 nA"),
+                                          ("ff_cold", "12 nA"), ("fs_hot", "0 nA"), ("fs_hot", "12 nA")])
+def test_extracted_chain_holds_its_code(extracted, tmp_path, corner, case):
+    job = chainbench.held_job(corner, extracted, tmp_path, case)
+    spice.run(**job)
+    moved, last = chainbench.still_moving(job, corner)
+    found = {f"extracted chain {corner} {case} still moving"} if moved else set()
+    assert found <= known_misses(), (sorted(found - known_misses()), moved, last)

@@ -392,3 +392,32 @@ def test_a_trace_that_stops_short_of_the_end_fails():
 def test_a_window_without_samples_fails():
     with pytest.raises(cb.ChainError, match="no sample"):
         cb.changes(np.array([0.0, 1.0, 3.0]), [1, 1, 1], 1.5, 2.5)
+
+
+# Held cases
+
+def test_each_held_case_has_a_folder_of_its_own(tmp_path):
+    folders = {cb.held_job("tt", tmp_path / "adc8.spice", tmp_path, case)["rundir"] for case in cb.HELD_CASES}
+    assert len(folders) == len(cb.HELD_CASES)
+
+
+def test_the_carry_case_steps_onto_the_128c_level_after_its_settling(tmp_path):
+    job = cb.held_job("tt", tmp_path / "adc8.spice", tmp_path, "0->128c")
+    assert f"{cb.POWER_UP + 2e-6 + cb.EDGE:.9g} {cb.CARRY_LEVEL:.9g}" in job["deck"]
+    assert cb.CARRY_LEVEL == pytest.approx(12.80e-6)
+
+
+def test_a_held_run_without_its_waveform_fails(tmp_path):
+    with pytest.raises(cb.ChainError):
+        cb.still_moving({"rundir": tmp_path}, "tt")
+
+
+def test_a_held_run_whose_code_still_toggles_counts_its_changes(tmp_path):
+    time = np.linspace(0.0, 9e-6, 901)
+    trace = np.where(time > 8e-6, (np.arange(901) // 5) % 2, 0)
+    levels = bit_levels(trace)
+    rows = [[value for bit in range(8) for value in (moment, levels[index, bit] * 1.2)] + [moment, 5e-4]
+            for index, moment in enumerate(time)]
+    np.savetxt(tmp_path / cb.WAVEFORM, np.array(rows))
+    moved, last = cb.still_moving({"rundir": tmp_path}, "tt")
+    assert moved > 10 and last == trace[-1]

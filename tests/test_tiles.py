@@ -230,3 +230,57 @@ def straps(drawn):
 
 def test_untrimmed_stage_has_no_straps(stage_n):
     assert edge_pins(tiles.tile(stage_n, 40)) == {}
+
+
+# spines of the comparator nets
+
+def test_a_spine_keeps_its_distance_from_the_wires_apart():
+    apart = [(10000 - tiles.WIRE // 2, 10000 + tiles.WIRE // 2, 0, 5000)]
+    x = tiles.place_spine([], 0, 5000, 10000 + tiles.WIRE + tiles.SWITCHING_SPACE - tiles.GRID, 0, 40000, apart)
+    assert x - tiles.WIRE // 2 - (10000 + tiles.WIRE // 2) == tiles.SWITCHING_SPACE
+    assert tiles.place_spine([], 0, 5000, 8000, 0, 40000, apart) == 10000 - tiles.WIRE - tiles.SWITCHING_SPACE
+
+
+def test_a_spine_beside_a_wire_apart_but_clear_of_its_span_stays_where_it_is():
+    apart = [(10000 - tiles.WIRE // 2, 10000 + tiles.WIRE // 2, 0, 5000)]
+    low = 5000 + tiles.SWITCHING_SPACE
+    assert tiles.place_spine([], low, low + 5000, 10500, 0, 40000, apart) == 10500
+    assert tiles.place_spine([], low - tiles.GRID, low + 5000, 10500, 0, 40000, apart) != 10500
+
+
+def test_no_place_for_a_spine_among_wires_apart():
+    apart = [(2000, 2200, 0, 5000)]
+    assert tiles.place_spine([], 0, 5000, 2100, 0, 4000, apart) is None
+
+
+def spans_meet(first, second, space):
+    return not (first[1] + space <= second[0] or second[1] + space <= first[0]
+                or first[3] + space <= second[2] or second[3] + space <= first[2])
+
+
+@pytest.mark.parametrize("name", ["stage1", "stage_p"])
+def test_spines_of_different_groups_keep_clear_of_each_other(plans, name):
+    cell = next(stagecell.stage(plan) for plan in plans if plan.cell == name)
+    drawn = tiles.tile(cell, 45)
+    grouped = {net: (tiles.net_group(net), box) for net, box in drawn.spines.items() if tiles.net_group(net)}
+    assert {"D", "B", "T", "IREF", "OUT"} <= set(grouped)
+    close = [(a, b) for a, (group_a, first) in grouped.items() for b, (group_b, second) in grouped.items()
+             if group_a != group_b and spans_meet(first, second, tiles.SWITCHING_SPACE)]
+    assert not close
+
+
+@pytest.mark.parametrize("first, second, gap", [
+    ("D", "IREF", tiles.LOGIC_GAP), ("IREF", "D", tiles.LOGIC_GAP), ("B", "T", tiles.LOGIC_GAP),
+    ("TP", "BN", tiles.LOGIC_GAP), ("X", "BD", 0), ("BD", "BN", tiles.LOGIC_GAP), ("D", "VDD", 0), ("VSS", "B", 0), ("B", "BN", 0), ("T", "IREF", 0),
+    ("IREF", "TA", 0)])
+def test_a_logic_track_keeps_a_gap_from_a_neighbour_of_another_group(first, second, gap):
+    assert tiles.gap_between(first, second) == gap
+
+
+def test_empty_tracks_move_the_later_tracks_up():
+    channel = tiles.Channel()
+    for net in ("IREF", "D", "B", "VSS", "TA"):
+        channel.add("Metal2", "below", net)
+    assert channel.slots("Metal2") == ["IREF"] + [None] * tiles.LOGIC_GAP + ["D", "B", "VSS", "TA"]
+    assert channel.y("Metal2", "D") - channel.y("Metal2", "IREF") == (tiles.LOGIC_GAP + 1) * tiles.WIRE_PITCH
+    assert channel.load() == 5 + tiles.LOGIC_GAP
