@@ -555,9 +555,12 @@ What changes with the scale:
   carry 200 nA, and on the PMOS stages a finger of the least width at gm/ID = 4 would be too wide
   for that current, so the sizing takes the first of gm/ID = 4, 5, 6 and 8 that meets the target.
 * Stage 2's trim slice takes half the current per finger (an eight-finger diode in place of four),
-  so its step stays 0.41 % of R(2), and its span 12.8 %.
-* The residue limit of each stage is 1.05 to 1.3 of its own residue's full scale at every corner,
-  so 12.8 uA on stages 2 to 8.
+  so its span stays at least 12.8 % of R(2). The sizing page reads 13.9 % for the slice alone at
+  tt.
+* On the schematic cells the residue limit of each stage is 1.05 to 1.3 of its own residue's full
+  scale at every corner, so 12.8 uA on stages 2 to 8. The laid-out stages 5 to 8 limit lower at
+  the cold corners: adc8 on the extracted tiles, held at 30 uA for 3 us after power-up, reads code
+  254 at ff_cold and sf_cold, where its schematic reads 255 at ff_cold.
 
 We kept the x1 cell at stage 2. It halves six stages, which is the most any position can, and
 stage 1 stays x2, where copy A must resolve 50 nA at the input into 100 nA at its node. An x1 stage
@@ -1266,9 +1269,11 @@ What the chain shows
 ~~~~~~~~~~~~~~~~~~~~
 
 These figures are from ``make chain`` on this release's cells, with the x1 stage 2, the pedestals
-of section Supply and tails and stage 2's input clamp. Every level was placed and every one of the
-86 steps ended on its expected code at all five corners, where the last cells failed five steps
-at ss_hot and one at sf_cold. The supply now meets its target, and the settling still misses.
+of section Supply and tails and stage 2's input clamp, all on the schematic. Every level was placed
+and every one of the 86 steps ended on its expected code at all five corners, where the last cells
+failed five steps at ss_hot and one at sf_cold. On the extracted tiles only the step from 0 onto the
+128c level has been run, and it ends on code 128 at every corner (subsection On the extracted
+tiles). The supply now meets its target, and the settling still misses.
 
 * On every carry step at every corner the deciding stage's bit crosses VDD/2 once. Stage 1
   decides the 127/128 carry in 36 and 39 ns at ss_hot, within the 40 ns line, and in 28 to 45 ns
@@ -1337,6 +1342,12 @@ altered trace it to the couplings of copy B's drain BD, which jumps by half a vo
 levels of OUT and the dump at every decision of the last stage. With those couplings moved to the
 rails the toggling dies out 1.4 us after it starts, and with every coupling of stage_p moved to the
 rails it does not start.
+
+The chain bench's slow ramps over the windows 64c, 128c and 192c at tt, run once with
+``chainbench.run`` on build/extracted_chain/adc8.spice and those windows alone, find every code
+from 62 to 66, 126 to 130 and 190 to 194, each transition on both ramps. They put the 63/64
+transition at 6.350 uA, 127/128 at 12.761 uA and 191/192 at 19.169 uA. The carries of stage 3
+have not been ramped on the extracted tiles.
 
 Timing of one sample
 ~~~~~~~~~~~~~~~~~~~~

@@ -6,7 +6,7 @@ adc8 is the 8-bit current-mode algorithmic ADC of our fuzzy controller chip. It 
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | converter supply |
 | VSS | ground | | substrate and ground |
-| IIN | input | 0 to 30 uA, sunk | input current, full scale 25.6 uA |
+| IIN | input | 0 to 30 uA, sunk | input current, full scale 25.6 uA, from a source of at most 100 fF |
 | IREF | input | 25.6 uA, sunk | reference current |
 | B[7:0] | output | CMOS | code, B[7] is the MSB |
 | TRIM1[5:0] | input | static CMOS | stage 1 trim, offset binary, 32 is nominal |
