@@ -575,12 +575,18 @@ def run(netlist, rundir, corners=tuple(sizing.CORNERS), jobs=2, supply=True, cho
 
 # Held levels
 
+def held_schedule(values, hold, settle=FIRST_SETTLE):
+    """The first value from power-up for settle, then each other for hold, with the end of each."""
+    schedule = Schedule(values[0], settle)
+    ends = [schedule.time] + [schedule.move(value, hold) + hold for value in values[1:]]
+    return schedule, ends
+
+
 def held_codes(corner, netlist, rundir, values, hold, settle=FIRST_SETTLE, name="held"):
     """The code at the end of each held input, after a power-up from all nodes at zero, and the
     whole code trace as (time, code)."""
     _, vdd, _ = sizing.CORNERS[corner]
-    schedule = Schedule(values[0], settle)
-    ends = [schedule.time] + [schedule.move(value, hold) + hold for value in values[1:]]
+    schedule, ends = held_schedule(values, hold, settle)
     folder = Path(rundir) / f"{corner}_{name}"
     spice.run(deck(schedule, corner, netlist), folder, ["done"], name="chain")
     time, bits, _ = read_waveform(folder / WAVEFORM)
@@ -597,8 +603,8 @@ def changes(time, code, start, end):
     inside = (time > start) & (time <= end)
     if not inside.any():
         raise ChainError(f"no sample between {start:g} and {end:g} s")
-    first = np.nonzero(inside)[0][0]
-    trace = code[first - 1:np.nonzero(inside)[0][-1] + 1]
+    indices = np.nonzero(inside)[0]
+    trace = code[indices[0] - 1:indices[-1] + 1]
     return int(np.count_nonzero(trace[1:] != trace[:-1]))
 
 
@@ -615,9 +621,7 @@ HELD_STILL = 2e-6
 
 def held_job(corner, netlist, rundir, case):
     values, settle, hold = HELD_CASES[case]
-    schedule = Schedule(values[0], settle)
-    for value in values[1:]:
-        schedule.move(value, hold)
+    schedule, _ = held_schedule(values, hold, settle)
     folder = Path(rundir) / f"{corner}_held_{case.replace('->', '_to_').replace(' ', '')}"
     return {"deck": deck(schedule, corner, netlist), "rundir": folder, "figures": ["done"], "name": "chain"}
 

@@ -558,9 +558,9 @@ What changes with the scale:
   so its span stays at least 12.8 % of R(2). The sizing page reads 13.9 % for the slice alone at
   tt.
 * On the schematic cells the residue limit of each stage is 1.05 to 1.3 of its own residue's full
-  scale at every corner, so 12.8 uA on stages 2 to 8. The laid-out stages 5 to 8 limit lower at
-  the cold corners: adc8 on the extracted tiles, held at 30 uA for 3 us after power-up, reads code
-  254 at ff_cold and sf_cold, where its schematic reads 255 at ff_cold.
+  scale at every corner, so 12.8 uA on stages 2 to 8. On the extracted tiles code 255 is missing
+  at the cold corners: adc8 held at 30 uA for 3 us after power-up reads code 254 at ff_cold and
+  sf_cold, where its schematic reads 255 at ff_cold.
 
 We kept the x1 cell at stage 2. It halves six stages, which is the most any position can, and
 stage 1 stays x2, where copy A must resolve 50 nA at the input into 100 nA at its node. An x1 stage

@@ -271,8 +271,8 @@ def test_spines_of_different_groups_keep_clear_of_each_other(plans, name):
 
 @pytest.mark.parametrize("first, second, gap", [
     ("D", "IREF", tiles.LOGIC_GAP), ("IREF", "D", tiles.LOGIC_GAP), ("B", "T", tiles.LOGIC_GAP),
-    ("TP", "BN", tiles.LOGIC_GAP), ("X", "BD", 0), ("BD", "BN", tiles.LOGIC_GAP), ("D", "VDD", 0), ("VSS", "B", 0), ("B", "BN", 0), ("T", "IREF", 0),
-    ("IREF", "TA", 0)])
+    ("TP", "BN", tiles.LOGIC_GAP), ("BD", "BN", tiles.LOGIC_GAP), ("X", "BD", 0), ("D", "VDD", 0),
+    ("VSS", "B", 0), ("B", "BN", 0), ("T", "IREF", 0), ("IREF", "TA", 0)])
 def test_a_logic_track_keeps_a_gap_from_a_neighbour_of_another_group(first, second, gap):
     assert tiles.gap_between(first, second) == gap
 
