@@ -188,7 +188,8 @@ def run(plans, rundir, corners=("tt", "ss_hot"), cells=None, jobs=2, strict=True
     work = []
     for plan, load, corner in keys:
         _, vdd, _ = sizing.CORNERS[corner]
-        timing = threshold_schedule(plan, vdd, plan.iref / 2 + stagebench.bench_pedestal(plan))
+        timing = threshold_schedule(plan, vdd, plan.iref / 2 + stagebench.bench_pedestal(plan)
+                                    + plan.hysteresis_current / 4)
         work.append({"deck": stagebench.render(plan, load, path, corner, timing), "name": "threshold",
                      "rundir": rundir / f"{plan.cell}_{corner}_threshold", "timing": timing})
     thresholds = {}

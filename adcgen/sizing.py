@@ -61,6 +61,11 @@ SHIFTER_CURRENT = IREF / 32 # shifter's sink and the dump cap's diode
 CLAMP = {"lower": (1.0, 4.0), "upper": (2.0, 1.0), "follower": (30.0, 1.0)}
 TRIM_SWITCH = (0.3, 0.45)   # one switch per trim bit, the smallest that carries its fingers
 DRIVER_N, DRIVER_P = (0.5, 0.5), (1.5, 0.5)     # bit drivers of the steering gates
+# On its laid-out tile the untrimmed PMOS-input cell toggled over 8 to 57 nA of input about its
+# threshold, as each bit edge reaches its mirror nodes through the wiring. It therefore sinks
+# HYSTERESIS Iref from its comparison node while its bit is 0.
+HYSTERESIS = 0.015
+HYSTERESIS_SWITCH = (0.3, 0.5)
 WEAK_NMOS = 4               # the bit's inverter copies the first with its nmos this many times longer
 LONGEST_UM = 10.0           # longest device the tables hold
 COMPARATOR = "shifted"
@@ -142,6 +147,10 @@ class StagePlan:
     sink_finger: tuple = (0.3, 1.0)
     sink_fingers: int = 1
     shifter_fingers: int = 2    # Iref fingers of the shifter's sink on a pmos stage
+    hysteresis_current: float = 0.0
+    hysteresis_finger: tuple = ()
+    hysteresis_fingers: int = 0
+    hysteresis_switch: tuple = HYSTERESIS_SWITCH
     clamp: dict = field(default_factory=dict)
     pedestal_finger: tuple = (1.0, 2.0)
     pedestal_cascode: tuple = (0.3, 1.0)
@@ -559,6 +568,13 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
         table = tables.get(following.polarity)
         _, level = vstar(table, plan.reference_current + following.pedestal, following.unit)
         plan.steer_dump, _ = bias_diode(table, level, plan.reference_current, length=STEER_DUMP_LENGTH)
+
+    # hysteresis, an Iref copy
+    for plan in plans:
+        if plan.polarity == "pmos" and not plan.trimmed and plan.comparator == "shifted":
+            plan.hysteresis_current = HYSTERESIS * plan.iref
+            plan.hysteresis_finger, plan.hysteresis_fingers = scaled_finger(
+                plan.reference_finger, plan.iref / FINGERS, plan.hysteresis_current)
 
     # names
     for plan in plans:

@@ -260,6 +260,23 @@ threshold, where copy B then leaves saturation. That device has a gate diode of 
 replica current. In the first cell its gate was IREF, and the channel charge it gains when copy B
 enters the dump moved IREF and with it every Iref copy of the stage (section The comparator).
 
+stage_p, the untrimmed PMOS-input cell, holds its decision with a little hysteresis. An Iref copy
+of 1.5 % of the stage's Iref (192 nA) is steered into the comparison node while the bit is 0 and to
+VDD while it is 1, by two switches on BN and B. Without it the extracted tile toggled over 8 to
+51 nA of input about its threshold on the stage bench at the five corners, and adc8's last bit
+toggled without end with 12 nA held at fs_hot. Each edge of the bit reaches the stage's mirror
+nodes IREF, nr0 and nr1 through the wiring, and these recover more slowly than the comparator
+decides. With the hysteresis the same bench finds no toggling at any corner (``python3 -m
+adcgen.stagebench --netlists build/extracted --cell stage_p`` with the five corners). The current
+only flows into A while the bit is 0, when the dump side of the comparator takes A's difference to
+the rail, so it never reaches OUT. A first version sourced it into A while the bit was 1, where the
+follower passed it on, and R(6) read 1.9 % low. The comparator offset, read from the mean of the
+rising and falling thresholds, grows on the extracted tile from 3 to 12 nA to 24 to 66 nA, within
+stage 6's budget of 400 nA. The sizing's model of the comparator does not know the hysteresis, so its predictions of
+stage_p's threshold and offset miss the bench. The other cells have no hysteresis. On the sizing
+page stage4 still toggles over 28 nA at tt and 24 nA at ss_hot, and stages 1 and 2 over at most
+3 nA.
+
 Stages 1 and 2 take the follower input of the input study, a flipped voltage follower. A bias
 copy of 12 Iref fingers (4.8 uA) feeds the drain of a common-gate device at IN, and nothing else
 loads that node at DC, so the diode carries exactly IIN plus that copy. The node drives the mirror
@@ -307,7 +324,8 @@ Both switches are transmission gates now.
 ``make sizing`` reads every cell at tt and ss_hot. With the shifted pair the bit no longer toggles on any cell,
 and a(k), c(k) and R(k) of every cell lie within 0.12 % of ideal, R(k) at the middle trim code.
 Copy B's offset is at most 0.11 LSB of the stage's output. The comparator offset is 3 to 32 nA,
-within the budget of every stage (2^(k-1) x 25 nA), but it depends on how fast the threshold ramps run: ramps five
+except on stage_p, whose hysteresis moves it to 106 nA at tt and 117 nA at ss_hot, all within the
+budget of every stage (2^(k-1) x 25 nA). It depends on how fast the threshold ramps run: ramps five
 times as fast read stage 1 at 41 nA. Part of it is therefore the comparator's lag, which differs
 between rising and falling inputs.
 
@@ -770,10 +788,11 @@ Area
 Every tile misses its share of the area budget, by a factor of 3.6 to 12.9. The areas are the
 figures of ``signoff run signoff/adc.toml`` on this release's tiles, and the active column is the
 merged diffusion of all drawn devices, dummies included, read from the GDS. In one adc8 (stages 5
-to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 77500 um2, against 15600 um2
+to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 76300 um2, against 15600 um2
 of shares and the 30000 um2 of the specification, before the bias cell and the wiring between the
 tiles. Keeping the comparator's nets apart (section Floorplan) added 3 to 8 % to the stage tiles,
-from 74400 um2 in all.
+from 74400 um2 in all. With its three hysteresis devices (section Stage alternation and the bit
+cell) stage_p came out 9 % smaller than before, at the row width the tiler chose for it.
 
 .. list-table::
    :header-rows: 1
@@ -809,9 +828,9 @@ from 74400 um2 in all.
      - 759
      - 3
    * - stage_p
-     - 6083
+     - 5522
      - 1200
-     - 1057
+     - 1038
      - 3
    * - trim1
      - 7737
@@ -855,9 +874,10 @@ Extracted tiles
 ``make sizing`` runs the stage bench and the node capacitance bench on the extracted tiles as
 well (sizing page, section Extracted tiles). The wiring moves the static figures little: a(k),
 c(k) and R(k) stay within 0.19 % of ideal and copy B's offset within 0.12 LSB. The comparator
-offsets are 1 to 36 nA, within 5 nA of the schematic's, and stage 1 keeps its schematic miss of
-the 25 nA line at ss_hot with 36 nA. The band where the bit toggles on the bench's threshold
-ramps is at most 28 nA at tt (stage4) and 51 nA at ss_hot (stage_p), where the last release's
+offsets are 1 to 36 nA, within 5 nA of the schematic's, except stage_p's, whose hysteresis reads
+39 and 66 nA against the schematic's 106 and 117 nA. Stage 1 keeps its schematic miss of the
+25 nA line at ss_hot with 36 nA. The band where the bit toggles on the bench's threshold ramps is
+at most 28 nA at tt and 24 nA at ss_hot, both on stage4, where the last release's
 sizing page read up to 310 nA on tiles that let the comparator's nets run beside any other. The
 bit latency grows by 26 to 104 % and settling by up to 45 % (stage 1 from 45.9 to 66.5 ns at
 ss_hot), since the wiring loads the comparison node, the comparator's inner nodes and the mirror
@@ -1334,17 +1354,16 @@ The chain tests run the step at tt and ss_hot and the two other cases at ff_cold
 ``make extracted-held`` runs all three at every corner. The bench uses the chain bench's deck, with
 the middle trim codes, 100 fF at IIN and a 10 ns largest step.
 
-In ``make extracted-held`` on this release's tiles the code holds still in 14 of the 15 cases. The
-step ends on code 128 at every corner, 0 nA holds code 0, and 12 nA holds code 0 or 1, except at
-fs_hot. There the last bit still toggles with 12 nA, 23 times in the last 2 us, so that case is a
-listed miss of the tests and ``work:extracted_chain`` stays open. Probes with the extracted stage_p
-altered trace it to the couplings of copy B's drain BD, which jumps by half a volt between the
-levels of OUT and the dump at every decision of the last stage. With those couplings moved to the
-rails the toggling dies out 1.4 us after it starts, and with every coupling of stage_p moved to the
-rails it does not start.
+In ``make extracted-held`` on this release's tiles the code holds still in all 15 cases. The step
+ends on code 128 at every corner, 0 nA holds code 0, and 12 nA holds code 0, or code 1 at ff_cold
+and fs_hot. At fs_hot 12 nA lies close to the 0/1 transition, which stage 8 decides. Before
+stage_p had its hysteresis (section Stage alternation and the bit cell), that case toggled 23
+times in the last 2 us, and held probes at fs_hot toggled as well with 11.8 and 12.2 nA, between
+11.5 nA, which held code 0, and 12.5 nA, which held code 1.
 
 The chain bench's slow ramps over the windows 64c, 128c and 192c at tt, run once with
-``chainbench.run`` on build/extracted_chain/adc8.spice and those windows alone, find every code
+``chainbench.run`` on build/extracted_chain/adc8.spice and those windows alone, on the tiles
+before stage_p had its hysteresis, find every code
 from 62 to 66, 126 to 130 and 190 to 194, each transition on both ramps. They put the 63/64
 transition at 6.350 uA, 127/128 at 12.761 uA and 191/192 at 19.169 uA. The carries of stage 3
 have not been ramped on the extracted tiles.
@@ -1357,8 +1376,9 @@ timed the transitions of one sample on adc8's schematic at tt with the middle tr
 ngspice session of one thread, with ``python3 -m adcgen.sampletime``: both sides of one carry of
 every stage 1 to 7 (126/127 and 127/128 down to 0/1 and 1/2) and 250/251 to 254/255, 19
 transitions in all. adc8 had 503 MOS devices, counted through all its subcircuits, and ngspice
-solved 3851 equations for it. With the shifted-pair comparator it has 551 devices and 4211 equations
-(tests/test_sampletime.py), and the timings below are those of the first cells. One Newton iteration costs 2.4 to 2.9 ms, depending on the load of
+solved 3851 equations for it. This release's adc8, with the shifted-pair comparator and stage_p's
+hysteresis, has 563 devices and 4304 equations (the one transition of tests/test_sampletime.py),
+and the timings below are those of the first cells. One Newton iteration costs 2.4 to 2.9 ms, depending on the load of
 the machine.
 
 The warm-started sweep of the adc8 architecture, section Benches, does not work on this netlist. ngspice starts every

@@ -526,10 +526,10 @@ Found on the extracted chain
    * - X1
      - On the extracted tiles adc8 never settled after a step onto the
        127/128 carry, and B[0] toggled near zero input.
-     - The comparator's nets keep apart from other nets in the tiles.
+     - The comparator's nets keep apart from other nets in the tiles, and
+       stage_p holds its bit with hysteresis.
      - tests/test_chain.py, ``make extracted-held``
-     - Open at fs_hot with 12 nA
-       (``work:extracted_chain``).
+     - Met in all 15 held cases.
 
 
 Not reached by the reviewers
@@ -540,7 +540,7 @@ items for the designers, namely the start-up of the bias from all nodes at
 zero, the comparator's dead band right after a carry, the fft bench, and the
 layout factor of the area budget, where only the gate area is known to fit.
 The tiles of this release answer the last one: every tile misses its share,
-and the tiles of one adc8 add up to 77500 um2 against the 30000 um2 of the
+and the tiles of one adc8 add up to 76300 um2 against the 30000 um2 of the
 specification (design notes, section Area, and ``adc:spec:area``).
 The start-up of adc_bias and the chain is now a test: from all nodes at zero,
 with VDD ramped in 1 us at ss_hot and ff_cold, adc8 reaches code 0 and code

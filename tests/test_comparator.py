@@ -152,3 +152,26 @@ def test_nothing_switched_hangs_on_iref_or_loads_the_comparison_node_per_finger(
     assert devices["XDC"].gate == "DG"
     switches = [device for device in trim.devices if device.name.startswith("XTW")]
     assert len(switches) == plan.trim_bits and all(device.fingers == 1 for device in switches)
+
+
+@CHAIN
+def test_only_the_untrimmed_pmos_cell_steers_a_hysteresis_current_into_its_comparison_node(chain):
+    from adcgen import stagebench, stagecell
+    _, plans = chain
+    for plan in stagebench.distinct_plans(plans):
+        devices = {device.name: device for device in stagecell.stage(plan).devices}
+        names = {"XHY", "XHYA", "XHYD"}
+        if plan.cell != "stage_p":
+            assert not names & set(devices), plan.cell
+            continue
+        sink, into, away = (devices[name] for name in ("XHY", "XHYA", "XHYD"))
+        assert sink.polarity == into.polarity == away.polarity == "nmos"
+        assert (sink.gate, sink.source, sink.drain) == ("IREF", "VSS", "nhy")
+        # into A while B is 0, to VDD while B is 1, never to OUT
+        assert (into.gate, into.source, into.drain) == ("BN", "nhy", "A")
+        assert (away.gate, away.source, away.drain) == ("B", "nhy", "VDD")
+
+        # its W/L against one Iref finger
+        finger = plan.reference_finger[0] / plan.reference_finger[1]
+        current = plan.iref / sizing.FINGERS * sink.w / sink.l / finger
+        assert current == pytest.approx(sizing.HYSTERESIS * plan.iref, rel=0.02)
