@@ -188,6 +188,9 @@ def run(plans, rundir, corners=("tt", "ss_hot"), cells=None, jobs=2, strict=True
     work = []
     for plan, load, corner in keys:
         _, vdd, _ = sizing.CORNERS[corner]
+        # The ramps centre on the mean of the rising and falling thresholds, which the hysteresis
+        # moves up by a quarter of its current. Centred on Iref / 2, stage_p's rising threshold
+        # fell outside them.
         timing = threshold_schedule(plan, vdd, plan.iref / 2 + stagebench.bench_pedestal(plan)
                                     + plan.hysteresis_current / 4)
         work.append({"deck": stagebench.render(plan, load, path, corner, timing), "name": "threshold",

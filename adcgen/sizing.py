@@ -61,7 +61,7 @@ SHIFTER_CURRENT = IREF / 32 # shifter's sink and the dump cap's diode
 CLAMP = {"lower": (1.0, 4.0), "upper": (2.0, 1.0), "follower": (30.0, 1.0)}
 TRIM_SWITCH = (0.3, 0.45)   # one switch per trim bit, the smallest that carries its fingers
 DRIVER_N, DRIVER_P = (0.5, 0.5), (1.5, 0.5)     # bit drivers of the steering gates
-# On its laid-out tile the untrimmed PMOS-input cell toggled over 8 to 57 nA of input about its
+# On its laid-out tile the untrimmed PMOS-input cell toggled over 8 to 51 nA of input about its
 # threshold, as each bit edge reaches its mirror nodes through the wiring. It therefore sinks
 # HYSTERESIS Iref from its comparison node while its bit is 0.
 HYSTERESIS = 0.015

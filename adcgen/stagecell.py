@@ -194,9 +194,9 @@ def comparator(b, plan):
     b.add("XF", "p", "X", gate_f, "A", plan.follower)
     b.add("XU", "q", RAIL[b.p], gate_u, "A", plan.dump)
     if plan.hysteresis_finger:
-        # Hysteresis: an Iref copy steered into the comparison node while the bit is 0 and to the
-        # rail otherwise. While the bit is 1 the follower passes A's excess to OUT, so a current
-        # added to A then would have reached the residue.
+        # Hysteresis: an Iref copy draws on the comparison node while the bit is 0 and on the rail
+        # otherwise. While the bit is 1 the follower passes A's difference to OUT, so a current
+        # drawn from A then would have reached the residue.
         first, second = bit_outputs(b)
         b.add("XHY", "q", "nhy", "IREF", RAIL[b.q], plan.hysteresis_finger, plan.hysteresis_fingers)
         b.add("XHYA", "q", "A", second, "nhy", plan.hysteresis_switch)

@@ -261,21 +261,20 @@ replica current. In the first cell its gate was IREF, and the channel charge it 
 enters the dump moved IREF and with it every Iref copy of the stage (section The comparator).
 
 stage_p, the untrimmed PMOS-input cell, holds its decision with a little hysteresis. An Iref copy
-of 1.5 % of the stage's Iref (192 nA) is steered into the comparison node while the bit is 0 and to
-VDD while it is 1, by two switches on BN and B. Without it the extracted tile toggled over 8 to
+of 1.5 % of the stage's Iref (192 nA) draws on the comparison node while the bit is 0 and on VDD
+while it is 1, steered by two switches on BN and B. Without it the extracted tile toggled over 8 to
 51 nA of input about its threshold on the stage bench at the five corners, and adc8's last bit
 toggled without end with 12 nA held at fs_hot. Each edge of the bit reaches the stage's mirror
 nodes IREF, nr0 and nr1 through the wiring, and these recover more slowly than the comparator
 decides. With the hysteresis the same bench finds no toggling at any corner (``python3 -m
-adcgen.stagebench --netlists build/extracted --cell stage_p`` with the five corners). The current
-only flows into A while the bit is 0, when the dump side of the comparator takes A's difference to
-the rail, so it never reaches OUT. A first version sourced it into A while the bit was 1, where the
-follower passed it on, and R(6) read 1.9 % low. The comparator offset, read from the mean of the
-rising and falling thresholds, grows on the extracted tile from 3 to 12 nA to 24 to 66 nA, within
-stage 6's budget of 400 nA. The sizing's model of the comparator does not know the hysteresis, so its predictions of
-stage_p's threshold and offset miss the bench. The other cells have no hysteresis. On the sizing
-page stage4 still toggles over 28 nA at tt and 24 nA at ss_hot, and stages 1 and 2 over at most
-3 nA.
+adcgen.stagebench --netlists build/extracted --cell stage_p`` with the five corners). The copy
+draws on A only while the bit is 0, when the dump side of the comparator supplies A's difference
+from the rail, so it never reaches OUT. The comparator offset, read from the mean of the rising
+and falling thresholds, grows on the extracted tile from 3 to 12 nA to 24 to 66 nA, within stage
+6's budget of 400 nA. The sizing's model of the comparator does not know the hysteresis, so the
+sizing page still predicts stage_p's offset at 0 nA. The other cells have no hysteresis.
+On the sizing page stage4 still toggles over 28 nA at tt and 24 nA at ss_hot, and stages 1 and 2
+over at most 3 nA.
 
 Stages 1 and 2 take the follower input of the input study, a flipped voltage follower. A bias
 copy of 12 Iref fingers (4.8 uA) feeds the drain of a common-gate device at IN, and nothing else

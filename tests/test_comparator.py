@@ -155,7 +155,7 @@ def test_nothing_switched_hangs_on_iref_or_loads_the_comparison_node_per_finger(
 
 
 @CHAIN
-def test_only_the_untrimmed_pmos_cell_steers_a_hysteresis_current_into_its_comparison_node(chain):
+def test_only_the_untrimmed_pmos_cell_draws_a_hysteresis_current_from_its_comparison_node(chain):
     from adcgen import stagebench, stagecell
     _, plans = chain
     for plan in stagebench.distinct_plans(plans):
@@ -167,7 +167,7 @@ def test_only_the_untrimmed_pmos_cell_steers_a_hysteresis_current_into_its_compa
         sink, into, away = (devices[name] for name in ("XHY", "XHYA", "XHYD"))
         assert sink.polarity == into.polarity == away.polarity == "nmos"
         assert (sink.gate, sink.source, sink.drain) == ("IREF", "VSS", "nhy")
-        # into A while B is 0, to VDD while B is 1, never to OUT
+        # from A while B is 0, from VDD while B is 1, never from OUT
         assert (into.gate, into.source, into.drain) == ("BN", "nhy", "A")
         assert (away.gate, away.source, away.drain) == ("B", "nhy", "VDD")
 
