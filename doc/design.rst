@@ -790,8 +790,9 @@ merged diffusion of all drawn devices, dummies included, read from the GDS. In o
 to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 76300 um2, against 15600 um2
 of shares and the 30000 um2 of the specification, before the bias cell and the wiring between the
 tiles. Keeping the comparator's nets apart (section Floorplan) added 3 to 8 % to the stage tiles,
-from 74400 um2 in all. With its three hysteresis devices (section Stage alternation and the bit
-cell) stage_p came out 9 % smaller than before, at the row width the tiler chose for it.
+from 74400 um2 in all. stage_p, with its three hysteresis devices (section Stage alternation and
+the bit cell), is 9 % smaller than the tile without them, as the tiler settled on narrower rows
+(49 by 114 um against 66 by 92 um).
 
 .. list-table::
    :header-rows: 1
@@ -1355,10 +1356,8 @@ the middle trim codes, 100 fF at IIN and a 10 ns largest step.
 
 In ``make extracted-held`` on this release's tiles the code holds still in all 15 cases. The step
 ends on code 128 at every corner, 0 nA holds code 0, and 12 nA holds code 0, or code 1 at ff_cold
-and fs_hot. At fs_hot 12 nA lies close to the 0/1 transition, which stage 8 decides. Before
-stage_p had its hysteresis (section Stage alternation and the bit cell), that case toggled 23
-times in the last 2 us, and held probes at fs_hot toggled as well with 11.8 and 12.2 nA, between
-11.5 nA, which held code 0, and 12.5 nA, which held code 1.
+and fs_hot. At fs_hot 12 nA lies close to the 0/1 transition, which stage 8 decides, and it holds
+there because stage_p has its hysteresis (section Stage alternation and the bit cell).
 
 The chain bench's slow ramps over the windows 64c, 128c and 192c at tt, run once with
 ``chainbench.run`` on build/extracted_chain/adc8.spice and those windows alone, on the tiles

@@ -158,13 +158,13 @@ def test_nothing_switched_hangs_on_iref_or_loads_the_comparison_node_per_finger(
 def test_only_the_untrimmed_pmos_cell_draws_a_hysteresis_current_from_its_comparison_node(chain):
     from adcgen import stagebench, stagecell
     _, plans = chain
+    names = ("XHY", "XHYA", "XHYD")
     for plan in stagebench.distinct_plans(plans):
         devices = {device.name: device for device in stagecell.stage(plan).devices}
-        names = {"XHY", "XHYA", "XHYD"}
         if plan.cell != "stage_p":
-            assert not names & set(devices), plan.cell
+            assert not set(names) & set(devices), plan.cell
             continue
-        sink, into, away = (devices[name] for name in ("XHY", "XHYA", "XHYD"))
+        sink, into, away = (devices[name] for name in names)
         assert sink.polarity == into.polarity == away.polarity == "nmos"
         assert (sink.gate, sink.source, sink.drain) == ("IREF", "VSS", "nhy")
         # from A while B is 0, from VDD while B is 1, never from OUT
