@@ -610,44 +610,106 @@ def changes(time, code, start, end):
 
 # Held codes
 
-# The step from 0 onto the 128c level, and two inputs near zero from power-up, each as its levels,
+# The step from 0 onto the 128c level, two inputs near zero from power-up, the step onto 12.87 uA
+# just above the 128/129 transition and 1.540 uA on stage 4's 15/16 transition, each as its levels,
 # the settling of the first and the hold of the others. The code must not change over the last
 # HELD_STILL of each.
 CARRY_LEVEL = nominal_transition(128) + CARRY_DISTANCE
 HELD_CASES = {"0->128c": ((0.0, CARRY_LEVEL), 2e-6, 4e-6), "0 nA": ((0.0,), 8e-6, 0.0),
-              "12 nA": ((12e-9,), 8e-6, 0.0)}
+              "12 nA": ((12e-9,), 8e-6, 0.0), "0->12.87 uA": ((0.0, 12.87e-6), 2e-6, 6e-6),
+              "1.540 uA": ((1.540e-6,), 8e-6, 0.0)}
 HELD_STILL = 2e-6
+
+# Slow ramps across a transition, each as its start, end and duration (5 nA/us). Along the ramp and
+# its hold the code must never go longer than RAMP_STEADY without holding still for RAMP_STEADY.
+HELD_RAMPS = {"ramp 15/16": (1.48e-6, 1.62e-6, 28e-6)}
+
+
+def held_folder(rundir, corner, case):
+    name = case.replace("->", "_to_").replace("/", "_").replace(" ", "")
+    return Path(rundir) / f"{corner}_held_{name}"
 
 
 def held_job(corner, netlist, rundir, case):
-    values, settle, hold = HELD_CASES[case]
-    schedule, _ = held_schedule(values, hold, settle)
-    folder = Path(rundir) / f"{corner}_held_{case.replace('->', '_to_').replace(' ', '')}"
-    return {"deck": deck(schedule, corner, netlist), "rundir": folder, "figures": ["done"], "name": "chain"}
+    if case in HELD_RAMPS:
+        start, end, duration = HELD_RAMPS[case]
+        schedule = Schedule(start)
+        schedule.ramp(end, duration)
+        schedule.move(end, RAMP_HOLD)
+    else:
+        values, settle, hold = HELD_CASES[case]
+        schedule, _ = held_schedule(values, hold, settle)
+    return {"deck": deck(schedule, corner, netlist), "rundir": held_folder(rundir, corner, case),
+            "figures": ["done"], "name": "chain"}
+
+
+def held_trace(job, corner):
+    _, vdd, _ = sizing.CORNERS[corner]
+    time, bits, _ = read_waveform(Path(job["rundir"]) / WAVEFORM)
+    return time, codes(bits, vdd)
 
 
 def still_moving(job, corner):
     """Changes of the code over the last HELD_STILL of a held run, and its last code."""
-    _, vdd, _ = sizing.CORNERS[corner]
-    time, bits, _ = read_waveform(Path(job["rundir"]) / WAVEFORM)
-    code = codes(bits, vdd)
+    time, code = held_trace(job, corner)
     return changes(time, code, time[-1] - HELD_STILL, time[-1]), int(code[-1])
 
 
+def longest_unsettled(time, code, start, end, steady=RAMP_STEADY):
+    """The longest stretch between start and end over which the code never holds still for
+    steady. A stretch still open at end counts up to end."""
+    changes(time, code, start, end)
+    time, code = np.asarray(time), np.asarray(code)
+    inside = np.nonzero((time > start) & (time <= end))[0]
+    moves = [float(time[index]) for index in inside if code[index] != code[index - 1]]
+    edges = [start] + moves + [end]
+    longest, since = 0.0, None
+    for left, right in zip(edges, edges[1:]):
+        if right - left >= steady:
+            if since is not None:
+                longest, since = max(longest, left - since), None
+        elif since is None:
+            since = left
+    if since is not None:
+        longest = max(longest, end - since)
+    return longest
+
+
+def ramp_unsettled(job, corner, case):
+    """The longest unsettled stretch along a held ramp and its hold, and the last code."""
+    _, _, duration = HELD_RAMPS[case]
+    time, code = held_trace(job, corner)
+    start = POWER_UP + FIRST_SETTLE
+    return longest_unsettled(time, code, start, start + duration + RAMP_HOLD), int(code[-1])
+
+
 def held_study(netlist, rundir, corners, jobs=2):
-    """(changes, last code) of every held case at every corner, or the reason a run failed."""
-    keys = [(corner, case) for corner in corners for case in HELD_CASES]
+    """(changes or longest unsettled stretch, last code) of every held case at every corner, or the
+    reason a run failed."""
+    keys = [(corner, case) for corner in corners for case in (*HELD_CASES, *HELD_RAMPS)]
     work = [held_job(corner, netlist, rundir, case) for corner, case in keys]
     outcomes = run_jobs(work, jobs)
-    return {key: (str(outcome) if isinstance(outcome, spice.SpiceError) else still_moving(job, key[0]))
-            for key, job, outcome in zip(keys, work, outcomes)}
+    found = {}
+    for (corner, case), job, outcome in zip(keys, work, outcomes):
+        if isinstance(outcome, spice.SpiceError):
+            found[corner, case] = str(outcome)
+        elif case in HELD_RAMPS:
+            found[corner, case] = ramp_unsettled(job, corner, case)
+        else:
+            found[corner, case] = still_moving(job, corner)
+    return found
 
 
 def held_lines(found):
     lines = []
     for (corner, case), value in found.items():
-        state = (f"fails: {value}" if isinstance(value, str)
-                 else f"{value[0]} changes in the last {HELD_STILL * 1e6:g} us, code {value[1]}")
+        if isinstance(value, str):
+            state = f"fails: {value}"
+        elif case in HELD_RAMPS:
+            state = (f"{value[0] * 1e9:.0f} ns at most without holding {RAMP_STEADY * 1e9:g} ns, "
+                     f"code {value[1]}")
+        else:
+            state = f"{value[0]} changes in the last {HELD_STILL * 1e6:g} us, code {value[1]}"
         lines.append(f"chain.{corner}.held.{case} = {state}")
     return lines
 
@@ -775,7 +837,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--study", action="store_true", help="only the tail study's windows and steps, no supply")
-    parser.add_argument("--held", action="store_true", help="only the held cases: the carry step and zero")
+    parser.add_argument("--held", action="store_true", help="only the held cases and the ramp across stage 4's 15/16 transition")
     args = parser.parse_args(argv)
     if args.held:
         found = held_study(args.netlist, args.rundir, tuple(args.corner or sizing.CORNERS), args.jobs)

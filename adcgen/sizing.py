@@ -40,6 +40,10 @@ LIMIT_SPREAD = 0.03         # the limit's nominal error that needs no more diode
 STEER_DUMP_LENGTH = 1.0
 SLOPE_POINTS = {"c": (0.1, 0.4), "a": (0.6, 0.9)}   # inputs in Iref where the bench reads c(k) and a(k)
 DUMP_CAP = 1.5              # copy B current that the dump passes at most, in Iref
+# A MOS capacitor on stage 1's dump gate, W and L of a finger and the count. Stage 1's OUT makes the
+# largest swings, and on its tile 25 fF of wiring from OUT kicked the dump gate hard enough to turn
+# the bit back 120 nA above the threshold, after which adc8 never settled.
+DUMP_GATE_CAPACITOR = {1: ((8.0, 7.0), 2)}
 PEDESTAL = IREF / 32        # pedestal of a stage that PEDESTALS does not list
 # Stage 2 is an x1 cell: it compares r(2) with Iref / 2 and passes r(2) - b(2) Iref / 2, so stages
 # 3 to 8 run at half current
@@ -143,6 +147,8 @@ class StagePlan:
     steer_dump: tuple = (4.0, 1.0)
     dump_cap: tuple = (4.0, 1.0)
     dump_gate: tuple = ()
+    dump_gate_capacitor: tuple = ()
+    dump_gate_capacitor_fingers: int = 0
     shifter_current: float = SHIFTER_CURRENT
     sink_finger: tuple = (0.3, 1.0)
     sink_fingers: int = 1
@@ -569,12 +575,14 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
         _, level = vstar(table, plan.reference_current + following.pedestal, following.unit)
         plan.steer_dump, _ = bias_diode(table, level, plan.reference_current, length=STEER_DUMP_LENGTH)
 
-    # hysteresis, an Iref copy
+    # hysteresis, an Iref copy, and the dump gate's capacitor
     for plan in plans:
         if plan.polarity == "pmos" and not plan.trimmed and plan.comparator == "shifted":
             plan.hysteresis_current = HYSTERESIS * plan.iref
             plan.hysteresis_finger, plan.hysteresis_fingers = scaled_finger(
                 plan.reference_finger, plan.iref / FINGERS, plan.hysteresis_current)
+        if plan.index in DUMP_GATE_CAPACITOR and plan.dump_gate:
+            plan.dump_gate_capacitor, plan.dump_gate_capacitor_fingers = DUMP_GATE_CAPACITOR[plan.index]
 
     # names
     for plan in plans:

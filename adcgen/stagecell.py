@@ -145,6 +145,8 @@ def stage(plan):
         b.add("XDC", "q", "ndc", "DG", rail_q, plan.dump_cap)
         b.diode("XDG", "q", "DG", rail_q, plan.dump_gate)
         b.add("XDS", "p", "DG", "np", rail_p, plan.sink_finger, plan.sink_fingers)
+        if plan.dump_gate_capacitor:
+            b.add("XDGC", "q", rail_q, "DG", rail_q, plan.dump_gate_capacitor, plan.dump_gate_capacitor_fingers)
     else:
         b.add("XDC", "q", "ndc", "IREF", rail_q, plan.dump_cap)
 

@@ -45,11 +45,14 @@ STRAP_PITCH = 600
 EDGE_MARGIN = 1000
 SLICE_NETS = ("IREF", "TA", "VDD", "VSS")
 # The comparator's nets swing rail to rail when the bit changes: its first inverter T with the
-# follower gate TP, and the logic D, B and BN, some of which move against T. A spine keeps
-# SWITCHING_SPACE from the spines of the other groups, and a logic track has LOGIC_GAP empty
-# tracks between it and a neighbour of another group. The rails are no group.
+# follower gate TP, and the logic D, B and BN, some of which move against T. The comparison node
+# is a group of its own, as every charge it picks up goes straight into the decision. A spine
+# keeps SWITCHING_SPACE from the spines of the other groups, and a track of any group but the
+# quiet one has LOGIC_GAP empty tracks between it and a neighbour of another group. The rails are
+# no group.
 LOGIC = ("D", "B", "BN")
 COMPARATOR = ("T", "TP")
+COMPARISON = ("A", "TA")
 RAILS = ("VDD", "VSS")
 SWITCHING_SPACE = 2000
 LOGIC_GAP = 1
@@ -361,13 +364,15 @@ def draw_dummy_tie(tiler, block, ring_inner):
 def net_group(net):
     if net in RAILS:
         return None
+    if net in COMPARISON:
+        return "comparison"
     return "logic" if net in LOGIC else "comparator" if net in COMPARATOR else "quiet"
 
 
 def gap_between(first, second):
     """Empty tracks between two neighbouring tracks."""
     groups = {net_group(first), net_group(second)}
-    return LOGIC_GAP if len(groups) == 2 and None not in groups and "logic" in groups else 0
+    return LOGIC_GAP if len(groups) == 2 and None not in groups and groups - {"quiet"} else 0
 
 
 class Channel:

@@ -260,6 +260,14 @@ threshold, where copy B then leaves saturation. That device has a gate diode of 
 replica current. In the first cell its gate was IREF, and the channel charge it gains when copy B
 enters the dump moved IREF and with it every Iref copy of the stage (section The comparator).
 
+Stage 1 also holds that gate node, DG, with a MOS capacitor of about 0.5 pF (two PMOS fingers of
+8 by 7 um). The gate diode carries only 800 nA, so DG is a soft node, and stage 1's OUT, which
+takes every step of adc8's input on its way into stage 2, makes the largest swings of any stage.
+On the last release's tile 25 fF of wiring from OUT to DG kicked the dump hard enough to turn the
+bit back with the input 120 nA above the threshold, and adc8 never settled after a fast step onto
+12.87 uA at tt. A coupling probe, which moved that one coupling to the rails, and a probe with
+the capacitor added to the same tile both cured it.
+
 stage_p, the untrimmed PMOS-input cell, holds its decision with a little hysteresis. An Iref copy
 of 1.5 % of the stage's Iref (192 nA) draws on the comparison node while the bit is 0 and on VDD
 while it is 1, steered by two switches on BN and B. Without it the extracted tile toggled over 8 to
@@ -270,11 +278,15 @@ decides. With the hysteresis the same bench finds no toggling at any corner (``p
 adcgen.stagebench --netlists build/extracted --cell stage_p`` with the five corners). The copy
 draws on A only while the bit is 0, when the dump side of the comparator supplies A's difference
 from the rail, so it never reaches OUT. The comparator offset, read from the mean of the rising
-and falling thresholds, grows on the extracted tile from 3 to 12 nA to 24 to 66 nA, within stage
+and falling thresholds, grows on the extracted tile from 3 to 12 nA to 24 to 64 nA, within stage
 6's budget of 400 nA. The sizing's model of the comparator does not know the hysteresis, so the
 sizing page still predicts stage_p's offset at 0 nA. The other cells have no hysteresis.
-On the sizing page stage4 still toggles over 28 nA at tt and 24 nA at ss_hot, and stages 1 and 2
-over at most 3 nA.
+
+On this release's tiles the same bench finds toggling on three other tiles. Stage 1 toggles at
+every corner, over 136, 68, 140, 221 and 123 nA at tt, ss_hot, fs_hot, ff_cold and sf_cold.
+Stage 4 toggles over 24, 195 and 53 nA at ss_hot, ff_cold and sf_cold, and at ff_cold its offset
+reads 191 nA against its budget of 100 nA. stage_n toggles over 89 and 69 nA at tt and ss_hot,
+the only corners run for it. On the last release's sizing page only stage 4 toggled by more than 3 nA.
 
 Stages 1 and 2 take the follower input of the input study, a flipped voltage follower. A bias
 copy of 12 Iref fingers (4.8 uA) feeds the drain of a common-gate device at IN, and nothing else
@@ -719,14 +731,19 @@ every port, get a vertical Metal3 spine placed over the arrays wherever Metal3 i
 are labelled on Metal3 at the top edge.
 
 The comparator's nets swing from rail to rail at every decision: T and the follower gate TP, and
-the logic nets D, B and BN, some of which move against T. We keep these two sets and all
-other nets apart. A spine keeps 2 um from the spines of the other sets, and a logic track has
-an empty track between it and a neighbour of another set. The rails may run beside anything.
+the logic nets D, B and BN, some of which move against T. We keep these two sets, the comparison
+node (A, or TA on a trimmed stage) and all other nets apart. A spine keeps 2 um from the spines
+of the other sets, and a track of any set but the other nets has an empty track between it and a
+neighbour of another set. The rails may run beside anything.
 At the least spacing, the spine of D ran 64 um beside that of nr0, the source of stage 1's Iref
 diode, and the comparator's nets of stage 1 coupled into its bias nets by 15 fF (D to nr0) and
 12 fF (BN to IREF). In stage_p the spine of D ran beside TP and its track beside A. adc8 on those
 tiles never settled after a step onto the 127/128 carry, and the last bit toggled without end
-near zero input at ff_cold and fs_hot.
+near zero input at ff_cold and fs_hot. With only the comparator's two sets apart, adc8 toggled
+without end with 1.540 uA held at tt, on stage 4's 15/16 transition. A coupling probe traced it
+to 1.7 fF between D and nr1, the source of stage 4's Iref copy, whose charge goes straight into
+the comparison node. With the comparison node in a set of its own that coupling is gone, and
+the chain holds there (section The chain, subsection On the extracted tiles).
 
 Devices that share gate, source and length form a group, and a group is placed in a
 common-centroid order: the two units of copy A on both sides of the middle, then those of copy B,
@@ -784,15 +801,14 @@ and the N-wells.
 Area
 ~~~~
 
-Every tile misses its share of the area budget, by a factor of 3.6 to 12.9. The areas are the
+Every tile misses its share of the area budget, by a factor of 3.7 to 12.9. The areas are the
 figures of ``signoff run signoff/adc.toml`` on this release's tiles, and the active column is the
 merged diffusion of all drawn devices, dummies included, read from the GDS. In one adc8 (stages 5
-to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 76300 um2, against 15600 um2
+to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 78500 um2, against 15600 um2
 of shares and the 30000 um2 of the specification, before the bias cell and the wiring between the
-tiles. Keeping the comparator's nets apart (section Floorplan) added 3 to 8 % to the stage tiles,
-from 74400 um2 in all. stage_p, with its three hysteresis devices (section Stage alternation and
-the bit cell), is 9 % smaller than the tile without them, as the tiler settled on narrower rows
-(49 by 114 um against 66 by 92 um).
+tiles. Keeping the comparison node apart as well (section Floorplan) added 2 to 6 % to the stage
+tiles, from 76300 um2 in all, as the taller channels split some arrays in two. Stage 1's
+capacitor on DG (section Stage alternation and the bit cell) adds 124 um2 of active.
 
 .. list-table::
    :header-rows: 1
@@ -803,42 +819,42 @@ the bit cell), is 9 % smaller than the tile without them, as the tiler settled o
      - Active (um2)
      - Arrays
    * - stage1
-     - 10746
+     - 11013
      - 3000
-     - 2437
+     - 2561
      - 6
    * - stage2
-     - 13474
+     - 13950
      - 3000
      - 2500
-     - 8
+     - 9
    * - stage3
-     - 5144
+     - 5402
      - 1200
-     - 1003
-     - 3
+     - 1051
+     - 5
    * - stage4
-     - 6843
+     - 7274
      - 1200
-     - 1256
-     - 3
+     - 1314
+     - 4
    * - stage_n
-     - 4716
+     - 4823
      - 1200
-     - 759
-     - 3
+     - 790
+     - 4
    * - stage_p
-     - 5522
+     - 5745
      - 1200
      - 1038
-     - 3
+     - 5
    * - trim1
      - 7737
      - 600
      - 2388
      - 3
    * - trim2
-     - 5382
+     - 5418
      - 600
      - 1517
      - 2
@@ -862,9 +878,9 @@ the gates. At these sizes adc8 cannot meet 30000 um2 however its devices are pac
 that counts area would use wider, shorter Iref fingers, fewer fingers per trim step and a shorter
 trim finger, at the matching the budgets allow.
 
-The second cause is the tiler. Channels take 16 to 60 % of the arrays' height, because a
+The second cause is the tiler. Channels take much of the arrays' height, because a
 channel carries one track for every net of the rows on both sides, and each array pays for its
-ring and margins. The tiles are 2.9 to 6.2 times their active area. Rows that face each other
+ring and margins. The tiles are 2.9 to 6.1 times their active area. Rows that face each other
 across a shared gate channel, and diffusion shared between neighbouring devices of one net,
 would win some of it back.
 
@@ -875,16 +891,18 @@ Extracted tiles
 well (sizing page, section Extracted tiles). The wiring moves the static figures little: a(k),
 c(k) and R(k) stay within 0.19 % of ideal and copy B's offset within 0.12 LSB. The comparator
 offsets are 1 to 36 nA, within 5 nA of the schematic's, except stage_p's, whose hysteresis reads
-39 and 66 nA against the schematic's 106 and 117 nA. Stage 1 keeps its schematic miss of the
-25 nA line at ss_hot with 36 nA. The band where the bit toggles on the bench's threshold ramps is
-at most 28 nA at tt and 24 nA at ss_hot, both on stage4, where the last release's
-sizing page read up to 310 nA on tiles that let the comparator's nets run beside any other. The
-bit latency grows by 26 to 104 % and settling by up to 45 % (stage 1 from 45.9 to 66.5 ns at
-ss_hot), since the wiring loads the comparison node, the comparator's inner nodes and the mirror
-gate. The mirror gate of stage 1 carries 1708 fF and that of stage 2 1127 fF against the 1000 fF
-budget, and IN of stage 3 570 fF and of stage_n 476 fF against 400 fF. Only stage 4 and stage_p
-meet theirs. The schematic nodes of stage 1, stage 3 and stage_n already miss, by most of these
-margins, so the input nodes are again a sizing matter.
+39 and 64 nA against the schematic's 106 and 117 nA. Stage 1 keeps its schematic miss of the
+25 nA line at ss_hot with 36 nA. The band where the bit toggles on the bench's threshold ramps
+is 136 nA on stage 1 and 89 nA on stage_n at tt, and 68, 24 and 69 nA on stage 1, stage 4 and
+stage_n at ss_hot. The other tiles do not toggle. The bit latency grows by 31 to 129 % and
+settling by up to 75 % (stage 1 from 34.6 to 60.7 ns at tt), since the wiring loads the
+comparison node, the comparator's inner nodes and the mirror gate. The mirror gate of stage 2
+carries 1127 fF against the 1000 fF budget, and IN of stage 3 581 fF and of stage_n 480 fF
+against 400 fF. Stage 2's IN and the inputs of stage 4 and stage_p meet theirs. The node
+capacitance bench found no operating point for the extracted stage 1, which needed a transient
+start under the AC grounds, so its mirror gate is not measured on the tile. The schematic nodes
+of stage 1, stage 3 and stage_n already miss, by most of these margins, so the input nodes are
+again a sizing matter.
 
 Layout check
 ~~~~~~~~~~~~
@@ -1342,22 +1360,25 @@ On the extracted tiles
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``make extracted-chain`` compiles adc8 from the extracted tiles (capacitance only, as sign-off
-extracts them), with adc_bias and the top cell from the schematic. The bench holds it in three
+extracts them), with adc_bias and the top cell from the schematic. The bench holds it in five
 cases and fails a case when the code still changes in the last 2 us:
 
 * a step from 0 onto the 128c level, the nominal 127/128 transition plus 50 nA (12.80 uA), 2 us
   after power-up, held 4 us,
+* a step from 0 onto 12.87 uA, just above the 128/129 transition, 2 us after power-up, held 6 us,
 * 0 nA held for 8 us after power-up,
-* 12 nA held for 8 us after power-up.
+* 12 nA held for 8 us after power-up,
+* 1.540 uA, on stage 4's 15/16 transition, held for 8 us after power-up.
 
-The chain tests run the step at tt and ss_hot and the two other cases at ff_cold and fs_hot, and
-``make extracted-held`` runs all three at every corner. The bench uses the chain bench's deck, with
+It also ramps the input from 1.48 to 1.62 uA at 5 nA/us, 3 us after power-up, across stage 4's
+15/16 transition wherever a change of the tiles moves it. The ramp fails when the code goes
+longer than 200 ns without holding still for 200 ns, up to the end of a 600 ns hold after it.
+Every step takes 1 ns. The chain tests run the 12.80 uA step at tt and ss_hot, the two inputs
+near zero at ff_cold and fs_hot, and the 12.87 uA step, 1.540 uA and the ramp at tt, and
+``make extracted-held`` runs all six at every corner. The bench uses the chain bench's deck, with
 the middle trim codes, 100 fF at IIN and a 10 ns largest step.
 
-In ``make extracted-held`` on this release's tiles the code holds still in all 15 cases. The step
-ends on code 128 at every corner, 0 nA holds code 0, and 12 nA holds code 0, or code 1 at ff_cold
-and fs_hot. At fs_hot 12 nA lies close to the 0/1 transition, which stage 8 decides, and it holds
-there because stage_p has its hysteresis (section Stage alternation and the bit cell).
+RESULTS
 
 The chain bench's slow ramps over the windows 64c, 128c and 192c at tt, run once with
 ``chainbench.run`` on build/extracted_chain/adc8.spice and those windows alone, on the tiles
@@ -1374,8 +1395,9 @@ timed the transitions of one sample on adc8's schematic at tt with the middle tr
 ngspice session of one thread, with ``python3 -m adcgen.sampletime``: both sides of one carry of
 every stage 1 to 7 (126/127 and 127/128 down to 0/1 and 1/2) and 250/251 to 254/255, 19
 transitions in all. adc8 had 503 MOS devices, counted through all its subcircuits, and ngspice
-solved 3851 equations for it. This release's adc8, with the shifted-pair comparator and stage_p's
-hysteresis, has 563 devices and 4304 equations (the one transition of tests/test_sampletime.py),
+solved 3851 equations for it. This release's adc8, with the shifted-pair comparator, stage_p's
+hysteresis and stage 1's capacitor on DG, has 564 devices and 4311 equations (the one transition
+of tests/test_sampletime.py),
 and the timings below are those of the first cells. One Newton iteration costs 2.4 to 2.9 ms, depending on the load of
 the machine.
 

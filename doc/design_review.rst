@@ -530,6 +530,11 @@ Found on the extracted chain
        stage_p holds its bit with hysteresis.
      - tests/test_chain.py, ``make extracted-held``
      - Met in all 15 held cases.
+   * - X2
+     - adc8 never settled after a 1 ns step onto 12.87 uA, nor at 1.540 uA.
+     - A capacitor on stage 1's dump gate, and the comparison node apart.
+     - tests/test_chain.py
+     - Both hold at every corner.
 
 
 Not reached by the reviewers
@@ -540,7 +545,7 @@ items for the designers, namely the start-up of the bias from all nodes at
 zero, the comparator's dead band right after a carry, the fft bench, and the
 layout factor of the area budget, where only the gate area is known to fit.
 The tiles of this release answer the last one: every tile misses its share,
-and the tiles of one adc8 add up to 76300 um2 against the 30000 um2 of the
+and the tiles of one adc8 add up to 78500 um2 against the 30000 um2 of the
 specification (design notes, section Area, and ``adc:spec:area``).
 The start-up of adc_bias and the chain is now a test: from all nodes at zero,
 with VDD ramped in 1 us at ss_hot and ff_cold, adc8 reaches code 0 and code

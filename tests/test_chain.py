@@ -181,10 +181,19 @@ def test_the_extracted_chain_takes_every_tile_from_its_extraction(extracted):
 
 
 @pytest.mark.parametrize("corner, case", [("ss_hot", "0->128c"), ("tt", "0->128c"), ("ff_cold", "0 nA"),
-                                          ("ff_cold", "12 nA"), ("fs_hot", "0 nA"), ("fs_hot", "12 nA")])
+                                          ("ff_cold", "12 nA"), ("fs_hot", "0 nA"), ("fs_hot", "12 nA"),
+                                          ("tt", "0->12.87 uA"), ("tt", "1.540 uA")])
 def test_extracted_chain_holds_its_code(extracted, tmp_path, corner, case):
     job = chainbench.held_job(corner, extracted, tmp_path, case)
     spice.run(**job)
     moved, last = chainbench.still_moving(job, corner)
     found = {f"extracted chain {corner} {case} still moving"} if moved else set()
     assert found <= known_misses(), (sorted(found - known_misses()), moved, last)
+
+
+def test_extracted_chain_crosses_stage_4s_15_16_transition_without_chatter(extracted, tmp_path):
+    job = chainbench.held_job("tt", extracted, tmp_path, "ramp 15/16")
+    spice.run(**job)
+    longest, last = chainbench.ramp_unsettled(job, "tt", "ramp 15/16")
+    found = {"extracted chain tt ramp 15/16 unsettled"} if longest > chainbench.RAMP_STEADY else set()
+    assert found <= known_misses(), (sorted(found - known_misses()), longest, last)

@@ -421,3 +421,73 @@ def test_a_held_run_whose_code_still_toggles_counts_its_changes(tmp_path):
     np.savetxt(tmp_path / cb.WAVEFORM, np.array(rows))
     moved, last = cb.still_moving({"rundir": tmp_path}, "tt")
     assert moved > 10 and last == trace[-1]
+
+
+def test_the_new_held_cases_step_onto_12_87_ua_and_hold_1_540_ua(tmp_path):
+    step = cb.held_job("tt", tmp_path / "adc8.spice", tmp_path, "0->12.87 uA")["deck"]
+    assert f"{cb.POWER_UP + 2e-6 + cb.EDGE:.9g} 1.287e-05" in step
+    held = cb.held_job("tt", tmp_path / "adc8.spice", tmp_path, "1.540 uA")["deck"]
+    assert f"{cb.POWER_UP + 8e-6:.9g} 1.54e-06" in held
+
+
+def test_the_ramp_case_crosses_1_48_to_1_62_ua_at_5_na_per_us(tmp_path):
+    job = cb.held_job("tt", tmp_path / "adc8.spice", tmp_path, "ramp 15/16")
+    start = cb.POWER_UP + cb.FIRST_SETTLE
+    assert f"{start:.9g} 1.48e-06 {start + 28e-6:.9g} 1.62e-06" in job["deck"]
+    low, high, duration = cb.HELD_RAMPS["ramp 15/16"]
+    assert (high - low) / duration == pytest.approx(5e-3)
+
+
+# Longest stretch without a hold
+
+def stretch(moves, start=0.0, end=2e-6):
+    time = np.concatenate([[start - 1e-9], np.linspace(start, end, 20001)])
+    code = np.zeros(len(time), dtype=int)
+    for moment in moves:
+        code[time >= moment] += 1
+    return cb.longest_unsettled(time, code, start, end)
+
+
+def test_one_clean_transition_leaves_no_unsettled_stretch():
+    assert stretch([1e-6]) == 0.0
+
+
+def test_chatter_just_inside_the_hold_passes_and_just_past_it_fails():
+    # changes 190 ns apart never hold 200 ns, so the stretch runs from the first to the last change
+    assert stretch([0.5e-6, 0.69e-6, 0.88e-6]) == pytest.approx(0.38e-6, abs=1e-9)
+    assert stretch([0.5e-6, 0.701e-6]) == 0.0
+    assert stretch([0.5e-6, 0.699e-6, 0.9e-6]) == pytest.approx(0.199e-6, abs=1e-9)
+    assert stretch([0.5e-6, 0.699e-6, 0.898e-6]) == pytest.approx(0.398e-6, abs=1e-9)
+    assert stretch([0.5e-6, 0.6e-6, 0.699e-6]) <= cb.RAMP_STEADY
+    assert stretch([0.5e-6, 0.6e-6, 0.701e-6]) > cb.RAMP_STEADY
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_longest_of_two_stretches_counts_in_either_order(order):
+    short = [0.2e-6, 0.3e-6]
+    long = [1.0e-6, 1.1e-6, 1.2e-6, 1.3e-6]
+    first, second = (short, long) if order == 1 else ([m - 0.8e-6 for m in long], [m + 1.0e-6 for m in short])
+    assert stretch(first + second) == pytest.approx(0.3e-6, abs=1e-9)
+
+
+def test_a_stretch_still_open_at_the_end_counts_up_to_the_end():
+    assert stretch([1.9e-6, 1.95e-6]) == pytest.approx(0.1e-6, abs=1e-9)
+
+
+def test_a_ramp_trace_that_stops_short_fails():
+    time = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(cb.ChainError, match="does not cover"):
+        cb.longest_unsettled(time, np.zeros(101, dtype=int), 0.1e-6, 2e-6)
+
+
+def test_a_held_ramp_without_its_waveform_fails(tmp_path):
+    with pytest.raises(cb.ChainError):
+        cb.ramp_unsettled({"rundir": tmp_path}, "tt", "ramp 15/16")
+
+
+def test_held_lines_name_the_ramp_stretch_and_the_held_changes():
+    lines = cb.held_lines({("tt", "ramp 15/16"): (3.5e-7, 16), ("tt", "1.540 uA"): (7, 15),
+                           ("ss_hot", "0 nA"): "ngspice stopped"})
+    assert lines == ["chain.tt.held.ramp 15/16 = 350 ns at most without holding 200 ns, code 16",
+                     "chain.tt.held.1.540 uA = 7 changes in the last 2 us, code 15",
+                     "chain.ss_hot.held.0 nA = fails: ngspice stopped"]

@@ -175,3 +175,18 @@ def test_only_the_untrimmed_pmos_cell_draws_a_hysteresis_current_from_its_compar
         finger = plan.reference_finger[0] / plan.reference_finger[1]
         current = plan.iref / sizing.FINGERS * sink.w / sink.l / finger
         assert current == pytest.approx(sizing.HYSTERESIS * plan.iref, rel=0.02)
+
+
+@CHAIN
+def test_only_stage_1_holds_its_dump_gate_with_a_capacitor(chain):
+    from adcgen import stagebench, stagecell
+    _, plans = chain
+    for plan in stagebench.distinct_plans(plans):
+        devices = {device.name: device for device in stagecell.stage(plan).devices}
+        if plan.index != 1:
+            assert "XDGC" not in devices, plan.cell
+            continue
+        capacitor = devices["XDGC"]
+        assert (capacitor.polarity, capacitor.gate, capacitor.drain, capacitor.source) == ("pmos", "DG", "VDD", "VDD")
+        # about half a picofarad of gate oxide
+        assert capacitor.w * capacitor.l == pytest.approx(112.0)

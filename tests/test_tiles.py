@@ -272,8 +272,9 @@ def test_spines_of_different_groups_keep_clear_of_each_other(plans, name):
 @pytest.mark.parametrize("first, second, gap", [
     ("D", "IREF", tiles.LOGIC_GAP), ("IREF", "D", tiles.LOGIC_GAP), ("B", "T", tiles.LOGIC_GAP),
     ("TP", "BN", tiles.LOGIC_GAP), ("BD", "BN", tiles.LOGIC_GAP), ("X", "BD", 0), ("D", "VDD", 0),
-    ("VSS", "B", 0), ("B", "BN", 0), ("T", "IREF", 0), ("IREF", "TA", 0)])
-def test_a_logic_track_keeps_a_gap_from_a_neighbour_of_another_group(first, second, gap):
+    ("VSS", "B", 0), ("B", "BN", 0), ("T", "IREF", tiles.LOGIC_GAP), ("IREF", "TA", tiles.LOGIC_GAP),
+    ("TA", "T", tiles.LOGIC_GAP), ("A", "BD", tiles.LOGIC_GAP), ("TA", "VSS", 0), ("T", "TP", 0)])
+def test_a_track_of_any_group_but_the_quiet_one_keeps_a_gap_from_another_group(first, second, gap):
     assert tiles.gap_between(first, second) == gap
 
 
