@@ -584,12 +584,15 @@ def held_schedule(values, hold, settle=FIRST_SETTLE):
 
 def held_codes(corner, netlist, rundir, values, hold, settle=FIRST_SETTLE, name="held"):
     """The code at the end of each held input, after a power-up from all nodes at zero, and the
-    whole code trace as (time, code)."""
+    whole code trace as (time, code). A run that stalls is run again at shorter largest steps."""
     _, vdd, _ = sizing.CORNERS[corner]
     schedule, ends = held_schedule(values, hold, settle)
-    folder = Path(rundir) / f"{corner}_{name}"
-    spice.run(deck(schedule, corner, netlist), folder, ["done"], name="chain")
-    time, bits, _ = read_waveform(folder / WAVEFORM)
+    work = [{"deck": deck(schedule, corner, netlist), "rundir": Path(rundir) / f"{corner}_{name}",
+             "figures": ["done"], "name": "chain"}]
+    outcome = run_jobs(work, 1)[0]
+    if isinstance(outcome, spice.SpiceError):
+        raise outcome
+    time, bits, _ = read_waveform(Path(work[0]["rundir"]) / WAVEFORM)
     code = codes(bits, vdd)
     return [code_at(time, code, end) for end in ends], (time, code)
 

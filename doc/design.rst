@@ -1354,7 +1354,9 @@ singleton and at 25.6 and 30 uA for 1 us each. It read codes 10, 35, 70, 105, 17
 ss_hot and ff_cold with 0 and 10.5 uA at IIN. The code reached 0 and 105 and never moved again
 after 1.17 to 1.74 us from the start of the ramp, within the 2 us of the test.
 Those times were read on the first cells. On the cells with the shifted pair both tests pass, in
-the pytest run of this release, and we did not read their times again.
+the pytest run of this release, and we did not read their times again. Since stage 1 has its
+capacitor on DG, the start-up at ff_cold with 10.5 uA stalls on IREF at 0.96 us with a 10 ns
+largest step, so the held runs take the chain bench's retries, and it passes at 5 ns.
 
 On the extracted tiles
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1378,7 +1380,16 @@ near zero at ff_cold and fs_hot, and the 12.87 uA step, 1.540 uA and the ramp at
 ``make extracted-held`` runs all six at every corner. The bench uses the chain bench's deck, with
 the middle trim codes, 100 fF at IIN and a 10 ns largest step.
 
-RESULTS
+In ``make extracted-held`` on this release's tiles the code holds still in all 25 held cases. The
+12.80 uA step ends on code 128 and the 12.87 uA step on code 129 at every corner. 0 nA holds code
+0, and 12 nA holds code 0, or code 1 at ff_cold and fs_hot, where 12 nA lies close to the 0/1
+transition and stage_p's hysteresis holds it (section Stage alternation and the bit cell).
+1.540 uA holds code 16 at tt, ff_cold and fs_hot, 15 at ss_hot and 14 at sf_cold, as the middle
+trim codes place the 15/16 transition differently at each corner. The ramp crosses the
+transition cleanly at tt and fs_hot, where the code changes 9 times within 91 and 100 ns, at
+1.536 and 1.528 uA. At ss_hot it toggles between 1.558 and 1.576 uA, 253 times, and goes 3.7 us
+without holding 200 ns, as stage 4 toggles on its own bench there (section Stage alternation
+and the bit cell). RAMPS_COLD
 
 The chain bench's slow ramps over the windows 64c, 128c and 192c at tt, run once with
 ``chainbench.run`` on build/extracted_chain/adc8.spice and those windows alone, on the tiles
