@@ -382,6 +382,11 @@ def deck(schedule, corner, netlist, trims=None, cell=CELL, stages=STAGES):
         step=TIME_STEP, stop=f"{stop:.9g}", max_step=MAX_STEP, waveform=WAVEFORM)
 
 
+def chain_job(deck_text, folder):
+    """One transient of the chain, as spice.run and run_jobs take it."""
+    return {"deck": deck_text, "rundir": Path(folder), "figures": ["done"], "name": "chain"}
+
+
 def window_schedule(chosen, ramp=RAMP):
     schedule = Schedule(chosen[0][1])
     marks = []
@@ -434,8 +439,8 @@ def ramp_jobs(corner, netlist, rundir, chosen_windows, trims=None, runs=WINDOW_R
     jobs = []
     for index, piece in enumerate(pieces):
         schedule, marks = window_schedule(piece, ramp)
-        jobs.append(({"deck": deck(schedule, corner, netlist, trims), "rundir": Path(rundir) / f"{corner}_ramp{index}",
-                      "figures": ["done"], "name": "chain"}, marks, schedule.points))
+        jobs.append((chain_job(deck(schedule, corner, netlist, trims), Path(rundir) / f"{corner}_ramp{index}"),
+                     marks, schedule.points))
     return jobs
 
 
@@ -474,8 +479,8 @@ def step_jobs(corner, netlist, levels, rundir, steps=None, trims=None, runs=STEP
     jobs = []
     for index, piece in enumerate(segments(walk(chosen, chosen[0][0]), runs)):
         schedule, times = walk_schedule(piece, levels)
-        jobs.append(({"deck": deck(schedule, corner, netlist, trims), "rundir": Path(rundir) / f"{corner}_step{index}",
-                      "figures": ["done"], "name": "chain"}, times))
+        jobs.append((chain_job(deck(schedule, corner, netlist, trims), Path(rundir) / f"{corner}_step{index}"),
+                     times))
     return jobs
 
 
@@ -493,8 +498,7 @@ def read_steps(corner, jobs, outcomes, result):
 
 def supply_job(netlist, rundir, corner="tt"):
     schedule, starts, values = supply_schedule()
-    return {"deck": deck(schedule, corner, netlist), "rundir": Path(rundir) / f"{corner}_supply",
-            "figures": ["done"], "name": "chain"}, starts, values
+    return chain_job(deck(schedule, corner, netlist), Path(rundir) / f"{corner}_supply"), starts, values
 
 
 def read_supply(job, starts, values):
@@ -587,8 +591,7 @@ def held_codes(corner, netlist, rundir, values, hold, settle=FIRST_SETTLE, name=
     whole code trace as (time, code). A run that stalls is run again at shorter largest steps."""
     _, vdd, _ = sizing.CORNERS[corner]
     schedule, ends = held_schedule(values, hold, settle)
-    work = [{"deck": deck(schedule, corner, netlist), "rundir": Path(rundir) / f"{corner}_{name}",
-             "figures": ["done"], "name": "chain"}]
+    work = [chain_job(deck(schedule, corner, netlist), Path(rundir) / f"{corner}_{name}")]
     outcome = run_jobs(work, 1)[0]
     if isinstance(outcome, spice.SpiceError):
         raise outcome
@@ -633,17 +636,23 @@ def held_folder(rundir, corner, case):
     return Path(rundir) / f"{corner}_held_{name}"
 
 
+def ramp_window(case):
+    """Start and end of a held ramp together with its hold, in s."""
+    _, _, duration = HELD_RAMPS[case]
+    start = POWER_UP + FIRST_SETTLE
+    return start, start + duration + RAMP_HOLD
+
+
 def held_job(corner, netlist, rundir, case):
     if case in HELD_RAMPS:
-        start, end, duration = HELD_RAMPS[case]
-        schedule = Schedule(start)
-        schedule.ramp(end, duration)
-        schedule.move(end, RAMP_HOLD)
+        low, high, duration = HELD_RAMPS[case]
+        schedule = Schedule(low, FIRST_SETTLE)
+        schedule.ramp(high, duration)
+        schedule.move(high, RAMP_HOLD)
     else:
         values, settle, hold = HELD_CASES[case]
         schedule, _ = held_schedule(values, hold, settle)
-    return {"deck": deck(schedule, corner, netlist), "rundir": held_folder(rundir, corner, case),
-            "figures": ["done"], "name": "chain"}
+    return chain_job(deck(schedule, corner, netlist), held_folder(rundir, corner, case))
 
 
 def held_trace(job, corner):
@@ -680,10 +689,8 @@ def longest_unsettled(time, code, start, end, steady=RAMP_STEADY):
 
 def ramp_unsettled(job, corner, case):
     """The longest unsettled stretch along a held ramp and its hold, and the last code."""
-    _, _, duration = HELD_RAMPS[case]
     time, code = held_trace(job, corner)
-    start = POWER_UP + FIRST_SETTLE
-    return longest_unsettled(time, code, start, start + duration + RAMP_HOLD), int(code[-1])
+    return longest_unsettled(time, code, *ramp_window(case)), int(code[-1])
 
 
 def held_study(netlist, rundir, corners, jobs=2):

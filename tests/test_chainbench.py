@@ -436,6 +436,7 @@ def test_the_ramp_case_crosses_1_48_to_1_62_ua_at_5_na_per_us(tmp_path):
     assert f"{start:.9g} 1.48e-06 {start + 28e-6:.9g} 1.62e-06" in job["deck"]
     low, high, duration = cb.HELD_RAMPS["ramp 15/16"]
     assert (high - low) / duration == pytest.approx(5e-3)
+    assert cb.ramp_window("ramp 15/16") == pytest.approx((start, start + 28e-6 + cb.RAMP_HOLD))
 
 
 # Longest stretch without a hold
