@@ -1390,8 +1390,9 @@ transition cleanly at tt and fs_hot, where the code changes 9 times within 91 an
 1.536 and 1.528 uA. At ss_hot it toggles between 1.558 and 1.576 uA, 253 times, and goes 3.7 us
 without holding 200 ns, as stage 4 toggles on its own bench there (section Stage alternation
 and the bit cell). At sf_cold it toggles between 1.546 and 1.568 uA, 390 times, and goes 4.4 us
-without holding 200 ns. At ff_cold the run had not ended when this release was cut. It slowed
-from about 1.548 uA on, as the runs that toggle do, and had passed 1.58 uA after more than an hour.
+without holding 200 ns. At ff_cold it starts to toggle at 1.523 uA and never stops, 2354 times
+up to the end of the hold at 1.62 uA, where it still moves through code 29. That is 19.9 us
+without holding 200 ns, so at ff_cold adc8 does not settle anywhere from 1.523 to 1.62 uA.
 
 The chain bench's slow ramps over the windows 64c, 128c and 192c at tt, run once with
 ``chainbench.run`` on build/extracted_chain/adc8.spice and those windows alone, on the tiles
