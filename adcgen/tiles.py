@@ -44,17 +44,19 @@ STRAP_MARGIN = 1500         # first strap to the slice below the arrays
 STRAP_PITCH = 600
 EDGE_MARGIN = 1000
 SLICE_NETS = ("IREF", "TA", "VDD", "VSS")
-# The comparator's nets swing rail to rail when the bit changes: its first inverter T with the
-# follower gate TP, and the logic D, B and BN, some of which move against T. The comparison node
-# is a group of its own, as every charge it picks up goes straight into the decision. A spine
-# keeps SWITCHING_SPACE from the spines of the other groups, and a track of any group but the
-# quiet one has LOGIC_GAP empty tracks between it and a neighbour of another group. The rails are
-# no group.
+# Nets that move when the bit changes: the comparator's first inverter T with the follower gate TP
+# and the logic D, B and BN swing rail to rail, and the residue nets by a volt or more. The
+# comparison node is a group of its own, as every charge it picks up goes straight into the
+# decision. A spine keeps SWITCHING_SPACE from the spines of the other groups and STUB_SPACE from
+# their Metal3 stubs. A track of any group but the quiet one has LOGIC_GAP empty tracks between it
+# and a neighbour of another group. The rails are no group.
 LOGIC = ("D", "B", "BN")
 COMPARATOR = ("T", "TP")
 COMPARISON = ("A", "TA")
+SIGNAL = ("OUT", "X", "BD", "DMP", "LG", "ndc")
 RAILS = ("VDD", "VSS")
 SWITCHING_SPACE = 2000
+STUB_SPACE = 1000
 LOGIC_GAP = 1
 
 # drawn finger widths, dummy length and the row widths tried, in um
@@ -366,6 +368,8 @@ def net_group(net):
         return None
     if net in COMPARISON:
         return "comparison"
+    if net in SIGNAL:
+        return "signal"
     return "logic" if net in LOGIC else "comparator" if net in COMPARATOR else "quiet"
 
 
@@ -513,7 +517,7 @@ class RegionDrawing:
             spot = next((x for x in order if free(taken, x - half, x + half, low, high, space)), None)
             if spot is None:
                 continue
-            taken.append((spot - half, spot + half, low, high))
+            taken.append((spot - half, spot + half, low, high, net))
             if wire == "Metal1":
                 self.tiler.box("Metal1", spot - M1_WIDTH // 2, low, spot + M1_WIDTH // 2, high)
                 self.tiler.via1(spot, y)
@@ -573,15 +577,16 @@ def grid(value):
 
 
 
-def place_spine(wires, low, high, near, left, right, apart=()):
+def place_spine(wires, low, high, near, left, right, apart=(), stubs=()):
     """The free x nearest to the given one for a Metal3 wire over the given span, SWITCHING_SPACE
-    clear of the wires apart."""
+    clear of the spines apart and STUB_SPACE clear of the stubs."""
     half = WIRE // 2
     steps = range(0, max(right - left, 0) // GRID + 1)
     for step in sorted(steps, key=lambda k: abs(left + k * GRID - near)):
         x = left + step * GRID
         if (free(wires, x - half, x + half, low, high, M3_SPACE)
-                and free(apart, x - half, x + half, low, high, SWITCHING_SPACE)):
+                and free(apart, x - half, x + half, low, high, SWITCHING_SPACE)
+                and free(stubs, x - half, x + half, low, high, STUB_SPACE)):
             return x
     return None
 
@@ -638,12 +643,13 @@ def tile(cell, width_um, first_fit=True):
     if missing:
         raise TileError(f"{cell.name}: ports {', '.join(missing)} reach no track")
     spined = list(cell.ports) + sorted(net for net in places if len(places[net]) > 1 and net not in cell.ports)
-    wires = [(left, right, low + drawing.offset, high + drawing.offset)
-             for drawing in drawings for left, right, low, high in drawing.m3]
+    wires = [(left, right, low + drawing.offset, high + drawing.offset, net)
+             for drawing in drawings for left, right, low, high, net in drawing.m3]
     left = min(drawing.inner.left for drawing in drawings)
     right = max(drawing.inner.right for drawing in drawings)
     spines = {}
     tiler.spines = {}
+    tiler.stubs = list(wires)
     grouped = {}
     straps = {net: -STRAP_MARGIN - index * STRAP_PITCH for index, net in enumerate(shared)}
     for net in spined:
@@ -652,7 +658,8 @@ def tile(cell, width_um, first_fit=True):
         low, high = min(ys) - VIA_END, (top if net in cell.ports else max(ys) + VIA_END)
         group = net_group(net)
         apart = [wire for other, wires_of in grouped.items() if group and other != group for wire in wires_of]
-        x = place_spine(wires, low, high, sum(xs) / len(xs) if xs else left, left, right, apart)
+        stubs = [stub for stub in tiler.stubs if group and net_group(stub[4]) not in (None, group)]
+        x = place_spine(wires, low, high, sum(xs) / len(xs) if xs else left, left, right, apart, stubs)
         if x is None:
             raise TileError(f"{cell.name}: no free place for the spine of {net}")
         spines[net] = x

@@ -260,13 +260,13 @@ threshold, where copy B then leaves saturation. That device has a gate diode of 
 replica current. In the first cell its gate was IREF, and the channel charge it gains when copy B
 enters the dump moved IREF and with it every Iref copy of the stage (section The comparator).
 
-Stage 1 also holds that gate node, DG, with a MOS capacitor of about 0.5 pF (two PMOS fingers of
-8 by 7 um). The gate diode carries only 800 nA, so DG is a soft node, and stage 1's OUT, which
-takes every step of adc8's input on its way into stage 2, makes the largest swings of any stage.
-On the last release's tile 25 fF of wiring from OUT to DG kicked the dump hard enough to turn the
+Stage 1 also holds that gate node, DG, with a MOS capacitor of about 0.5 pF (two PMOS fingers of 8
+by 7 um). The gate diode carries only 800 nA, so DG is a soft node, and stage 1's OUT, which takes
+every step of adc8's input on its way into stage 2, makes the largest swings of any stage. On the
+tile before this capacitor 25 fF of wiring from OUT to DG kicked the dump hard enough to turn the
 bit back with the input 120 nA above the threshold, and adc8 never settled after a fast step onto
-12.87 uA at tt. A coupling probe, which moved that one coupling to the rails, and a probe with
-the capacitor added to the same tile both cured it.
+12.87 uA at tt. A coupling probe, which moved that one coupling to the rails, and a probe with the
+capacitor added to the same tile both cured it.
 
 stage_p, the untrimmed PMOS-input cell, holds its decision with a little hysteresis. An Iref copy
 of 1.5 % of the stage's Iref (192 nA) draws on the comparison node while the bit is 0 and on VDD
@@ -282,11 +282,13 @@ and falling thresholds, grows on the extracted tile from 3 to 12 nA to 24 to 64 
 6's budget of 400 nA. The sizing's model of the comparator does not know the hysteresis, so the
 sizing page still predicts stage_p's offset at 0 nA. The other cells have no hysteresis.
 
-On this release's tiles the same bench finds toggling on three other tiles. Stage 1 toggles at
-every corner, over 136, 68, 140, 221 and 123 nA at tt, ss_hot, fs_hot, ff_cold and sf_cold.
-Stage 4 toggles over 24, 195 and 53 nA at ss_hot, ff_cold and sf_cold, and at ff_cold its offset
-reads 191 nA against its budget of 100 nA. stage_n toggles over 89 and 69 nA at tt and ss_hot,
-the only corners run for it. On the last release's sizing page only stage 4 toggled by more than 3 nA.
+On this release's tiles the same bench, run on every extracted tile at the five corners (``make
+sizing`` for tt and ss_hot, ``python3 -m adcgen.stagebench --netlists build/extracted`` for the
+others), finds no toggling on stage 1 and stage_n. Stage 4 toggles over 8.5 nA at sf_cold only.
+Stage 3 toggles over 3 to 4 nA at every corner, and stage_p over 3 nA at tt and 4 to 16 nA at
+ff_cold, sf_cold and fs_hot. Stage 2 toggles over 111, 126, 40, 34 and 148 nA at tt, ss_hot,
+ff_cold, sf_cold and fs_hot, where it did not toggle at tt and ss_hot on the last release's tiles.
+Stage 4's comparator offset reads 2 to 5 nA at the five corners.
 
 Stages 1 and 2 take the follower input of the input study, a flipped voltage follower. A bias
 copy of 12 Iref fingers (4.8 uA) feeds the drain of a common-gate device at IN, and nothing else
@@ -730,20 +732,25 @@ the Metal3 wires in a channel come from one row only. Nets that meet more than o
 every port, get a vertical Metal3 spine placed over the arrays wherever Metal3 is free. The ports
 are labelled on Metal3 at the top edge.
 
-The comparator's nets swing from rail to rail at every decision: T and the follower gate TP, and
-the logic nets D, B and BN, some of which move against T. We keep these two sets, the comparison
-node (A, or TA on a trimmed stage) and all other nets apart. A spine keeps 2 um from the spines
-of the other sets, and a track of any set but the other nets has an empty track between it and a
-neighbour of another set. The rails may run beside anything.
-At the least spacing, the spine of D ran 64 um beside that of nr0, the source of stage 1's Iref
-diode, and the comparator's nets of stage 1 coupled into its bias nets by 15 fF (D to nr0) and
-12 fF (BN to IREF). In stage_p the spine of D ran beside TP and its track beside A. adc8 on those
-tiles never settled after a step onto the 127/128 carry, and the last bit toggled without end
-near zero input at ff_cold and fs_hot. With only the comparator's two sets apart, adc8 toggled
-without end with 1.540 uA held at tt, on stage 4's 15/16 transition. A coupling probe traced it
-to 1.7 fF between D and nr1, the source of stage 4's Iref copy, whose charge goes straight into
-the comparison node. With the comparison node in a set of its own that coupling is gone, and
-the chain holds there (section The chain, subsection On the extracted tiles).
+Some nets move at every decision. The comparator's T and the follower gate TP, and the logic nets
+D, B and BN, swing from rail to rail. The residue nets OUT, X, BD, DMP, LG and the dump's inner
+node ndc move by a volt or more when the residue changes its path. A bias node such as IREF, QCAS
+or the source of an Iref diode is held only by the small currents of its devices, and 1 fF from a
+net that swings 2 V moves it by millivolts. At gm/ID = 4 one millivolt on the gate of a 12.8 uA
+copy is 51 nA, and the Iref copies carry that into the comparison node. We therefore keep five
+sets apart: the comparator's nets, the logic nets, the residue nets, the comparison node (A, or TA
+on a trimmed stage) and all other nets.
+
+* A spine keeps 2 um from the spines of the other sets and 1 um from their Metal3 stubs.
+* A track of any set but the other nets has an empty track between it and a neighbour of another
+  set.
+* The rails may run beside anything.
+
+Summed over the netlists that ``make extracted`` writes, the wiring from the nets that move at a
+decision to the other nets, rails left out, fell from 104 to 54 fF on stage 1 and from 106 to 46
+fF on stage 4 with these rules, and to 31 to 62 fF on every stage tile. On the tiles with only the
+comparator's nets apart, OUT ran beside IREF in stage 1 with 14.7 fF, and BD beside nr0 in stage 4
+with 7.0 fF. Now they couple by 1.9 and 1.1 fF.
 
 Devices that share gate, source and length form a group, and a group is placed in a
 common-centroid order: the two units of copy A on both sides of the middle, then those of copy B,
@@ -801,13 +808,14 @@ and the N-wells.
 Area
 ~~~~
 
-Every tile misses its share of the area budget, by a factor of 3.7 to 12.9. The areas are the
+Every tile misses its share of the area budget, by a factor of 3.8 to 12.9. The areas are the
 figures of ``signoff run signoff/adc.toml`` on this release's tiles, and the active column is the
 merged diffusion of all drawn devices, dummies included, read from the GDS. In one adc8 (stages 5
-to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 78500 um2, against 15600 um2
+to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 81900 um2, against 15600 um2
 of shares and the 30000 um2 of the specification, before the bias cell and the wiring between the
-tiles. Keeping the comparison node apart as well (section Floorplan) added 2 to 6 % to the stage
-tiles, from 76300 um2 in all, as the taller channels split some arrays in two. Stage 1's
+tiles. Keeping the residue nets apart and the spines clear of other sets' stubs (section
+Floorplan) added 3 to 9 % to the stage tiles, from 78500 um2 in all. The floorplan of least area
+now splits stage3, stage_n and stage_p into fewer arrays, which also need fewer dummies. Stage 1's
 capacitor on DG (section Stage alternation and the bit cell) adds 124 um2 of active.
 
 .. list-table::
@@ -819,35 +827,35 @@ capacitor on DG (section Stage alternation and the bit cell) adds 124 um2 of act
      - Active (um2)
      - Arrays
    * - stage1
-     - 11013
+     - 11516
      - 3000
      - 2561
-     - 6
+     - 7
    * - stage2
-     - 13950
+     - 14713
      - 3000
-     - 2500
+     - 2344
      - 9
    * - stage3
-     - 5402
+     - 5866
      - 1200
-     - 1051
-     - 5
+     - 890
+     - 3
    * - stage4
-     - 7274
+     - 7525
      - 1200
-     - 1314
+     - 1256
      - 4
    * - stage_n
-     - 4823
+     - 5119
      - 1200
-     - 790
-     - 4
+     - 759
+     - 3
    * - stage_p
-     - 5745
+     - 6156
      - 1200
-     - 1038
-     - 5
+     - 965
+     - 4
    * - trim1
      - 7737
      - 600
@@ -869,7 +877,7 @@ capacitor on DG (section Stage alternation and the bit cell) adds 124 um2 of act
      - 1064
      - 2
 
-The misses have two causes. The first is the sizing. The devices alone take 16900 um2 of active
+The misses have two causes. The first is the sizing. The devices alone take 16500 um2 of active
 in the cells of one adc8, and the four trim slices 6000 um2 of it, two and a half times their
 share for the whole slice, since their fingers are 1.2 to 7 um wide and 8 um long for matching. Stage 2, stage 4 and stage_p
 take their Iref copies as fingers of 0.33 by 10 um, which keep one width only as pairs (0.66 um),
@@ -880,29 +888,28 @@ trim finger, at the matching the budgets allow.
 
 The second cause is the tiler. Channels take much of the arrays' height, because a
 channel carries one track for every net of the rows on both sides, and each array pays for its
-ring and margins. The tiles are 2.9 to 6.1 times their active area. Rows that face each other
+ring and margins. The tiles are 2.9 to 6.7 times their active area. Rows that face each other
 across a shared gate channel, and diffusion shared between neighbouring devices of one net,
 would win some of it back.
 
 Extracted tiles
 ~~~~~~~~~~~~~~~
 
-``make sizing`` runs the stage bench and the node capacitance bench on the extracted tiles as
-well (sizing page, section Extracted tiles). The wiring moves the static figures little: a(k),
-c(k) and R(k) stay within 0.19 % of ideal and copy B's offset within 0.12 LSB. The comparator
-offsets are 1 to 36 nA, within 5 nA of the schematic's, except stage_p's, whose hysteresis reads
-39 and 64 nA against the schematic's 106 and 117 nA. Stage 1 keeps its schematic miss of the
-25 nA line at ss_hot with 36 nA. The band where the bit toggles on the bench's threshold ramps
-is 136 nA on stage 1 and 89 nA on stage_n at tt, and 68, 24 and 69 nA on stage 1, stage 4 and
-stage_n at ss_hot. The other tiles do not toggle. The bit latency grows by 31 to 129 % and
-settling by up to 75 % (stage 1 from 34.6 to 60.7 ns at tt), since the wiring loads the
-comparison node, the comparator's inner nodes and the mirror gate. The mirror gate of stage 2
-carries 1127 fF against the 1000 fF budget, and IN of stage 3 581 fF and of stage_n 480 fF
-against 400 fF. Stage 2's IN and the inputs of stage 4 and stage_p meet theirs. The node
-capacitance bench found no operating point for the extracted stage 1, which needed a transient
-start under the AC grounds, so its mirror gate is not measured on the tile. The schematic nodes
-of stage 1, stage 3 and stage_n already miss, by most of these margins, so the input nodes are
-again a sizing matter.
+``make sizing`` runs the stage bench and the node capacitance bench on the extracted tiles as well
+(sizing page, section Extracted tiles). The wiring moves the static figures little: a(k), c(k) and
+R(k) stay within 0.19 % of ideal and copy B's offset within 0.12 LSB. The comparator offsets are 1
+to 36 nA, within 1 nA of the schematic's, except stage_p's, whose hysteresis reads 39 and 63 nA
+against the schematic's 106 and 117 nA. Stage 1 keeps its schematic miss of the 25 nA line at
+ss_hot with 36 nA. The bit toggles on the bench's threshold ramps over 111 and 126 nA on stage 2
+at tt and ss_hot, over 3 and 4 nA on stage 3 at tt and ss_hot, over 3 nA on stage_p at tt, and not
+at all on the other tiles. The bit latency grows by 25 to 126 % and settling by 10 to 219 %, since
+the wiring loads the comparison node, the comparator's inner nodes and the mirror gate. Stage 1
+settles in 110.5 ns at tt and 119.1 ns at ss_hot against 34.6 and 45.9 ns on its schematic, where
+it took 60.7 ns at tt on the last release's tile. The mirror gate of stage 1 carries 1705 fF and
+that of stage 2 1124 fF against the 1000 fF budget, and IN of stage 3 562 fF and of stage_n 479 fF
+against 400 fF. Stage 1's and stage 2's IN and the inputs of stage 4 and stage_p meet theirs. The
+schematic nodes of stage 1, stage 3 and stage_n already miss, by most of these margins, so the
+input nodes are again a sizing matter.
 
 Layout check
 ~~~~~~~~~~~~
@@ -1384,15 +1391,16 @@ In ``make extracted-held`` on this release's tiles the code holds still in all 2
 12.80 uA step ends on code 128 and the 12.87 uA step on code 129 at every corner. 0 nA holds code
 0, and 12 nA holds code 0, or code 1 at ff_cold and fs_hot, where 12 nA lies close to the 0/1
 transition and stage_p's hysteresis holds it (section Stage alternation and the bit cell).
-1.540 uA holds code 16 at tt, ff_cold and fs_hot, 15 at ss_hot and 14 at sf_cold, as the middle
-trim codes place the 15/16 transition differently at each corner. The ramp crosses the
-transition cleanly at tt and fs_hot, where the code changes 9 times within 91 and 100 ns, at
-1.536 and 1.528 uA. At ss_hot it toggles between 1.558 and 1.576 uA, 253 times, and goes 3.7 us
-without holding 200 ns, as stage 4 toggles on its own bench there (section Stage alternation
-and the bit cell). At sf_cold it toggles between 1.546 and 1.568 uA, 390 times, and goes 4.4 us
-without holding 200 ns. At ff_cold it starts to toggle at 1.523 uA and never stops, 2354 times
-up to the end of the hold at 1.62 uA, where it still moves through code 29. That is 19.9 us
-without holding 200 ns, so at ff_cold adc8 does not settle anywhere from 1.523 to 1.62 uA.
+1.540 uA holds code 16 at tt, ff_cold and fs_hot, 15 at ss_hot and 14 at sf_cold, as the middle trim
+codes place the 15/16 transition differently at each corner.
+
+At every corner the ramp passes through a few codes as stage 4 decides and the stages behind it
+settle. At tt this takes 7 changes within 116 ns at 1.536 uA, and at ss_hot 5 changes within 54 ns
+at 1.558 uA, which pass. At ff_cold, sf_cold and fs_hot stage 4 turns back after its decision and
+decides again, with 20 changes within 276 ns at 1.524 uA, 18 within 369 ns at 1.546 uA and 17
+within 282 ns at 1.528 uA. At these three corners the code goes longer than 200 ns without holding
+200 ns, and the ramp fails. After the burst the code holds to the end of the ramp, but for the
+16/17 transition at 1.619 uA at ff_cold.
 
 The chain bench's slow ramps over the windows 64c, 128c and 192c at tt, run once with
 ``chainbench.run`` on build/extracted_chain/adc8.spice and those windows alone, on the tiles

@@ -535,6 +535,12 @@ Found on the extracted chain
      - A capacitor on stage 1's dump gate, and the comparison node apart.
      - tests/test_chain.py
      - Both hold at every corner.
+   * - X3
+     - The ramp across stage 4's 15/16 transition chattered, and stage 1
+       toggled on its bench.
+     - Residue nets apart in the tiles, spines clear of other sets' stubs.
+     - tests/test_chain.py, ``make extracted-held``
+     - Ramp met at tt and ss_hot only. Stage 2 now toggles.
 
 
 Not reached by the reviewers

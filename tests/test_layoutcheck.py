@@ -9,7 +9,7 @@ from adcgen.kit import LAYERS
 
 CELLS = {"nmos": "mirror_n", "pmos": "mirror_p"}
 TILES = ("stage_n", "stage2")
-TILE_WIDTH_UM = 30
+TILE_WIDTH_UM = 35
 
 
 @pytest.fixture(scope="module")

@@ -253,6 +253,21 @@ def test_no_place_for_a_spine_among_wires_apart():
     assert tiles.place_spine([], 0, 5000, 2100, 0, 4000, apart) is None
 
 
+def test_a_spine_keeps_its_distance_from_a_stub_of_another_group():
+    stub = (10000 - tiles.WIRE // 2, 10000 + tiles.WIRE // 2, 0, 5000, "OUT")
+    x = tiles.place_spine([stub], 0, 5000, 10500, 0, 40000, stubs=[stub])
+    assert x - tiles.WIRE // 2 - (10000 + tiles.WIRE // 2) == tiles.STUB_SPACE
+    assert tiles.place_spine([stub], 0, 5000, 9500, 0, 40000, stubs=[stub]) == 10000 - tiles.WIRE - tiles.STUB_SPACE
+    assert tiles.place_spine([stub], 0, 5000, 10500, 0, 40000) == 10500
+
+
+def test_a_spine_just_clear_of_a_stub_stays_where_it_is():
+    stub = (10000 - tiles.WIRE // 2, 10000 + tiles.WIRE // 2, 0, 5000, "DMP")
+    clear = 10000 + tiles.WIRE + tiles.STUB_SPACE
+    assert tiles.place_spine([stub], 0, 5000, clear, 0, 40000, stubs=[stub]) == clear
+    assert tiles.place_spine([stub], 0, 5000, clear - tiles.GRID, 0, 40000, stubs=[stub]) == clear
+
+
 def spans_meet(first, second, space):
     return not (first[1] + space <= second[0] or second[1] + space <= first[0]
                 or first[3] + space <= second[2] or second[3] + space <= first[2])
@@ -269,11 +284,24 @@ def test_spines_of_different_groups_keep_clear_of_each_other(plans, name):
     assert not close
 
 
+@pytest.mark.parametrize("name", ["stage1", "stage4"])
+def test_spines_keep_clear_of_the_stubs_of_other_groups(plans, name):
+    cell = next(stagecell.stage(plan) for plan in plans if plan.cell == name)
+    drawn = tiles.tile(cell, 45)
+    assert {"OUT", "DMP", "IREF"} <= {stub[4] for stub in drawn.stubs}
+    close = [(net, stub[4]) for net, spine in drawn.spines.items() for stub in drawn.stubs
+             if tiles.net_group(net) and tiles.net_group(stub[4]) not in (None, tiles.net_group(net))
+             and spans_meet(spine, stub, tiles.STUB_SPACE)]
+    assert not close
+
+
 @pytest.mark.parametrize("first, second, gap", [
     ("D", "IREF", tiles.LOGIC_GAP), ("IREF", "D", tiles.LOGIC_GAP), ("B", "T", tiles.LOGIC_GAP),
     ("TP", "BN", tiles.LOGIC_GAP), ("BD", "BN", tiles.LOGIC_GAP), ("X", "BD", 0), ("D", "VDD", 0),
     ("VSS", "B", 0), ("B", "BN", 0), ("T", "IREF", tiles.LOGIC_GAP), ("IREF", "TA", tiles.LOGIC_GAP),
-    ("TA", "T", tiles.LOGIC_GAP), ("A", "BD", tiles.LOGIC_GAP), ("TA", "VSS", 0), ("T", "TP", 0)])
+    ("TA", "T", tiles.LOGIC_GAP), ("A", "BD", tiles.LOGIC_GAP), ("TA", "VSS", 0), ("T", "TP", 0),
+    ("OUT", "IREF", tiles.LOGIC_GAP), ("QCAS", "DMP", tiles.LOGIC_GAP), ("LG", "OUT", 0), ("DMP", "ndc", 0),
+    ("OUT", "D", tiles.LOGIC_GAP), ("IN", "IREF", 0)])
 def test_a_track_of_any_group_but_the_quiet_one_keeps_a_gap_from_another_group(first, second, gap):
     assert tiles.gap_between(first, second) == gap
 
