@@ -580,9 +580,13 @@ def run(netlist, rundir, corners=tuple(sizing.CORNERS), jobs=2, supply=True, cho
 # Held levels
 
 def held_schedule(values, hold, settle=FIRST_SETTLE):
-    """The first value from power-up for settle, then each other for hold, with the end of each."""
+    """The first value from power-up for settle, then each other for hold, or for its own hold where
+    hold is a tuple, with the end of each."""
+    holds = hold if isinstance(hold, tuple) else (hold,) * (len(values) - 1)
+    if len(holds) != len(values) - 1:
+        raise ChainError(f"{len(values) - 1} held values but {len(holds)} holds")
     schedule = Schedule(values[0], settle)
-    ends = [schedule.time] + [schedule.move(value, hold) + hold for value in values[1:]]
+    ends = [schedule.time] + [schedule.move(value, time) + time for value, time in zip(values[1:], holds)]
     return schedule, ends
 
 
@@ -617,13 +621,14 @@ def changes(time, code, start, end):
 # Held codes
 
 # The step from 0 onto the 128c level, two inputs near zero from power-up, the step onto 12.87 uA
-# just above the 128/129 transition and 1.540 uA on stage 4's 15/16 transition, each as its levels,
-# the settling of the first and the hold of the others. The code must not change over the last
-# HELD_STILL of each.
+# just above the 128/129 transition, 1.540 uA on stage 4's 15/16 transition and the step down from
+# 12.86 to 12.74 uA just below 127/128, each as its levels, the settling of the first and the hold
+# of the others. The code must not change over the last HELD_STILL of each.
 CARRY_LEVEL = nominal_transition(128) + CARRY_DISTANCE
 HELD_CASES = {"0->128c": ((0.0, CARRY_LEVEL), 2e-6, 4e-6), "0 nA": ((0.0,), 8e-6, 0.0),
               "12 nA": ((12e-9,), 8e-6, 0.0), "0->12.87 uA": ((0.0, 12.87e-6), 2e-6, 6e-6),
-              "1.540 uA": ((1.540e-6,), 8e-6, 0.0)}
+              "1.540 uA": ((1.540e-6,), 8e-6, 0.0),
+              "12.86->12.74 uA": ((0.0, 12.86e-6, 12.74e-6), 2e-6, (1.5e-6, 3e-6))}
 HELD_STILL = 2e-6
 
 # Slow ramps across a transition, each as its start, end and duration (5 nA/us). Along the ramp and

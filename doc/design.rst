@@ -1369,7 +1369,7 @@ On the extracted tiles
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``make extracted-chain`` compiles adc8 from the extracted tiles (capacitance only, as sign-off
-extracts them), with adc_bias and the top cell from the schematic. The bench holds it in five
+extracts them), with adc_bias and the top cell from the schematic. The bench holds it in six
 cases and fails a case when the code still changes in the last 2 us:
 
 * a step from 0 onto the 128c level, the nominal 127/128 transition plus 50 nA (12.80 uA), 2 us
@@ -1377,22 +1377,26 @@ cases and fails a case when the code still changes in the last 2 us:
 * a step from 0 onto 12.87 uA, just above the 128/129 transition, 2 us after power-up, held 6 us,
 * 0 nA held for 8 us after power-up,
 * 12 nA held for 8 us after power-up,
-* 1.540 uA, on stage 4's 15/16 transition, held for 8 us after power-up.
+* 1.540 uA, on stage 4's 15/16 transition, held for 8 us after power-up,
+* a step from 0 onto 12.86 uA 2 us after power-up, held 1.5 us, and then down onto 12.74 uA, just
+  below the 127/128 transition, held 3 us.
 
 It also ramps the input from 1.48 to 1.62 uA at 5 nA/us, 3 us after power-up, across stage 4's
-15/16 transition wherever a change of the tiles moves it. The ramp fails when the code goes
-longer than 200 ns without holding still for 200 ns, up to the end of a 600 ns hold after it.
-Every step takes 1 ns. The chain tests run the 12.80 uA step at tt and ss_hot, the two inputs
-near zero at ff_cold and fs_hot, and the 12.87 uA step, 1.540 uA and the ramp at tt, and
-``make extracted-held`` runs all six at every corner. The bench uses the chain bench's deck, with
-the middle trim codes, 100 fF at IIN and a 10 ns largest step.
+15/16 transition wherever a change of the tiles moves it. The ramp fails when the code goes longer
+than 200 ns without holding still for 200 ns, up to the end of a 600 ns hold after it. Every step
+takes 1 ns. The chain tests run the 12.80 uA step at tt and ss_hot, the two inputs near zero at
+ff_cold and fs_hot, and the 12.87 uA step, 1.540 uA, the step down to 12.74 uA and the ramp at tt,
+and ``make extracted-held`` runs all seven at every corner. The bench uses the chain bench's deck,
+with the middle trim codes, 100 fF at IIN and a 10 ns largest step.
 
-In ``make extracted-held`` on this release's tiles the code holds still in all 25 held cases. The
+In ``make extracted-held`` on this release's tiles the code holds still in all 30 held cases. The
 12.80 uA step ends on code 128 and the 12.87 uA step on code 129 at every corner. 0 nA holds code
 0, and 12 nA holds code 0, or code 1 at ff_cold and fs_hot, where 12 nA lies close to the 0/1
 transition and stage_p's hysteresis holds it (section Stage alternation and the bit cell).
-1.540 uA holds code 16 at tt, ff_cold and fs_hot, 15 at ss_hot and 14 at sf_cold, as the middle trim
-codes place the 15/16 transition differently at each corner.
+1.540 uA holds code 16 at tt, ff_cold and fs_hot, 15 at ss_hot and 14 at sf_cold, as the middle
+trim codes place the 15/16 transition differently at each corner. The step down from 12.86 to
+12.74 uA ends on code 127 at tt, ss_hot and fs_hot and on 126 at ff_cold and sf_cold, where the
+middle trim codes put the 126/127 transition above 12.74 uA.
 
 At every corner the ramp passes through a few codes as stage 4 decides and the stages behind it
 settle. At tt this takes 7 changes within 116 ns at 1.536 uA, and at ss_hot 5 changes within 54 ns

@@ -541,6 +541,11 @@ Found on the extracted chain
      - Residue nets apart in the tiles, spines clear of other sets' stubs.
      - tests/test_chain.py, ``make extracted-held``
      - Ramp met at tt and ss_hot only. Stage 2 now toggles.
+   * - X4
+     - adc8 never settled after a step down from 12.86 to 12.74 uA.
+     - As X3.
+     - tests/test_chain.py, ``make extracted-held``
+     - Holds at every corner.
 
 
 Not reached by the reviewers

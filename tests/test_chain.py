@@ -182,7 +182,8 @@ def test_the_extracted_chain_takes_every_tile_from_its_extraction(extracted):
 
 @pytest.mark.parametrize("corner, case", [("ss_hot", "0->128c"), ("tt", "0->128c"), ("ff_cold", "0 nA"),
                                           ("ff_cold", "12 nA"), ("fs_hot", "0 nA"), ("fs_hot", "12 nA"),
-                                          ("tt", "0->12.87 uA"), ("tt", "1.540 uA")])
+                                          ("tt", "0->12.87 uA"), ("tt", "1.540 uA"),
+                                          ("tt", "12.86->12.74 uA")])
 def test_extracted_chain_holds_its_code(extracted, tmp_path, corner, case):
     job = chainbench.held_job(corner, extracted, tmp_path, case)
     spice.run(**job)

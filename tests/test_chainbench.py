@@ -430,6 +430,28 @@ def test_the_new_held_cases_step_onto_12_87_ua_and_hold_1_540_ua(tmp_path):
     assert f"{cb.POWER_UP + 8e-6:.9g} 1.54e-06" in held
 
 
+def test_the_step_down_holds_12_86_ua_for_1_5_us_then_12_74_ua_for_3_us(tmp_path):
+    deck = cb.held_job("tt", tmp_path / "adc8.spice", tmp_path, "12.86->12.74 uA")["deck"]
+    up = cb.POWER_UP + 2e-6
+    assert f"{up + cb.EDGE:.9g} 1.286e-05 {up + 1.5e-6:.9g} 1.286e-05" in deck
+    assert f"{up + 1.5e-6 + cb.EDGE:.9g} 1.274e-05 {up + 4.5e-6:.9g} 1.274e-05" in deck
+
+
+def test_held_levels_take_a_hold_of_their_own():
+    _, ends = cb.held_schedule((0.0, 1e-6, 2e-6), (1e-6, 3e-6), 2e-6)
+    assert ends == pytest.approx([cb.POWER_UP + 2e-6, cb.POWER_UP + 3e-6, cb.POWER_UP + 6e-6])
+    _, swapped = cb.held_schedule((0.0, 1e-6, 2e-6), (3e-6, 1e-6), 2e-6)
+    assert swapped == pytest.approx([cb.POWER_UP + 2e-6, cb.POWER_UP + 5e-6, cb.POWER_UP + 6e-6])
+    _, shared = cb.held_schedule((0.0, 1e-6, 2e-6), 2e-6, 2e-6)
+    assert shared == pytest.approx([cb.POWER_UP + 2e-6, cb.POWER_UP + 4e-6, cb.POWER_UP + 6e-6])
+
+
+@pytest.mark.parametrize("holds", [(1e-6,), (1e-6, 1e-6, 1e-6), ()])
+def test_held_levels_with_a_hold_too_many_or_too_few_fail(holds):
+    with pytest.raises(cb.ChainError):
+        cb.held_schedule((0.0, 1e-6, 2e-6), holds, 2e-6)
+
+
 def test_the_ramp_case_crosses_1_48_to_1_62_ua_at_5_na_per_us(tmp_path):
     job = cb.held_job("tt", tmp_path / "adc8.spice", tmp_path, "ramp 15/16")
     start = cb.POWER_UP + cb.FIRST_SETTLE
