@@ -270,15 +270,16 @@ capacitor added to the same tile both cured it.
 
 stage_p, the untrimmed PMOS-input cell, holds its decision with a little hysteresis. An Iref copy
 of 1.5 % of the stage's Iref (192 nA) draws on the comparison node while the bit is 0 and on VDD
-while it is 1, steered by two switches on BN and B. Without it the extracted tile toggled over 8 to
-51 nA of input about its threshold on the stage bench at the five corners, and adc8's last bit
+while it is 1, steered by two switches on BN and B. Without it the extracted tile toggled over 8
+to 51 nA of input about its threshold on the stage bench at the five corners, and adc8's last bit
 toggled without end with 12 nA held at fs_hot. Each edge of the bit reaches the stage's mirror
 nodes IREF, nr0 and nr1 through the wiring, and these recover more slowly than the comparator
-decides. With the hysteresis the same bench finds no toggling at any corner (``python3 -m
-adcgen.stagebench --netlists build/extracted --cell stage_p`` with the five corners). The copy
+decides. With the hysteresis the same bench found no toggling at any corner on the tile of the
+last release (``python3 -m adcgen.stagebench --netlists build/extracted --cell stage_p`` with the
+five corners). On this release's tile it toggles over 3 to 16 nA at four corners (below). The copy
 draws on A only while the bit is 0, when the dump side of the comparator supplies A's difference
 from the rail, so it never reaches OUT. The comparator offset, read from the mean of the rising
-and falling thresholds, grows on the extracted tile from 3 to 12 nA to 24 to 64 nA, within stage
+and falling thresholds, grows on the extracted tile from 3 to 12 nA to 25 to 63 nA, within stage
 6's budget of 400 nA. The sizing's model of the comparator does not know the hysteresis, so the
 sizing page still predicts stage_p's offset at 0 nA. The other cells have no hysteresis.
 
@@ -815,8 +816,9 @@ to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 81900 um2, a
 of shares and the 30000 um2 of the specification, before the bias cell and the wiring between the
 tiles. Keeping the residue nets apart and the spines clear of other sets' stubs (section
 Floorplan) added 3 to 9 % to the stage tiles, from 78500 um2 in all. The floorplan of least area
-now splits stage3, stage_n and stage_p into fewer arrays, which also need fewer dummies. Stage 1's
-capacitor on DG (section Stage alternation and the bit cell) adds 124 um2 of active.
+now splits stage3, stage_n and stage_p into fewer arrays, and the drawn active of stages 2 to 4,
+stage_n and stage_p, dummies included, is 4 to 15 % smaller. Stage 1's capacitor on DG (section
+Stage alternation and the bit cell) adds 124 um2 of active.
 
 .. list-table::
    :header-rows: 1
