@@ -902,16 +902,15 @@ Extracted tiles
 R(k) stay within 0.19 % of ideal and copy B's offset within 0.12 LSB. The comparator offsets are 1
 to 36 nA, within 1 nA of the schematic's, except stage_p's, whose hysteresis reads 39 and 63 nA
 against the schematic's 106 and 117 nA. Stage 1 keeps its schematic miss of the 25 nA line at
-ss_hot with 36 nA. The bit toggles on the bench's threshold ramps over 111 and 126 nA on stage 2
-at tt and ss_hot, over 3 and 4 nA on stage 3 at tt and ss_hot, over 3 nA on stage_p at tt, and not
-at all on the other tiles. The bit latency grows by 25 to 126 % and settling by 10 to 219 %, since
-the wiring loads the comparison node, the comparator's inner nodes and the mirror gate. Stage 1
-settles in 110.5 ns at tt and 119.1 ns at ss_hot against 34.6 and 45.9 ns on its schematic, where
-it took 60.7 ns at tt on the last release's tile. The mirror gate of stage 1 carries 1705 fF and
-that of stage 2 1124 fF against the 1000 fF budget, and IN of stage 3 562 fF and of stage_n 479 fF
-against 400 fF. Stage 1's and stage 2's IN and the inputs of stage 4 and stage_p meet theirs. The
-schematic nodes of stage 1, stage 3 and stage_n already miss, by most of these margins, so the
-input nodes are again a sizing matter.
+ss_hot with 36 nA. The bands where the bit toggles are given for all five corners in section Stage
+alternation and the bit cell. The bit latency grows by 25 to 126 % and settling by 10 to 219 %,
+since the wiring loads the comparison node, the comparator's inner nodes and the mirror gate.
+Stage 1 settles in 110.5 ns at tt and 119.1 ns at ss_hot against 34.6 and 45.9 ns on its
+schematic, where it took 60.7 ns at tt on the last release's tile. The mirror gate of stage 1
+carries 1705 fF and that of stage 2 1124 fF against the 1000 fF budget, and IN of stage 3 562 fF
+and of stage_n 479 fF against 400 fF. Stage 1's and stage 2's IN and the inputs of stage 4 and
+stage_p meet theirs. The schematic nodes of stage 1, stage 3 and stage_n already miss, by most of
+these margins, so the input nodes are again a sizing matter.
 
 Layout check
 ~~~~~~~~~~~~
