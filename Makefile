@@ -75,7 +75,7 @@ extracted-chain: build/extracted_chain/adc8.spice
 build/extracted_chain/adc8.spice: build/spice/adc8.spice $(TILES:%=build/extracted/%.spice)
 	$(PYTHON) -m adcgen.chain --stages 8 --cells build/extracted --out build/extracted_chain
 
-# the held cases and the ramp of the chain tests on the extracted chain at every corner
+# the held cases, the ramp and the hold in stage 4's band on the extracted chain at every corner
 extracted-held: extracted-chain
 	$(PYTHON) -m adcgen.chainbench --held --netlist build/extracted_chain/adc8.spice --rundir build/extracted_held \
 	  --jobs $(JOBS)

@@ -621,19 +621,31 @@ def changes(time, code, start, end):
 # Held codes
 
 # The step from 0 onto the 128c level, two inputs near zero from power-up, the step onto 12.87 uA
-# just above the 128/129 transition, 1.540 uA on stage 4's 15/16 transition and the step down from
-# 12.86 to 12.74 uA just below 127/128, each as its levels, the settling of the first and the hold
-# of the others. The code must not change over the last HELD_STILL of each.
+# just above the 128/129 transition, 1.540 uA on stage 4's 15/16 transition, and the steps down
+# from 12.86 to 12.74 uA just below 127/128 and from 19.26 to 19.14 uA just below 191/192, each as
+# its levels, the settling of the first and the hold of the others. The code must not change over
+# the last HELD_STILL of each.
 CARRY_LEVEL = nominal_transition(128) + CARRY_DISTANCE
 HELD_CASES = {"0->128c": ((0.0, CARRY_LEVEL), 2e-6, 4e-6), "0 nA": ((0.0,), 8e-6, 0.0),
               "12 nA": ((12e-9,), 8e-6, 0.0), "0->12.87 uA": ((0.0, 12.87e-6), 2e-6, 6e-6),
               "1.540 uA": ((1.540e-6,), 8e-6, 0.0),
-              "12.86->12.74 uA": ((0.0, 12.86e-6, 12.74e-6), 2e-6, (1.5e-6, 3e-6))}
+              "12.86->12.74 uA": ((0.0, 12.86e-6, 12.74e-6), 2e-6, (1.5e-6, 3e-6)),
+              "19.26->19.14 uA": ((0.0, 19.26e-6, 19.14e-6), 2e-6, (1.5e-6, 3e-6))}
 HELD_STILL = 2e-6
 
 # Slow ramps across a transition, each as its start, end and duration (5 nA/us). Along the ramp and
 # its hold the code must never go longer than RAMP_STEADY without holding still for RAMP_STEADY.
 HELD_RAMPS = {"ramp 15/16": (1.48e-6, 1.62e-6, 28e-6)}
+
+# An input held inside the band where stage 4's 15/16 transition turns back, at each corner. A ramp
+# at BAND_RATE over BAND_SPAN, centred on the held ramp's first code change, finds the band from its
+# first to its last change. A second run ramps from the same start at the same rate to the band's middle
+# and holds it BAND_HOLD, and the code must not change over the last HELD_STILL.
+BAND_CASE = "band 15/16"
+BAND_OF = "ramp 15/16"
+BAND_RATE = 1e-3            # A/s, 1 nA/us
+BAND_SPAN = 20e-9
+BAND_HOLD = 4e-6
 
 
 def held_folder(rundir, corner, case):
@@ -648,12 +660,16 @@ def ramp_window(case):
     return start, start + duration + RAMP_HOLD
 
 
+def ramp_schedule(low, high, duration, hold=RAMP_HOLD):
+    schedule = Schedule(low, FIRST_SETTLE)
+    schedule.ramp(high, duration)
+    schedule.move(high, hold)
+    return schedule
+
+
 def held_job(corner, netlist, rundir, case):
     if case in HELD_RAMPS:
-        low, high, duration = HELD_RAMPS[case]
-        schedule = Schedule(low, FIRST_SETTLE)
-        schedule.ramp(high, duration)
-        schedule.move(high, RAMP_HOLD)
+        schedule = ramp_schedule(*HELD_RAMPS[case])
     else:
         values, settle, hold = HELD_CASES[case]
         schedule, _ = held_schedule(values, hold, settle)
@@ -698,20 +714,101 @@ def ramp_unsettled(job, corner, case):
     return longest_unsettled(time, code, *ramp_window(case)), int(code[-1])
 
 
+# Band of a transition
+
+def input_at(schedule, times):
+    """The input of a schedule at the given times."""
+    moments, values = zip(*schedule.points)
+    return np.interp(times, moments, values)
+
+
+def change_inputs(time, code, current, start, end):
+    """The input at each code change between start and end, in time order."""
+    changes(time, code, start, end)
+    time, code = np.asarray(time), np.asarray(code)
+    inside = np.nonzero((time > start) & (time <= end))[0]
+    moves = [index for index in inside if code[index] != code[index - 1]]
+    if not moves:
+        raise ChainError(f"the code does not change between {start:g} and {end:g} s")
+    return [float(current[index]) for index in moves]
+
+
+def band_ramp(centre):
+    low = centre - BAND_SPAN / 2
+    return ramp_schedule(low, low + BAND_SPAN, BAND_SPAN / BAND_RATE)
+
+
+def band_hold(centre, middle):
+    low = centre - BAND_SPAN / 2
+    if not low <= middle <= low + BAND_SPAN:
+        raise ChainError(f"the band's middle {middle:g} A lies off its ramp")
+    return ramp_schedule(low, middle, (middle - low) / BAND_RATE, BAND_HOLD)
+
+
+def inputs_of_run(job, corner, schedule):
+    """The input at each code change along a ramp schedule and its hold."""
+    time, code = held_trace(job, corner)
+    return change_inputs(time, code, input_at(schedule, time), POWER_UP + FIRST_SETTLE, schedule.time)
+
+
+def band_study(netlist, rundir, corners, ramps, jobs=2):
+    """For each corner whose held ramp ran, (changes, last code, band low, band high, middle) of
+    the hold in the middle of its band, or the reason it could not be found."""
+    found, centres = {}, {}
+    for corner in corners:
+        # The held ramp may cross the 16/17 transition too at its top, so the first change marks 15/16
+        try:
+            centres[corner] = inputs_of_run(ramps[corner], corner, ramp_schedule(*HELD_RAMPS[BAND_OF]))[0]
+        except ChainError as error:
+            found[corner] = f"no band on the held ramp: {error}"
+    work = {corner: chain_job(deck(band_ramp(centre), corner, netlist), Path(rundir) / f"{corner}_band_ramp")
+            for corner, centre in centres.items()}
+    bands = {}
+    for (corner, job), outcome in zip(work.items(), run_jobs(list(work.values()), jobs)):
+        try:
+            if isinstance(outcome, spice.SpiceError):
+                raise ChainError(str(outcome))
+            values = inputs_of_run(job, corner, band_ramp(centres[corner]))
+            bands[corner] = (min(values), max(values))
+        except ChainError as error:
+            found[corner] = f"no band on the slow ramp: {error}"
+    work = {corner: chain_job(deck(band_hold(centres[corner], sum(band) / 2), corner, netlist),
+                              Path(rundir) / f"{corner}_band_hold")
+            for corner, band in bands.items()}
+    for (corner, job), outcome in zip(work.items(), run_jobs(list(work.values()), jobs)):
+        try:
+            if isinstance(outcome, spice.SpiceError):
+                raise ChainError(str(outcome))
+            moved, last = still_moving(job, corner)
+            found[corner] = (moved, last, *bands[corner], sum(bands[corner]) / 2)
+        except ChainError as error:
+            found[corner] = f"the hold in the band: {error}"
+    return found
+
+
 def held_study(netlist, rundir, corners, jobs=2):
-    """(changes or longest unsettled stretch, last code) of every held case at every corner, or the
-    reason a run failed."""
+    """(changes or longest unsettled stretch, last code) of every held case at every corner, and
+    the hold inside each corner's band, or the reason a run failed."""
     keys = [(corner, case) for corner in corners for case in (*HELD_CASES, *HELD_RAMPS)]
     work = [held_job(corner, netlist, rundir, case) for corner, case in keys]
     outcomes = run_jobs(work, jobs)
-    found = {}
+    found, ramps = {}, {}
     for (corner, case), job, outcome in zip(keys, work, outcomes):
-        if isinstance(outcome, spice.SpiceError):
-            found[corner, case] = str(outcome)
-        elif case in HELD_RAMPS:
-            found[corner, case] = ramp_unsettled(job, corner, case)
-        else:
-            found[corner, case] = still_moving(job, corner)
+        try:
+            if isinstance(outcome, spice.SpiceError):
+                raise ChainError(str(outcome))
+            if case in HELD_RAMPS:
+                found[corner, case] = ramp_unsettled(job, corner, case)
+            else:
+                found[corner, case] = still_moving(job, corner)
+            if case == BAND_OF:
+                ramps[corner] = job
+        except ChainError as error:
+            found[corner, case] = str(error)
+    ran = [corner for corner in corners if corner in ramps]
+    bands = band_study(netlist, rundir, ran, ramps, jobs)
+    for corner in corners:
+        found[corner, BAND_CASE] = bands.get(corner, f"the held ramp {BAND_OF} did not run")
     return found
 
 
@@ -723,6 +820,10 @@ def held_lines(found):
         elif case in HELD_RAMPS:
             state = (f"{value[0] * 1e9:.0f} ns at most without holding {RAMP_STEADY * 1e9:g} ns, "
                      f"code {value[1]}")
+        elif case == BAND_CASE:
+            moved, last, low, high, middle = value
+            state = (f"{moved} changes in the last {HELD_STILL * 1e6:g} us held at {middle * 1e6:.4f} uA, "
+                     f"band {low * 1e6:.4f} to {high * 1e6:.4f} uA, code {last}")
         else:
             state = f"{value[0]} changes in the last {HELD_STILL * 1e6:g} us, code {value[1]}"
         lines.append(f"chain.{corner}.held.{case} = {state}")
@@ -852,7 +953,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--study", action="store_true", help="only the tail study's windows and steps, no supply")
-    parser.add_argument("--held", action="store_true", help="only the held cases and the ramp across stage 4's 15/16 transition")
+    parser.add_argument("--held", action="store_true", help="only the held cases, the ramp across stage 4's 15/16 transition and the hold in its band")
     args = parser.parse_args(argv)
     if args.held:
         found = held_study(args.netlist, args.rundir, tuple(args.corner or sizing.CORNERS), args.jobs)

@@ -1370,7 +1370,7 @@ On the extracted tiles
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``make extracted-chain`` compiles adc8 from the extracted tiles (capacitance only, as sign-off
-extracts them), with adc_bias and the top cell from the schematic. The bench holds it in six
+extracts them), with adc_bias and the top cell from the schematic. The bench holds it in seven
 cases and fails a case when the code still changes in the last 2 us:
 
 * a step from 0 onto the 128c level, the nominal 127/128 transition plus 50 nA (12.80 uA), 2 us
@@ -1380,18 +1380,27 @@ cases and fails a case when the code still changes in the last 2 us:
 * 12 nA held for 8 us after power-up,
 * 1.540 uA, on stage 4's 15/16 transition, held for 8 us after power-up,
 * a step from 0 onto 12.86 uA 2 us after power-up, held 1.5 us, and then down onto 12.74 uA, just
-  below the 127/128 transition, held 3 us.
+  below the 127/128 transition, held 3 us,
+* the same from 19.26 down to 19.14 uA, just below the 191/192 transition.
 
 It also ramps the input from 1.48 to 1.62 uA at 5 nA/us, 3 us after power-up, across stage 4's
 15/16 transition wherever a change of the tiles moves it. The ramp fails when the code goes longer
 than 200 ns without holding still for 200 ns, up to the end of a 600 ns hold after it. Every step
-takes 1 ns. The chain tests run the 12.80 uA step at tt and ss_hot, the two inputs near zero at
-ff_cold and fs_hot, and the 12.87 uA step, 1.540 uA, the step down to 12.74 uA and the ramp at tt,
-and ``make extracted-held`` runs all seven at every corner. The bench uses the chain bench's deck,
-with the middle trim codes, 100 fF at IIN and a 10 ns largest step.
+takes 1 ns.
 
-In ``make extracted-held`` on this release's tiles the code holds still in all 30 held cases. The
-12.80 uA step ends on code 128 and the 12.87 uA step on code 129 at every corner. 0 nA holds code
+A moving input reads stage 4's burst only, so the bench also holds the input inside the band where
+stage 4 turns back. At each corner a ramp at 1 nA/us over 20 nA, centred on the first code change
+of the 5 nA/us ramp, finds the band from its first to its last code change. A second run ramps from
+the same start at the same rate to the band's middle and holds it 4 us, and fails when the code
+still changes in the last 2 us.
+
+The chain tests run the 12.80 uA step at tt and ss_hot, the two inputs near zero at ff_cold and
+fs_hot, and the 12.87 uA step, 1.540 uA, both steps down and the ramp at tt. ``make extracted-held``
+runs the seven cases, the ramp and the hold in the band at every corner. The bench uses the chain
+bench's deck, with the middle trim codes, 100 fF at IIN and a 10 ns largest step.
+
+In ``make extracted-held`` on this release's tiles the code holds still in the 30 held cases of
+the first six rows. The 12.80 uA step ends on code 128 and the 12.87 uA step on code 129 at every corner. 0 nA holds code
 0, and 12 nA holds code 0, or code 1 at ff_cold and fs_hot, where 12 nA lies close to the 0/1
 transition and stage_p's hysteresis holds it (section Stage alternation and the bit cell).
 1.540 uA holds code 16 at tt, ff_cold and fs_hot, 15 at ss_hot and 14 at sf_cold, as the middle
@@ -1399,13 +1408,19 @@ trim codes place the 15/16 transition differently at each corner. The step down 
 12.74 uA ends on code 127 at tt, ss_hot and fs_hot and on 126 at ff_cold and sf_cold, where the
 middle trim codes put the 126/127 transition above 12.74 uA.
 
+The step down from 19.26 to 19.14 uA never settles on these tiles. At tt the code changes 434
+times in its last 2 us and ends on 143. Held in the middle of stage 4's band, which runs from
+1.5227 to 1.5236 uA at ff_cold and from 1.5450 to 1.5474 uA at sf_cold, the code never steadies
+either, with 67 and 98 changes in the last 2 us. These figures come from the held study's functions
+run on build/extracted_chain/adc8.spice for those corners and cases alone.
+
 At every corner the ramp passes through a few codes as stage 4 decides and the stages behind it
 settle. At tt this takes 7 changes within 116 ns at 1.536 uA, and at ss_hot 5 changes within 54 ns
 at 1.558 uA, which pass. At ff_cold, sf_cold and fs_hot stage 4 turns back after its decision and
 decides again, with 20 changes within 276 ns at 1.524 uA, 18 within 369 ns at 1.546 uA and 17
 within 282 ns at 1.528 uA. At these three corners the code goes longer than 200 ns without holding
-200 ns, and the ramp fails. After the burst the code holds to the end of the ramp, but for the
-16/17 transition at 1.619 uA at ff_cold.
+200 ns, and the ramp fails. On this moving input the code holds after the burst to the end of the
+ramp, but for the 16/17 transition at 1.619 uA at ff_cold.
 
 The chain bench's slow ramps over the windows 64c, 128c and 192c at tt, run once with
 ``chainbench.run`` on build/extracted_chain/adc8.spice and those windows alone, on the tiles

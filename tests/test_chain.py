@@ -183,10 +183,12 @@ def test_the_extracted_chain_takes_every_tile_from_its_extraction(extracted):
 @pytest.mark.parametrize("corner, case", [("ss_hot", "0->128c"), ("tt", "0->128c"), ("ff_cold", "0 nA"),
                                           ("ff_cold", "12 nA"), ("fs_hot", "0 nA"), ("fs_hot", "12 nA"),
                                           ("tt", "0->12.87 uA"), ("tt", "1.540 uA"),
-                                          ("tt", "12.86->12.74 uA")])
+                                          ("tt", "12.86->12.74 uA"), ("tt", "19.26->19.14 uA")])
 def test_extracted_chain_holds_its_code(extracted, tmp_path, corner, case):
     job = chainbench.held_job(corner, extracted, tmp_path, case)
-    spice.run(**job)
+    outcome = chainbench.run_jobs([job], 1)[0]
+    if isinstance(outcome, spice.SpiceError):
+        raise outcome
     moved, last = chainbench.still_moving(job, corner)
     found = {f"extracted chain {corner} {case} still moving"} if moved else set()
     assert found <= known_misses(), (sorted(found - known_misses()), moved, last)

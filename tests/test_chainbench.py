@@ -437,6 +437,14 @@ def test_the_step_down_holds_12_86_ua_for_1_5_us_then_12_74_ua_for_3_us(tmp_path
     assert f"{up + 1.5e-6 + cb.EDGE:.9g} 1.274e-05 {up + 4.5e-6:.9g} 1.274e-05" in deck
 
 
+def test_the_step_below_191_192_holds_19_26_ua_for_1_5_us_then_19_14_ua_for_3_us(tmp_path):
+    deck = cb.held_job("tt", tmp_path / "adc8.spice", tmp_path, "19.26->19.14 uA")["deck"]
+    up = cb.POWER_UP + 2e-6
+    assert f"{up + cb.EDGE:.9g} 1.926e-05 {up + 1.5e-6:.9g} 1.926e-05" in deck
+    assert f"{up + 1.5e-6 + cb.EDGE:.9g} 1.914e-05 {up + 4.5e-6:.9g} 1.914e-05" in deck
+    assert cb.EDGE == pytest.approx(1e-9)
+
+
 def test_held_levels_take_a_hold_of_their_own():
     _, ends = cb.held_schedule((0.0, 1e-6, 2e-6), (1e-6, 3e-6), 2e-6)
     assert ends == pytest.approx([cb.POWER_UP + 2e-6, cb.POWER_UP + 3e-6, cb.POWER_UP + 6e-6])
@@ -514,3 +522,82 @@ def test_held_lines_name_the_ramp_stretch_and_the_held_changes():
     assert lines == ["chain.tt.held.ramp 15/16 = 350 ns at most without holding 200 ns, code 16",
                      "chain.tt.held.1.540 uA = 7 changes in the last 2 us, code 15",
                      "chain.ss_hot.held.0 nA = fails: ngspice stopped"]
+
+
+# Hold inside a transition's band
+
+def band_trace(moments, rising=True):
+    time = np.linspace(0.0, 10e-6, 10001)
+    current = 1.50e-6 + (1 if rising else -1) * 1e-3 * time
+    code = np.full(len(time), 15)
+    for number, moment in enumerate(moments):
+        code[time >= moment] = 16 if number % 2 == 0 else 15
+    return time, code, current
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_the_inputs_at_the_changes_come_in_time_order_on_either_ramp(rising):
+    time, code, current = band_trace([4e-6, 5e-6, 6.5e-6], rising)
+    values = cb.change_inputs(time, code, current, 1e-6, 9e-6)
+    expected = [float(np.interp(moment, time, current)) for moment in (4e-6, 5e-6, 6.5e-6)]
+    assert values == pytest.approx(expected, abs=2e-12)
+    assert (values[0] < values[-1]) == rising
+
+
+def test_a_change_just_outside_the_window_is_left_out():
+    time, code, current = band_trace([4e-6, 8.9e-6])
+    assert cb.change_inputs(time, code, current, 1e-6, 8.8e-6) == pytest.approx([1.504e-6], abs=2e-12)
+    assert cb.change_inputs(time, code, current, 1e-6, 9e-6) == pytest.approx([1.504e-6, 1.5089e-6], abs=2e-12)
+    assert cb.change_inputs(time, code, current, 4.0005e-6, 9e-6) == pytest.approx([1.5089e-6], abs=2e-12)
+    assert len(cb.change_inputs(time, code, current, 3.9995e-6, 9e-6)) == 2
+
+
+def test_a_ramp_without_a_change_has_no_band():
+    time, code, current = band_trace([])
+    with pytest.raises(cb.ChainError, match="does not change"):
+        cb.change_inputs(time, code, current, 1e-6, 9e-6)
+
+
+def test_a_band_ramp_that_stops_short_fails():
+    time, code, current = band_trace([4e-6])
+    with pytest.raises(cb.ChainError, match="does not cover"):
+        cb.change_inputs(time, code, current, 1e-6, 12e-6)
+
+
+def test_the_band_ramp_crosses_20_na_at_1_na_per_us_about_its_centre():
+    schedule = cb.band_ramp(1.545e-6)
+    start = cb.POWER_UP + cb.FIRST_SETTLE
+    assert schedule.points[2] == pytest.approx((start, 1.535e-6))
+    assert schedule.points[3] == pytest.approx((start + 20e-6, 1.555e-6))
+    assert cb.input_at(schedule, [start + 9.6e-6])[0] == pytest.approx(1.5446e-6)
+
+
+def test_the_band_hold_ramps_at_the_same_rate_and_holds_4_us():
+    schedule = cb.band_hold(1.545e-6, 1.5463e-6)
+    start = cb.POWER_UP + cb.FIRST_SETTLE
+    assert schedule.points[3] == pytest.approx((start + 11.3e-6, 1.5463e-6))
+    assert schedule.time == pytest.approx(start + 11.3e-6 + 4e-6)
+
+
+@pytest.mark.parametrize("middle, inside", [(1.5351e-6, True), (1.5549e-6, True), (1.5349e-6, False),
+                                            (1.5551e-6, False)])
+def test_a_band_middle_off_its_ramp_fails(middle, inside):
+    if inside:
+        assert cb.band_hold(1.545e-6, middle).time > 0
+    else:
+        with pytest.raises(cb.ChainError, match="off its ramp"):
+            cb.band_hold(1.545e-6, middle)
+
+
+def test_a_held_ramp_without_its_waveform_gives_no_band_and_no_run(tmp_path):
+    found = cb.band_study(tmp_path / "adc8.spice", tmp_path, ["sf_cold"], {"sf_cold": {"rundir": tmp_path}})
+    assert found["sf_cold"].startswith("no band on the held ramp")
+    assert not (tmp_path / "sf_cold_band_ramp").exists()
+
+
+def test_held_lines_name_the_band_and_its_hold():
+    lines = cb.held_lines({("sf_cold", cb.BAND_CASE): (98, 17, 1.5451e-6, 1.5474e-6, 1.54625e-6),
+                           ("ff_cold", cb.BAND_CASE): "no band on the slow ramp: ngspice stopped"})
+    assert lines == ["chain.sf_cold.held.band 15/16 = 98 changes in the last 2 us held at 1.5463 uA, "
+                     "band 1.5451 to 1.5474 uA, code 17",
+                     "chain.ff_cold.held.band 15/16 = fails: no band on the slow ramp: ngspice stopped"]
