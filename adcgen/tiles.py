@@ -59,6 +59,11 @@ SWITCHING_SPACE = 2000
 STUB_SPACE = 1000
 LOGIC_GAP = 1
 
+# Stage 2 keeps its residue nets in the quiet set and lets its spines pass other sets' stubs at
+# the least spacing. Routed with the residue set, its switching nets came closer to its input block
+# and the bit turned back after each decision.
+PLAIN_ROUTED = ("stage2",)
+
 # drawn finger widths, dummy length and the row widths tried, in um
 FINGER_TARGET = 8.0
 FINGER_MAX = 8.0
@@ -363,28 +368,29 @@ def draw_dummy_tie(tiler, block, ring_inner):
               max(gates[-1] + GATE_METAL_SIDE, tie + TIE_SIDE // 2), block.y - GATE_METAL[1])
 
 
-def net_group(net):
+def net_group(net, plain=False):
     if net in RAILS:
         return None
     if net in COMPARISON:
         return "comparison"
-    if net in SIGNAL:
+    if net in SIGNAL and not plain:
         return "signal"
     return "logic" if net in LOGIC else "comparator" if net in COMPARATOR else "quiet"
 
 
-def gap_between(first, second):
+def gap_between(first, second, plain=False):
     """Empty tracks between two neighbouring tracks."""
-    groups = {net_group(first), net_group(second)}
+    groups = {net_group(first, plain), net_group(second, plain)}
     return LOGIC_GAP if len(groups) == 2 and None not in groups and groups - {"quiet"} else 0
 
 
 class Channel:
     """Tracks of one channel on Metal2 and Metal4, the nets from the row below first."""
 
-    def __init__(self):
+    def __init__(self, plain=False):
         self.nets = {layer: {"below": [], "above": []} for layer in TRACK_LAYERS}
         self.bottom = 0
+        self.plain = plain
 
     def add(self, layer, side, net):
         if net not in self.nets[layer][side]:
@@ -403,7 +409,7 @@ class Channel:
         result = []
         for net in self.order(layer):
             if result:
-                result += [None] * gap_between(result[-1], net)
+                result += [None] * gap_between(result[-1], net, self.plain)
             result.append(net)
         return result
 
@@ -426,11 +432,11 @@ def free(wires, left, right, low, high, space):
 class RegionDrawing:
     """One guarded array: rows of blocks with channels between them, in a subcell of its own."""
 
-    def __init__(self, tiler, region):
+    def __init__(self, tiler, region, plain=False):
         self.region = region
         self.parent = tiler
         self.tiler = None          # the array's own cell, made when it is drawn
-        self.channels = [Channel() for _ in range(len(region.rows) + 1)]
+        self.channels = [Channel(plain) for _ in range(len(region.rows) + 1)]
         self.connections = {}      # (channel, layer, net) -> x of each via
         self.drains = {}           # block -> (channel, layer)
         self.m1, self.m3 = [], []
@@ -599,16 +605,17 @@ def limited(drawing):
 def drawn_regions(tiler, cell, width, first_fit=True):
     """Regions of the floorplan, a tall one split into arrays of consecutive rows."""
     drawings = []
+    plain = cell.name in PLAIN_ROUTED
     for region in floorplan(cell, width, first_fit):
         pieces, parts = [region.rows], 1
-        while (any(limited(RegionDrawing(tiler, Region(region.name, region.polarity, region.rail, rows)))
+        while (any(limited(RegionDrawing(tiler, Region(region.name, region.polarity, region.rail, rows), plain))
                    for rows in pieces) and parts < len(region.rows)):
             parts += 1
             size = math.ceil(len(region.rows) / parts)
             pieces = [region.rows[start:start + size] for start in range(0, len(region.rows), size)]
         for number, rows in enumerate(pieces):
             name = region.name if len(pieces) == 1 else region.name.replace("_array", f"{number + 1}_array")
-            drawings.append(RegionDrawing(tiler, Region(name, region.polarity, region.rail, rows)))
+            drawings.append(RegionDrawing(tiler, Region(name, region.polarity, region.rail, rows), plain))
     for drawing in drawings:
         if limited(drawing):
             raise TileError(f"{drawing.region.name} is {drawing.height / 1000:.1f} um tall, over "
@@ -623,6 +630,7 @@ def tile(cell, width_um, first_fit=True):
     side = "left" if cell.name.startswith("trim") else "right"
     shared = [net for net in SLICE_NETS if net in cell.ports] if "TA" in cell.ports else []
     tiler = Tiler(cell.name)
+    plain = cell.name in PLAIN_ROUTED
     drawings = drawn_regions(tiler, cell, um(width_um), first_fit)
 
     # regions stacked from the bottom, NMOS first
@@ -656,9 +664,10 @@ def tile(cell, width_um, first_fit=True):
         ys = [y for y, _ in places[net]] + ([straps[net]] if net in straps else [])
         xs = [x for _, track in places[net] for x in track]
         low, high = min(ys) - VIA_END, (top if net in cell.ports else max(ys) + VIA_END)
-        group = net_group(net)
+        group = net_group(net, plain)
         apart = [wire for other, wires_of in grouped.items() if group and other != group for wire in wires_of]
-        stubs = [stub for stub in tiler.stubs if group and net_group(stub[4]) not in (None, group)]
+        stubs = [stub for stub in tiler.stubs
+                 if group and not plain and net_group(stub[4]) not in (None, group)]
         x = place_spine(wires, low, high, sum(xs) / len(xs) if xs else left, left, right, apart, stubs)
         if x is None:
             raise TileError(f"{cell.name}: no free place for the spine of {net}")

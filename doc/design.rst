@@ -285,11 +285,9 @@ sizing page still predicts stage_p's offset at 0 nA. The other cells have no hys
 
 On this release's tiles the same bench, run on every extracted tile at the five corners (``make
 sizing`` for tt and ss_hot, ``python3 -m adcgen.stagebench --netlists build/extracted`` for the
-others), finds no toggling on stage 1 and stage_n. Stage 4 toggles over 8.5 nA at sf_cold only.
-Stage 3 toggles over 3 to 4 nA at every corner, and stage_p over 3 nA at tt and 4 to 16 nA at
-ff_cold, sf_cold and fs_hot. Stage 2 toggles over 111, 126, 40, 34 and 148 nA at tt, ss_hot,
-ff_cold, sf_cold and fs_hot, where it did not toggle at tt and ss_hot on the last release's tiles.
-Stage 4's comparator offset reads 2 to 5 nA at the five corners.
+others), finds no toggling on stage 1, stage 2 and stage_n. Stage 4 toggles over 8.5 nA at sf_cold
+only. Stage 3 toggles over 3 to 4 nA at every corner, and stage_p over 3 nA at tt and 4 to 16 nA at
+ff_cold, sf_cold and fs_hot. Stage 4's comparator offset reads 2 to 5 nA at the five corners.
 
 Stages 1 and 2 take the follower input of the input study, a flipped voltage follower. A bias
 copy of 12 Iref fingers (4.8 uA) feeds the drain of a common-gate device at IN, and nothing else
@@ -749,9 +747,20 @@ on a trimmed stage) and all other nets.
 
 Summed over the netlists that ``make extracted`` writes, the wiring from the nets that move at a
 decision to the other nets, rails left out, fell from 104 to 54 fF on stage 1 and from 106 to 46
-fF on stage 4 with these rules, and to 31 to 62 fF on every stage tile. On the tiles with only the
+fF on stage 4 with these rules, and to 30 to 54 fF on every stage tile but stage 2, which keeps the
+earlier routing (below). On the tiles with only the
 comparator's nets apart, OUT ran beside IREF in stage 1 with 14.7 fF, and BD beside nr0 in stage 4
 with 7.0 fF. Now they couple by 1.9 and 1.1 fF.
+
+Stage 2 is the exception. Its tile keeps the residue nets with the other nets, and its spines keep
+their 2 um from other sets' spines only. Drawn with the residue set, its sum fell from 165 to 62
+fF, while the wiring from T, TP, D, B and BN onto its input block (the clamp node vcl, qcas, IN, cas
+and the follower's gate G) rose from 12 to 15 fF. The stage bench then found its bit toggling over
+111, 126, 40, 34 and 148 nA at tt, ss_hot, ff_cold, sf_cold and fs_hot, and adc8 never settled
+after a step from 19.26 down to 19.14 uA, just below stage 2's 191/192 decision. We have not traced
+which coupling turns the bit back. Drawn the earlier way, 125 fF of the sum runs from the residue
+nets to other nets, 30 fF of it from X to cas, and the bench finds no toggling at any corner. The
+tile is the last release's stage2, as an XOR of the two GDS files finds no difference.
 
 Devices that share gate, source and length form a group, and a group is placed in a
 common-centroid order: the two units of copy A on both sides of the middle, then those of copy B,

@@ -540,10 +540,16 @@ Found on the extracted chain
        toggled on its bench.
      - Residue nets apart in the tiles, spines clear of other sets' stubs.
      - tests/test_chain.py, ``make extracted-held``
-     - Ramp met at tt and ss_hot only. Stage 2 now toggles.
+     - Ramp met at tt and ss_hot only.
    * - X4
      - adc8 never settled after a step down from 12.86 to 12.74 uA.
      - As X3.
+     - tests/test_chain.py, ``make extracted-held``
+     - Holds at every corner.
+   * - X5
+     - With X3's routing stage 2 toggled, and a step down from 19.26 to
+       19.14 uA never settled.
+     - Stage 2's tile routed as before X3.
      - tests/test_chain.py, ``make extracted-held``
      - Holds at every corner.
 

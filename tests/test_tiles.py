@@ -306,6 +306,30 @@ def test_a_track_of_any_group_but_the_quiet_one_keeps_a_gap_from_another_group(f
     assert tiles.gap_between(first, second) == gap
 
 
+@pytest.mark.parametrize("first, second", [("OUT", "IREF"), ("IREF", "OUT"), ("DMP", "QCAS"), ("X", "IN")])
+def test_plain_routing_keeps_the_residue_nets_with_the_quiet_ones(first, second):
+    assert tiles.gap_between(first, second) == tiles.LOGIC_GAP
+    assert tiles.gap_between(first, second, plain=True) == 0
+    assert tiles.gap_between(first, "T", plain=True) == tiles.LOGIC_GAP
+
+
+def test_only_stage2_is_routed_plain(plans):
+    assert tiles.PLAIN_ROUTED == ("stage2",)
+    for name in ("stage2", "stage4"):
+        cell = next(stagecell.stage(plan) for plan in plans if plan.cell == name)
+        drawings = tiles.drawn_regions(tiles.Tiler("probe"), cell, tiles.um(45))
+        assert {channel.plain for drawing in drawings for channel in drawing.channels} == {name == "stage2"}
+
+
+def test_plain_routing_lets_a_spine_pass_other_sets_stubs(plans):
+    cell = next(stagecell.stage(plan) for plan in plans if plan.cell == "stage2")
+    drawn = tiles.tile(cell, 45)
+    close = [(net, stub[4]) for net, spine in drawn.spines.items() for stub in drawn.stubs
+             if tiles.net_group(net) and tiles.net_group(stub[4]) not in (None, tiles.net_group(net))
+             and spans_meet(spine, stub, tiles.STUB_SPACE)]
+    assert close
+
+
 def test_empty_tracks_move_the_later_tracks_up():
     channel = tiles.Channel()
     for net in ("IREF", "D", "B", "VSS", "TA"):
