@@ -65,10 +65,12 @@ SHIFTER_CURRENT = IREF / 32 # shifter's sink and the dump cap's diode
 CLAMP = {"lower": (1.0, 4.0), "upper": (2.0, 1.0), "follower": (30.0, 1.0)}
 TRIM_SWITCH = (0.3, 0.45)   # one switch per trim bit, the smallest that carries its fingers
 DRIVER_N, DRIVER_P = (0.5, 0.5), (1.5, 0.5)     # bit drivers of the steering gates
-# On its laid-out tile the untrimmed PMOS-input cell toggled over 8 to 51 nA of input about its
-# threshold, as each bit edge reaches its mirror nodes through the wiring. It therefore sinks
-# HYSTERESIS Iref from its comparison node while its bit is 0.
+# On their laid-out tiles the untrimmed PMOS-input cell and stage 4 toggled about their thresholds,
+# as each bit edge reaches their mirror nodes through the wiring. Each therefore sinks a share of
+# its Iref from its comparison node while its bit is 0: HYSTERESIS for the untrimmed cell, and
+# for stage 4 a third as much, so that its rising threshold moves by less than its offset budget.
 HYSTERESIS = 0.015
+TRIMMED_HYSTERESIS = {4: 0.005}
 HYSTERESIS_SWITCH = (0.3, 0.5)
 WEAK_NMOS = 4               # the bit's inverter copies the first with its nmos this many times longer
 LONGEST_UM = 10.0           # longest device the tables hold
@@ -577,8 +579,12 @@ def plan_chain(stages=8, full_scale=FULL_SCALE, tables=None, targets=TARGETS, in
 
     # hysteresis, an Iref copy, and the dump gate's capacitor
     for plan in plans:
-        if plan.polarity == "pmos" and not plan.trimmed and plan.comparator == "shifted":
-            plan.hysteresis_current = HYSTERESIS * plan.iref
+        if plan.trimmed:
+            share = TRIMMED_HYSTERESIS.get(plan.index, 0.0)
+        else:
+            share = HYSTERESIS if plan.polarity == "pmos" else 0.0
+        if share and plan.comparator == "shifted":
+            plan.hysteresis_current = share * plan.iref
             plan.hysteresis_finger, plan.hysteresis_fingers = scaled_finger(
                 plan.reference_finger, plan.iref / FINGERS, plan.hysteresis_current)
         if plan.index in DUMP_GATE_CAPACITOR and plan.dump_gate:

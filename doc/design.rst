@@ -281,13 +281,26 @@ draws on A only while the bit is 0, when the dump side of the comparator supplie
 from the rail, so it never reaches OUT. The comparator offset, read from the mean of the rising
 and falling thresholds, grows on the extracted tile from 3 to 12 nA to 25 to 63 nA, within stage
 6's budget of 400 nA. The sizing's model of the comparator does not know the hysteresis, so the
-sizing page still predicts stage_p's offset at 0 nA. The other cells have no hysteresis.
+sizing page still predicts stage_p's offset at 0 nA.
+
+Stage 4 holds its decision the same way, with 0.5 % of its Iref (64 nA), a third of stage_p's
+share. The rising threshold moves by the whole copy and the mean of the two thresholds by half of
+it, so both stay inside stage 4's offset budget of 100 nA. The copy is a single finger, 0.3 um wide
+and 21.5 um long, and on this trimmed stage it draws on TA, where the trim slice joins the
+comparison node. Without it, an input held inside the band where stage 4 turns back after
+deciding never gave adc8 a steady code at ff_cold and sf_cold (section The chain, subsection On the
+extracted tiles). No other cell has hysteresis.
 
 On this release's tiles the same bench, run on every extracted tile at the five corners (``make
 sizing`` for tt and ss_hot, ``python3 -m adcgen.stagebench --netlists build/extracted`` for the
-others), finds no toggling on stage 1, stage 2 and stage_n. Stage 4 toggles over 8.5 nA at sf_cold
-only. Stage 3 toggles over 3 to 4 nA at every corner, and stage_p over 3 nA at tt and 4 to 16 nA at
-ff_cold, sf_cold and fs_hot. Stage 4's comparator offset reads 2 to 5 nA at the five corners.
+others), finds no toggling on stage 1, stage 2 and stage_n. Stage 3 toggles over 3 to 4 nA at
+every corner, and stage_p over 3 nA at tt and 4 to 16 nA at ff_cold, sf_cold and fs_hot. Stage 4,
+redrawn with its hysteresis, toggles over 22, 8, 56, 18 and 25 nA at tt, ss_hot, ff_cold, sf_cold
+and fs_hot, where the tile without it toggled over 8.5 nA at sf_cold only, and its comparator
+offset reads 27 to 38 nA. The same three devices added to the netlist of the tile without them,
+the rest of it unchanged, toggle at none of tt, ff_cold and sf_cold, so the bands come with the
+redrawn wiring. On adc8 the held study finds stage 4 steady (section The chain, subsection On the
+extracted tiles).
 
 Stages 1 and 2 take the follower input of the input study, a flipped voltage follower. A bias
 copy of 12 Iref fingers (4.8 uA) feeds the drain of a common-gate device at IN, and nothing else
@@ -336,8 +349,8 @@ Both switches are transmission gates now.
 ``make sizing`` reads every cell at tt and ss_hot. With the shifted pair the bit no longer toggles on any cell,
 and a(k), c(k) and R(k) of every cell lie within 0.12 % of ideal, R(k) at the middle trim code.
 Copy B's offset is at most 0.11 LSB of the stage's output. The comparator offset is 3 to 32 nA,
-except on stage_p, whose hysteresis moves it to 106 nA at tt and 117 nA at ss_hot, all within the
-budget of every stage (2^(k-1) x 25 nA). It depends on how fast the threshold ramps run: ramps five
+except on stage 4 and stage_p, whose hysteresis moves it to 33 and 38 nA and to 106 and 117 nA at
+tt and ss_hot, all within the budget of every stage (2^(k-1) x 25 nA). It depends on how fast the threshold ramps run: ramps five
 times as fast read stage 1 at 41 nA. Part of it is therefore the comparator's lag, which differs
 between rising and falling inputs.
 
@@ -821,12 +834,13 @@ Area
 Every tile misses its share of the area budget, by a factor of 3.8 to 12.9. The areas are the
 figures of ``signoff run signoff/adc.toml`` on this release's tiles, and the active column is the
 merged diffusion of all drawn devices, dummies included, read from the GDS. In one adc8 (stages 5
-to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 81900 um2, against 15600 um2
+to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 81200 um2, against 15600 um2
 of shares and the 30000 um2 of the specification, before the bias cell and the wiring between the
 tiles. Keeping the residue nets apart and the spines clear of other sets' stubs (section
-Floorplan) added 3 to 9 % to the stage tiles, from 78500 um2 in all. The floorplan of least area
-now splits stage3, stage_n and stage_p into fewer arrays, and the drawn active of stages 2 to 4,
-stage_n and stage_p, dummies included, is 4 to 15 % smaller. Stage 1's capacitor on DG (section
+Floorplan) added 5 to 9 % to the stage tiles but stage 2, from 78500 um2 in all, and stage 4's
+figure includes its hysteresis. The floorplan of least area now splits stage3, stage_n and
+stage_p into fewer arrays, and the drawn active of stages 3 and 4, stage_n and stage_p, dummies
+included, is 4 to 15 % smaller. Stage 1's capacitor on DG (section
 Stage alternation and the bit cell) adds 124 um2 of active.
 
 .. list-table::
@@ -843,9 +857,9 @@ Stage alternation and the bit cell) adds 124 um2 of active.
      - 2561
      - 7
    * - stage2
-     - 14713
+     - 13950
      - 3000
-     - 2344
+     - 2500
      - 9
    * - stage3
      - 5866
@@ -853,9 +867,9 @@ Stage alternation and the bit cell) adds 124 um2 of active.
      - 890
      - 3
    * - stage4
-     - 7525
+     - 7677
      - 1200
-     - 1256
+     - 1251
      - 4
    * - stage_n
      - 5119
@@ -888,7 +902,7 @@ Stage alternation and the bit cell) adds 124 um2 of active.
      - 1064
      - 2
 
-The misses have two causes. The first is the sizing. The devices alone take 16500 um2 of active
+The misses have two causes. The first is the sizing. The devices alone take 16700 um2 of active
 in the cells of one adc8, and the four trim slices 6000 um2 of it, two and a half times their
 share for the whole slice, since their fingers are 1.2 to 7 um wide and 8 um long for matching. Stage 2, stage 4 and stage_p
 take their Iref copies as fingers of 0.33 by 10 um, which keep one width only as pairs (0.66 um),
@@ -909,14 +923,14 @@ Extracted tiles
 ``make sizing`` runs the stage bench and the node capacitance bench on the extracted tiles as well
 (sizing page, section Extracted tiles). The wiring moves the static figures little: a(k), c(k) and
 R(k) stay within 0.19 % of ideal and copy B's offset within 0.12 LSB. The comparator offsets are 1
-to 36 nA, within 1 nA of the schematic's, except stage_p's, whose hysteresis reads 39 and 63 nA
+to 38 nA, within 2 nA of the schematic's, except stage_p's, whose hysteresis reads 39 and 63 nA
 against the schematic's 106 and 117 nA. Stage 1 keeps its schematic miss of the 25 nA line at
 ss_hot with 36 nA. The bands where the bit toggles are given for all five corners in section Stage
-alternation and the bit cell. The bit latency grows by 25 to 126 % and settling by 10 to 219 %,
+alternation and the bit cell. The bit latency grows by 25 to 141 % and settling by 10 to 219 %,
 since the wiring loads the comparison node, the comparator's inner nodes and the mirror gate.
 Stage 1 settles in 110.5 ns at tt and 119.1 ns at ss_hot against 34.6 and 45.9 ns on its
 schematic, where it took 60.7 ns at tt on the last release's tile. The mirror gate of stage 1
-carries 1705 fF and that of stage 2 1124 fF against the 1000 fF budget, and IN of stage 3 562 fF
+carries 1705 fF and that of stage 2 1127 fF against the 1000 fF budget, and IN of stage 3 562 fF
 and of stage_n 479 fF against 400 fF. Stage 1's and stage 2's IN and the inputs of stage 4 and
 stage_p meet theirs. The schematic nodes of stage 1, stage 3 and stage_n already miss, by most of
 these margins, so the input nodes are again a sizing matter.
@@ -1408,35 +1422,29 @@ fs_hot, and the 12.87 uA step, 1.540 uA, both steps down and the ramp at tt. ``m
 runs the seven cases, the ramp and the hold in the band at every corner. The bench uses the chain
 bench's deck, with the middle trim codes, 100 fF at IIN and a 10 ns largest step.
 
-In ``make extracted-held`` on this release's tiles the code holds still in the 30 held cases of
-the first six rows. The 12.80 uA step ends on code 128 and the 12.87 uA step on code 129 at every corner. 0 nA holds code
-0, and 12 nA holds code 0, or code 1 at ff_cold and fs_hot, where 12 nA lies close to the 0/1
-transition and stage_p's hysteresis holds it (section Stage alternation and the bit cell).
-1.540 uA holds code 16 at tt, ff_cold and fs_hot, 15 at ss_hot and 14 at sf_cold, as the middle
-trim codes place the 15/16 transition differently at each corner. The step down from 12.86 to
+In ``make extracted-held`` on this release's tiles the code holds still in all 35 held cases, the
+ramp settles and the hold in stage 4's band gives a steady code, at every corner. The 12.80 uA step
+ends on code 128 and the 12.87 uA step on code 129 at every corner. 0 nA holds code 0, and 12 nA
+holds code 0, or code 1 at ff_cold and fs_hot, where 12 nA lies close to the 0/1 transition and
+stage_p's hysteresis holds it (section Stage alternation and the bit cell). 1.540 uA holds code
+16 at ff_cold and fs_hot, 15 at tt and ss_hot and 14 at sf_cold, as the middle trim codes and stage
+4's hysteresis place the 15/16 transition differently at each corner. The step down from 12.86 to
 12.74 uA ends on code 127 at tt, ss_hot and fs_hot and on 126 at ff_cold and sf_cold, where the
-middle trim codes put the 126/127 transition above 12.74 uA.
+middle trim codes put the 126/127 transition above 12.74 uA. The step down from 19.26 to 19.14 uA
+ends on code 191 at tt, ss_hot and fs_hot and on 190 at ff_cold and sf_cold.
 
-The step down from 19.26 to 19.14 uA never settles on these tiles. At tt the code changes 434
-times in its last 2 us and ends on 143. Held in the middle of stage 4's band, which runs from
-1.5227 to 1.5236 uA at ff_cold and from 1.5450 to 1.5474 uA at sf_cold, the code never steadies
-either, with 67 and 98 changes in the last 2 us. These figures come from the held study's functions
-run on build/extracted_chain/adc8.spice for those corners and cases alone.
-
-At every corner the ramp passes through a few codes as stage 4 decides and the stages behind it
-settle. At tt this takes 7 changes within 116 ns at 1.536 uA, and at ss_hot 5 changes within 54 ns
-at 1.558 uA, which pass. At ff_cold, sf_cold and fs_hot stage 4 turns back after its decision and
-decides again, with 20 changes within 276 ns at 1.524 uA, 18 within 369 ns at 1.546 uA and 17
-within 282 ns at 1.528 uA. At these three corners the code goes longer than 200 ns without holding
-200 ns, and the ramp fails. On this moving input the code holds after the burst to the end of the
-ramp, but for the 16/17 transition at 1.619 uA at ff_cold.
+On the ramp stage 4 decides, turns back once and decides again, and the stages behind it settle.
+The code passes through 11 to 13 codes and holds after 122, 166, 128, 114 and 132 ns at tt, ss_hot,
+ff_cold, sf_cold and fs_hot, from 1.543, 1.566, 1.530, 1.552 and 1.536 uA on. At ff_cold the ramp
+also crosses the 16/17 transition at 1.619 uA. The 1 nA/us ramp finds a band of at most 0.2 nA,
+and held in its middle (1.5423, 1.5648, 1.5288, 1.5512 and 1.5352 uA) the code stays on 16 at
+every corner.
 
 The chain bench's slow ramps over the windows 64c, 128c and 192c at tt, run once with
-``chainbench.run`` on build/extracted_chain/adc8.spice and those windows alone, on the tiles
-before stage_p had its hysteresis, find every code
-from 62 to 66, 126 to 130 and 190 to 194, each transition on both ramps. They put the 63/64
-transition at 6.350 uA, 127/128 at 12.761 uA and 191/192 at 19.169 uA. The carries of stage 3
-have not been ramped on the extracted tiles.
+``chainbench.ramp_jobs`` and ``read_ramps`` on this release's build/extracted_chain/adc8.spice and
+those windows alone, find every code from 62 to 66, 126 to 130 and 190 to 194. They put the 63/64
+transition at 6.350 uA, 127/128 at 12.764 uA and 191/192 at 19.169 uA, and code 192 is 82 nA
+wide. The carries of stage 3 have not been ramped on the extracted tiles.
 
 Timing of one sample
 ~~~~~~~~~~~~~~~~~~~~

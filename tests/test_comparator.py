@@ -155,26 +155,31 @@ def test_nothing_switched_hangs_on_iref_or_loads_the_comparison_node_per_finger(
 
 
 @CHAIN
-def test_only_the_untrimmed_pmos_cell_draws_a_hysteresis_current_from_its_comparison_node(chain):
+def test_only_stage_4_and_the_untrimmed_pmos_cell_draw_a_hysteresis_current_from_their_comparison_node(chain):
     from adcgen import stagebench, stagecell
     _, plans = chain
     names = ("XHY", "XHYA", "XHYD")
+    shares = {"stage4": sizing.TRIMMED_HYSTERESIS[4], "stage_p": sizing.HYSTERESIS}
+    assert shares["stage4"] < shares["stage_p"]
     for plan in stagebench.distinct_plans(plans):
         devices = {device.name: device for device in stagecell.stage(plan).devices}
-        if plan.cell != "stage_p":
+        if plan.cell not in shares:
             assert not set(names) & set(devices), plan.cell
             continue
         sink, into, away = (devices[name] for name in names)
         assert sink.polarity == into.polarity == away.polarity == "nmos"
         assert (sink.gate, sink.source, sink.drain) == ("IREF", "VSS", "nhy")
-        # from A while B is 0, from VDD while B is 1, never from OUT
-        assert (into.gate, into.source, into.drain) == ("BN", "nhy", "A")
+        # from A (TA on a trimmed stage) while B is 0, from VDD while B is 1, never from OUT
+        node = "TA" if plan.trimmed else "A"
+        assert (into.gate, into.source, into.drain) == ("BN", "nhy", node)
         assert (away.gate, away.source, away.drain) == ("B", "nhy", "VDD")
 
         # its W/L against one Iref finger
         finger = plan.reference_finger[0] / plan.reference_finger[1]
         current = plan.iref / sizing.FINGERS * sink.w / sink.l / finger
-        assert current == pytest.approx(sizing.HYSTERESIS * plan.iref, rel=0.02)
+        assert current == pytest.approx(shares[plan.cell] * plan.iref, rel=0.02)
+        if plan.trimmed:
+            assert plan.hysteresis_current * 1e9 < sizing.offset_budget_na(plan.carry_scale)
 
 
 @CHAIN

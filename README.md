@@ -23,7 +23,7 @@ adc8 is the 8-bit current-mode algorithmic ADC of our fuzzy controller chip. It 
 | layout check for dummies and guard rings | built, runs on every array of every tile |
 | sizing module, bit cells and trim slices | netlisted, stage bench on every cell, misses listed in `signoff/pending` |
 | tiles of the bit cells and trim slices | built, DRC, LVS and extraction clean in sign-off, stage bench on the extracted netlists, every tile over its area share |
-| adc_bias, chains of 4 to 8 stages | netlisted by `adcgen compile` with an x1 stage 2, chain bench on adc8's schematic at five corners, adc8 on the extracted tiles never settles after a step from 19.26 down to 19.14 uA at any corner, and an input held inside stage 4's 15/16 transition at ff_cold and sf_cold, in a band 0.9 and 2.4 nA wide, never gives a steady code, the ramp across that transition unsettled for 276 to 369 ns at ff_cold, sf_cold and fs_hot against 200 ns, no layout yet, settling over its limit |
+| adc_bias, chains of 4 to 8 stages | netlisted by `adcgen compile` with an x1 stage 2, chain bench on adc8's schematic at five corners, adc8 on the extracted tiles held still in all 35 held cases over the five corners, the step down from 19.26 to 19.14 uA among them, steady when held inside stage 4's 15/16 transition, and settled within 114 to 166 ns on the ramp across it, no layout yet, settling over its limit |
 | benches, calibration, views and datasheet | not built yet |
 
 Everything that is not built or not met yet stands in `signoff/pending`, one row per item. The doc folder holds the design notes, the characterisation reports and the findings of the design review with their status.
@@ -37,7 +37,7 @@ Two commands build and check everything:
 
 Both run independent jobs side by side, as many as `JOBS` (every core unless it is given, as in `make check JOBS=2`). `make check` runs `pytest -n JOBS --dist loadgroup` with pytest-xdist next to the sign-off, and prints each one's output whole when it ends, the pytest run with its ten longest tests. Tests that share a costly fixture carry one `xdist_group` mark, so that they run on one worker and the fixture is made once. The tests need the package's test dependencies, which `pip install -e ".[test]"` brings and `make` installs when they are missing. The studies below are not part of `make check`.
 
-`make sizing` remakes the sizing page of the doc folder, with the stage bench and the decision bench on the schematic and the stage bench on the extracted tiles, `make comparator` runs the comparator study on stage 1 and remakes its tables in the design notes, `make chain` runs the chain bench on adc8's schematic and remakes its tables in the design notes, `make tail-study` runs the chain bench's short list of carry steps at ss_hot and tt, `make extracted-held` holds adc8 on the extracted tiles after steps onto 12.80 and 12.87 uA and down from 12.86 to 12.74 uA, near zero and on stage 4's 15/16 transition, and ramps it across that transition, at every corner, `make drift-cell` runs stage 1 over mismatch and temperature and remakes its section of the drift page, and `make pictures` draws the pictures of the tiles.
+`make sizing` remakes the sizing page of the doc folder, with the stage bench and the decision bench on the schematic and the stage bench on the extracted tiles, `make comparator` runs the comparator study on stage 1 and remakes its tables in the design notes, `make chain` runs the chain bench on adc8's schematic and remakes its tables in the design notes, `make tail-study` runs the chain bench's short list of carry steps at ss_hot and tt, `make extracted-held` holds adc8 on the extracted tiles after steps onto 12.80 and 12.87 uA and down from 12.86 to 12.74 uA and from 19.26 to 19.14 uA, near zero and on stage 4's 15/16 transition, ramps it across that transition and holds it inside the band the transition takes, at every corner, `make drift-cell` runs stage 1 over mismatch and temperature and remakes its section of the drift page, and `make pictures` draws the pictures of the tiles.
 
 `adcgen compile --stages N` writes build/spice/adcN.spice for a chain of 4 to 8 stages, with every subcircuit it uses, from the sized cells in build/spice. make compiles all five, and `make extracted-chain` compiles adc8 from the extracted tiles into build/extracted_chain.
 
