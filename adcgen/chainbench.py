@@ -639,8 +639,8 @@ HELD_RAMPS = {"ramp 15/16": (1.48e-6, 1.62e-6, 28e-6)}
 
 # An input held inside the band where stage 4's 15/16 transition turns back, at each corner. A ramp
 # at BAND_RATE over BAND_SPAN, centred on the held ramp's first code change, finds the band from its
-# first to its last change. A second run ramps from the same start at the same rate to the band's middle
-# and holds it BAND_HOLD, and the code must not change over the last HELD_STILL.
+# first to its last change. A second run ramps from the same start at the same rate to the band's
+# middle and holds it BAND_HOLD, and the code must not change over the last HELD_STILL.
 BAND_CASE = "band 15/16"
 BAND_OF = "ramp 15/16"
 BAND_RATE = 1e-3            # A/s, 1 nA/us
@@ -953,7 +953,8 @@ def main(argv=None):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--study", action="store_true", help="only the tail study's windows and steps, no supply")
-    parser.add_argument("--held", action="store_true", help="only the held cases, the ramp across stage 4's 15/16 transition and the hold in its band")
+    parser.add_argument("--held", action="store_true",
+                        help="only the held cases, the ramp across stage 4's 15/16 transition and the hold in its band")
     args = parser.parse_args(argv)
     if args.held:
         found = held_study(args.netlist, args.rundir, tuple(args.corner or sizing.CORNERS), args.jobs)

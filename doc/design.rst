@@ -1422,8 +1422,10 @@ fs_hot, and the 12.87 uA step, 1.540 uA, both steps down and the ramp at tt. ``m
 runs the seven cases, the ramp and the hold in the band at every corner. The bench uses the chain
 bench's deck, with the middle trim codes, 100 fF at IIN and a 10 ns largest step.
 
-In ``make extracted-held`` on this release's tiles the code holds still in all 35 held cases, the
-ramp settles and the hold in stage 4's band gives a steady code, at every corner. The 12.80 uA step
+In the held study on this release's tiles (``python3 -m adcgen.chainbench --held`` on
+build/extracted_chain/adc8.spice, as ``make extracted-held`` runs it) the code holds still in all
+35 held cases, the ramp settles and the hold in stage 4's band gives a steady code, at every
+corner. The 12.80 uA step
 ends on code 128 and the 12.87 uA step on code 129 at every corner. 0 nA holds code 0, and 12 nA
 holds code 0, or code 1 at ff_cold and fs_hot, where 12 nA lies close to the 0/1 transition and
 stage_p's hysteresis holds it (section Stage alternation and the bit cell). 1.540 uA holds code
