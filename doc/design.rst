@@ -1456,8 +1456,8 @@ timed the transitions of one sample on adc8's schematic at tt with the middle tr
 ngspice session of one thread, with ``python3 -m adcgen.sampletime``: both sides of one carry of
 every stage 1 to 7 (126/127 and 127/128 down to 0/1 and 1/2) and 250/251 to 254/255, 19
 transitions in all. adc8 had 503 MOS devices, counted through all its subcircuits, and ngspice
-solved 3851 equations for it. This release's adc8, with the shifted-pair comparator, stage_p's
-hysteresis and stage 1's capacitor on DG, has 564 devices and 4311 equations (the one transition
+solved 3851 equations for it. This release's adc8, with the shifted-pair comparator, the hysteresis
+of stage 4 and stage_p and stage 1's capacitor on DG, has 567 devices and 4333 equations (the one transition
 of tests/test_sampletime.py),
 and the timings below are those of the first cells. One Newton iteration costs 2.4 to 2.9 ms, depending on the load of
 the machine.

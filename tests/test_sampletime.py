@@ -265,7 +265,7 @@ def test_a_missing_netlist_fails(tmp_path):
 def test_one_transition_on_adc8(tmp_path):
     result = sampletime.run(NETLIST, tmp_path, transitions=(128,))
     transition = result.transitions[0]
-    assert result.devices == 564
+    assert result.devices == 567
     assert not transition.fell_back and not transition.failure
     assert abs(transition.error_lsb) < 0.3
     assert transition.below[1] == 127 and transition.above[1] == 128
