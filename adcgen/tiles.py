@@ -64,6 +64,11 @@ LOGIC_GAP = 1
 # and the bit turned back after each decision.
 PLAIN_ROUTED = ("stage2",)
 
+# Stage 4 draws the devices of its hysteresis, named from this prefix, in an array of their own
+# above its other arrays. Packed among the others they moved the wiring of the whole tile, and the
+# bit toggled on the stage bench where the tile without them did not.
+SET_ASIDE = {"stage4": "XHY"}
+
 # drawn finger widths, dummy length and the row widths tried, in um
 FINGER_TARGET = 8.0
 FINGER_MAX = 8.0
@@ -270,21 +275,22 @@ def pack(units, width, rail, first_fit=True):
     return [Row([dummy(row[0], rail)] + row + [dummy(row[-1], rail)]) for row in rows]
 
 
-def region_key(device):
-    return device.polarity, device.bulk
+def region_key(device, aside=None):
+    return bool(aside and device.name.startswith(aside)), device.polarity, device.bulk
 
 
 def floorplan(cell, width, first_fit=True):
     """Regions of one cell, each a guarded array of rows no wider than the given width."""
     by_region = {}
     for device in cell.devices:
-        by_region.setdefault(region_key(device), []).append(device)
+        by_region.setdefault(region_key(device, SET_ASIDE.get(cell.name)), []).append(device)
     regions = []
-    for (polarity, bulk), devices in sorted(by_region.items(), key=lambda item: (item[0][0] != "nmos", item[0][1])):
+    for (apart, polarity, bulk), devices in sorted(by_region.items(),
+                                                   key=lambda item: (item[0][0], item[0][1] != "nmos", item[0][2])):
         units = [group_blocks(members) for members in groups(devices)]
         units.sort(key=lambda unit: -max(block.finger_w for block in unit))
-        region = Region(f"{cell.name}_{polarity[0]}{'' if bulk in ('VDD', 'VSS') else '_' + bulk.lower()}_array",
-                        polarity, bulk)
+        well = '' if bulk in ('VDD', 'VSS') else '_' + bulk.lower()
+        region = Region(f"{cell.name}_{polarity[0]}{well}{'_hysteresis' if apart else ''}_array", polarity, bulk)
         region.rows = pack(units, width, bulk, first_fit)
         regions.append(region)
     return regions

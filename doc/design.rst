@@ -294,13 +294,11 @@ extracted tiles). No other cell has hysteresis.
 On this release's tiles the same bench, run on every extracted tile at the five corners (``make
 sizing`` for tt and ss_hot, ``python3 -m adcgen.stagebench --netlists build/extracted`` for the
 others), finds no toggling on stage 1, stage 2 and stage_n. Stage 3 toggles over 3 to 4 nA at
-every corner, and stage_p over 3 nA at tt and 4 to 16 nA at ff_cold, sf_cold and fs_hot. Stage 4,
-redrawn with its hysteresis, toggles over 22, 8, 56, 18 and 25 nA at tt, ss_hot, ff_cold, sf_cold
-and fs_hot, where the tile without it toggled over 8.5 nA at sf_cold only, and its comparator
-offset reads 27 to 38 nA. The same three devices added to the netlist of the tile without them,
-the rest of it unchanged, toggle at none of tt, ff_cold and sf_cold, so the bands come with the
-redrawn wiring. On adc8 the held study finds stage 4 steady (section The chain, subsection On the
-extracted tiles).
+every corner, and stage_p over 3 nA at tt and 4 to 16 nA at ff_cold, sf_cold and fs_hot. Stage 4
+does not toggle at any corner, and its comparator offset reads 27 to 38 nA. The tile without
+hysteresis toggled over 8.5 nA at sf_cold, and with the hysteresis packed among its other devices
+it toggled over 8 to 56 nA at all five corners, so the three devices now sit in an array of their
+own (section Floorplan).
 
 Stages 1 and 2 take the follower input of the input study, a flipped voltage follower. A bias
 copy of 12 Iref fingers (4.8 uA) feeds the drain of a common-gate device at IN, and nothing else
@@ -775,6 +773,11 @@ which coupling turns the bit back. Drawn the earlier way, 125 fF of the sum runs
 nets to other nets, 30 fF of it from X to cas, and the bench finds no toggling at any corner. The
 tile is the last release's stage2, as an XOR of the two GDS files finds no difference.
 
+Stage 4 draws its hysteresis copy and the two switches in a small array of their own above its
+other arrays. Packed among the other devices they changed the floorplan of the whole tile, and its
+bit toggled on the stage bench. In their own array they leave the other arrays' devices where they
+were, and only the wiring to the spines changes.
+
 Devices that share gate, source and length form a group, and a group is placed in a
 common-centroid order: the two units of copy A on both sides of the middle, then those of copy B,
 and every other device halved about the middle. The diode, copy A and copy B of the x2 mirror
@@ -834,11 +837,11 @@ Area
 Every tile misses its share of the area budget, by a factor of 3.8 to 12.9. The areas are the
 figures of ``signoff run signoff/adc.toml`` on this release's tiles, and the active column is the
 merged diffusion of all drawn devices, dummies included, read from the GDS. In one adc8 (stages 5
-to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 81200 um2, against 15600 um2
+to 8 are stage_n, stage_p, stage_n and stage_p) the tiles add up to 81600 um2, against 15600 um2
 of shares and the 30000 um2 of the specification, before the bias cell and the wiring between the
 tiles. Keeping the residue nets apart and the spines clear of other sets' stubs (section
-Floorplan) added 5 to 9 % to the stage tiles but stage 2, from 78500 um2 in all, and stage 4's
-figure includes its hysteresis. The floorplan of least area now splits stage3, stage_n and
+Floorplan) added 5 to 9 % to the stage tiles but stages 2 and 4, from 78500 um2 in all. Stage 4
+grew by 10 %, 3 % of it with those rules and the rest for the array of its hysteresis. The floorplan of least area now splits stage3, stage_n and
 stage_p into fewer arrays, and the drawn active of stages 3 and 4, stage_n and stage_p, dummies
 included, is 4 to 15 % smaller. Stage 1's capacitor on DG (section
 Stage alternation and the bit cell) adds 124 um2 of active.
@@ -867,10 +870,10 @@ Stage alternation and the bit cell) adds 124 um2 of active.
      - 890
      - 3
    * - stage4
-     - 7677
+     - 8011
      - 1200
-     - 1251
-     - 4
+     - 1264
+     - 5
    * - stage_n
      - 5119
      - 1200
@@ -926,7 +929,7 @@ R(k) stay within 0.19 % of ideal and copy B's offset within 0.12 LSB. The compar
 to 38 nA, within 2 nA of the schematic's, except stage_p's, whose hysteresis reads 39 and 63 nA
 against the schematic's 106 and 117 nA. Stage 1 keeps its schematic miss of the 25 nA line at
 ss_hot with 36 nA. The bands where the bit toggles are given for all five corners in section Stage
-alternation and the bit cell. The bit latency grows by 25 to 141 % and settling by 10 to 219 %,
+alternation and the bit cell. The bit latency grows by 25 to 129 % and settling by 10 to 219 %,
 since the wiring loads the comparison node, the comparator's inner nodes and the mirror gate.
 Stage 1 settles in 110.5 ns at tt and 119.1 ns at ss_hot against 34.6 and 45.9 ns on its
 schematic, where it took 60.7 ns at tt on the last release's tile. The mirror gate of stage 1
@@ -1425,9 +1428,8 @@ bench's deck, with the middle trim codes, 100 fF at IIN and a 10 ns largest step
 In the held study on this release's tiles (``python3 -m adcgen.chainbench --held`` on
 build/extracted_chain/adc8.spice, as ``make extracted-held`` runs it) the code holds still in all
 35 held cases, the ramp settles and the hold in stage 4's band gives a steady code, at every
-corner. The 12.80 uA step
-ends on code 128 and the 12.87 uA step on code 129 at every corner. 0 nA holds code 0, and 12 nA
-holds code 0, or code 1 at ff_cold and fs_hot, where 12 nA lies close to the 0/1 transition and
+corner. The 12.80 uA step ends on code 128 and the 12.87 uA step on code 129 at every corner. 0 nA
+holds code 0, and 12 nA holds code 0, or code 1 at ff_cold and fs_hot, where 12 nA lies close to the 0/1 transition and
 stage_p's hysteresis holds it (section Stage alternation and the bit cell). 1.540 uA holds code
 16 at ff_cold and fs_hot, 15 at tt and ss_hot and 14 at sf_cold, as the middle trim codes and stage
 4's hysteresis place the 15/16 transition differently at each corner. The step down from 12.86 to
@@ -1435,12 +1437,12 @@ stage_p's hysteresis holds it (section Stage alternation and the bit cell). 1.54
 middle trim codes put the 126/127 transition above 12.74 uA. The step down from 19.26 to 19.14 uA
 ends on code 191 at tt, ss_hot and fs_hot and on 190 at ff_cold and sf_cold.
 
-On the ramp stage 4 decides, turns back once and decides again, and the stages behind it settle.
-The code passes through 11 to 13 codes and holds after 122, 166, 128, 114 and 132 ns at tt, ss_hot,
-ff_cold, sf_cold and fs_hot, from 1.543, 1.566, 1.530, 1.552 and 1.536 uA on. At ff_cold the ramp
-also crosses the 16/17 transition at 1.619 uA. The 1 nA/us ramp finds a band of at most 0.2 nA,
-and held in its middle (1.5423, 1.5648, 1.5288, 1.5512 and 1.5352 uA) the code stays on 16 at
-every corner.
+On the ramp stage 4 decides once at every corner, and the stages behind it settle. The code
+changes 5 to 8 times and holds after 119, 60, 103, 99 and 134 ns at tt, ss_hot, ff_cold,
+sf_cold and fs_hot, from 1.543, 1.566, 1.530, 1.552 and 1.536 uA on. At ff_cold the ramp also
+crosses the 16/17 transition at 1.619 uA. The 1 nA/us ramp finds a band of at most 0.2 nA, and
+held in its middle (1.5423, 1.5647, 1.5287, 1.5512 and 1.5350 uA) the code stays on 16 at every
+corner.
 
 The chain bench's slow ramps over the windows 64c, 128c and 192c at tt, run once with
 ``chainbench.ramp_jobs`` and ``read_ramps`` on this release's build/extracted_chain/adc8.spice and

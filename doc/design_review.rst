@@ -555,9 +555,10 @@ Found on the extracted chain
    * - X6
      - Held inside stage 4's 15/16 band at ff_cold and sf_cold, the code
        never steadied.
-     - Stage 4 sinks 0.5 % of its Iref from TA while its bit is 0.
+     - Stage 4 sinks 0.5 % of its Iref from TA while its bit is 0, from
+       an array of its own.
      - ``make extracted-held``
-     - Steady at every corner. Stage 4 toggles on its bench.
+     - Steady at every corner.
 
 
 Not reached by the reviewers
@@ -568,7 +569,7 @@ items for the designers, namely the start-up of the bias from all nodes at
 zero, the comparator's dead band right after a carry, the fft bench, and the
 layout factor of the area budget, where only the gate area is known to fit.
 The tiles of this release answer the last one: every tile misses its share,
-and the tiles of one adc8 add up to 81200 um2 against the 30000 um2 of the
+and the tiles of one adc8 add up to 81600 um2 against the 30000 um2 of the
 specification (design notes, section Area, and ``adc:spec:area``).
 The start-up of adc_bias and the chain is now a test: from all nodes at zero,
 with VDD ramped in 1 us at ss_hot and ff_cold, adc8 reaches code 0 and code

@@ -103,6 +103,27 @@ def test_height_limit(height, expected):
     assert tiles.limited(Drawn(height)) is expected
 
 
+def test_stage4_draws_its_hysteresis_in_an_array_of_its_own(plans):
+    cells = {plan.cell: stagecell.stage(plan) for plan in plans if plan.cell in ("stage4", "stage_p")}
+    regions = tiles.floorplan(cells["stage4"], tiles.um(45))
+    names = {region.name: {block.device.name for row in region.rows for block in row.blocks if not block.dummy}
+             for region in regions}
+    assert names["stage4_n_hysteresis_array"] == {"XHY", "XHYA", "XHYD"}
+    assert regions[-1].name == "stage4_n_hysteresis_array"
+    assert not any(name.startswith("XHY") for region, members in names.items()
+                   if region != "stage4_n_hysteresis_array" for name in members)
+    others = tiles.floorplan(cells["stage_p"], tiles.um(45))
+    assert not any("hysteresis" in region.name for region in others)
+    assert {"XHY", "XHYA", "XHYD"} <= {block.device.name for region in others for row in region.rows
+                                        for block in row.blocks}
+
+
+@pytest.mark.parametrize("name, aside, apart", [("XHYA", "XHY", True), ("XHY", "XHY", True), ("XH", "XHY", False),
+                                                ("XHYA", None, False), ("XF", "XHY", False)])
+def test_only_devices_of_the_set_aside_prefix_leave_their_region(name, aside, apart):
+    assert tiles.region_key(device(name=name), aside) == (apart, "nmos", "VSS")
+
+
 def test_tall_region_is_split(stage_n):
     tiler = tiles.Tiler("probe")
     drawings = tiles.drawn_regions(tiler, stage_n, tiles.um(20))

@@ -23,7 +23,7 @@ adc8 is the 8-bit current-mode algorithmic ADC of our fuzzy controller chip. It 
 | layout check for dummies and guard rings | built, runs on every array of every tile |
 | sizing module, bit cells and trim slices | netlisted, stage bench on every cell, misses listed in `signoff/pending` |
 | tiles of the bit cells and trim slices | built, DRC, LVS and extraction clean in sign-off, stage bench on the extracted netlists, every tile over its area share |
-| adc_bias, chains of 4 to 8 stages | netlisted by `adcgen compile` with an x1 stage 2, chain bench on adc8's schematic at five corners, adc8 on the extracted tiles held still in all 35 held cases over the five corners, the step down from 19.26 to 19.14 uA among them, steady when held inside stage 4's 15/16 transition, and settled within 114 to 166 ns on the ramp across it, no layout yet, settling over its limit |
+| adc_bias, chains of 4 to 8 stages | netlisted by `adcgen compile` with an x1 stage 2, chain bench on adc8's schematic at five corners, adc8 on the extracted tiles held still in all 35 held cases over the five corners, the step down from 19.26 to 19.14 uA among them, steady when held inside stage 4's 15/16 transition, and settled within 60 to 134 ns on the ramp across it, no layout yet, settling over its limit |
 | benches, calibration, views and datasheet | not built yet |
 
 Everything that is not built or not met yet stands in `signoff/pending`, one row per item. The doc folder holds the design notes, the characterisation reports and the findings of the design review with their status.
