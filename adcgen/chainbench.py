@@ -733,6 +733,12 @@ def change_inputs(time, code, current, start, end):
     return [float(current[index]) for index in moves]
 
 
+def raise_failed(outcome):
+    """A failed run's reason as a ChainError."""
+    if isinstance(outcome, spice.SpiceError):
+        raise ChainError(str(outcome))
+
+
 def band_ramp(centre):
     low = centre - BAND_SPAN / 2
     return ramp_schedule(low, low + BAND_SPAN, BAND_SPAN / BAND_RATE)
@@ -766,8 +772,7 @@ def band_study(netlist, rundir, corners, ramps, jobs=2):
     bands = {}
     for (corner, job), outcome in zip(work.items(), run_jobs(list(work.values()), jobs)):
         try:
-            if isinstance(outcome, spice.SpiceError):
-                raise ChainError(str(outcome))
+            raise_failed(outcome)
             values = inputs_of_run(job, corner, band_ramp(centres[corner]))
             bands[corner] = (min(values), max(values))
         except ChainError as error:
@@ -777,8 +782,7 @@ def band_study(netlist, rundir, corners, ramps, jobs=2):
             for corner, band in bands.items()}
     for (corner, job), outcome in zip(work.items(), run_jobs(list(work.values()), jobs)):
         try:
-            if isinstance(outcome, spice.SpiceError):
-                raise ChainError(str(outcome))
+            raise_failed(outcome)
             moved, last = still_moving(job, corner)
             found[corner] = (moved, last, *bands[corner], sum(bands[corner]) / 2)
         except ChainError as error:
@@ -795,8 +799,7 @@ def held_study(netlist, rundir, corners, jobs=2):
     found, ramps = {}, {}
     for (corner, case), job, outcome in zip(keys, work, outcomes):
         try:
-            if isinstance(outcome, spice.SpiceError):
-                raise ChainError(str(outcome))
+            raise_failed(outcome)
             if case in HELD_RAMPS:
                 found[corner, case] = ramp_unsettled(job, corner, case)
             else:

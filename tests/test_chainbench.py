@@ -601,3 +601,9 @@ def test_held_lines_name_the_band_and_its_hold():
     assert lines == ["chain.sf_cold.held.band 15/16 = 98 changes in the last 2 us held at 1.5463 uA, "
                      "band 1.5451 to 1.5474 uA, code 17",
                      "chain.ff_cold.held.band 15/16 = fails: no band on the slow ramp: ngspice stopped"]
+
+
+def test_a_failed_run_raises_its_reason_and_a_finished_one_passes():
+    with pytest.raises(cb.ChainError, match="timestep too small"):
+        cb.raise_failed(spice.SpiceError("timestep too small"))
+    assert cb.raise_failed({"done": 1.0}) is None
